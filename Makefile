@@ -19,7 +19,20 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(SCHEMATICS)
 	@rm -f $@
 	@xschem -n -s -q -x --rcfile $(XSCHEM_RC) --tcl 'set undo_type memory' -o build/xschem $< >build/xschem/$*.log 2>&1 || true
 	@test -s $@ || { echo "xschem wrote no netlist for $*, see build/xschem/$*.log"; exit 1; }
+	@! grep -q "IS MISSING" $@ || { echo "$* uses a symbol that xschem cannot find"; rm -f $@; exit 1; }
 	@sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*+/+/' -e 's/^\*\*\.ends/.ends/' $@
+
+# The top keeps only its own subcircuit, so that a testbench takes every
+# block from sign-off's cells and none twice.
+build/xschem/eurysar.spice: xschem/eurysar.sch $(wildcard xschem/*.sym) $(SCHEMATICS)
+	@mkdir -p build/xschem $(HOME)/.xschem
+	@echo "netlist eurysar"
+	@rm -f $@ build/xschem/eurysar_full.spice
+	@xschem -n -s -q -x --rcfile $(XSCHEM_RC) --tcl 'set undo_type memory' -o build/xschem $< >build/xschem/eurysar.log 2>&1 || true
+	@test -s $@ || { echo "xschem wrote no netlist for eurysar, see build/xschem/eurysar.log"; exit 1; }
+	@! grep -q "IS MISSING" $@ || { echo "eurysar uses a symbol that xschem cannot find"; rm -f $@; exit 1; }
+	@mv $@ build/xschem/eurysar_full.spice
+	@sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*+/+/' -e 's/^\*\*\.ends/.ends/' build/xschem/eurysar_full.spice | sed -n '1,/^\.ends/p' >$@
 
 cosim: build/cosim/sar_ctrl.so
 

@@ -18,7 +18,7 @@ riref iref 0 1g
 * Clock, reset and enable with 200 ps edges
 vclk clk_source 0 pulse(0 {vdd} 0 200p 200p {period/2-200p} {period})
 rclk clk_source clk 50
-vrst rst_source 0 pwl(0 0 100n 0 100.2n {vdd})
+vrst rst_source 0 pwl(0 0 500n 0 500.2n {vdd})
 rrst rst_source rst_n 50
 ven en_source 0 pwl(0 0 1u 0 1.0002u {vdd})
 ren en_source en 50
@@ -43,8 +43,8 @@ rinp vinp_bench vinp 100
 rinn vinn_bench vinn 100
 
 * Converter, test pin idle with its pad capacitance
-xtop vdda vddd 0 vinp vinn vref iref clk rst_n en test_sel test_out
-+ dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 dvalid eurysar
+xtop vinp vinn vref iref clk rst_n en test_sel test_out
++ dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 dvalid vdda vddd 0 eurysar
 ctest test_out 0 2p
 
 .control
@@ -58,13 +58,14 @@ let supply = v(vdda)[0]
 let half = supply/2
 let code = (v(dout9)*512 + v(dout8)*256 + v(dout7)*128 + v(dout6)*64 + v(dout5)*32
 + + v(dout4)*16 + v(dout3)*8 + v(dout2)*4 + v(dout1)*2 + v(dout0)) / supply
+let input_diff = v(vinp) - v(vinn)
 let index = 1
 repeat 8
   meas tran valid_at when v(dvalid)=$&half rise=$&index
   let read_at = valid_at + 100n
   let sampled_at = valid_at - 7u
   meas tran code_read find code at=$&read_at
-  meas tran input_read find v(vinp,vinn) at=$&sampled_at
+  meas tran input_read find input_diff at=$&sampled_at
   let input_mv = 1000*input_read
   echo "conversion $&index input_mv $&input_mv code $&code_read"
   let index = index + 1
