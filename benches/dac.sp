@@ -79,10 +79,10 @@ Rinput input_source input 1k
 xsp input topp sample vcm vdda 0 sampler
 xsn input topn sample vcm vdda 0 sampler
 
-* comparator input pair as gate load, 4 x 2 um as in the comparator
+* comparator input pair as gate load, 2 x 1 um as in the comparator
 Vcomparator comparator_source 0 {vdd-0.37}
-xloadp comparator_source topp comparator_source vdda sg13_lv_pmos w=4u l=2u ng=1 m=1
-xloadn comparator_source topn comparator_source vdda sg13_lv_pmos w=4u l=2u ng=1 m=1
+xloadp comparator_source topp comparator_source vdda sg13_lv_pmos w=2u l=1u ng=1 m=1
+xloadn comparator_source topn comparator_source vdda sg13_lv_pmos w=2u l=1u ng=1 m=1
 
 .control
 set num_threads=1

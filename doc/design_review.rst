@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it and who worked concrete cases by hand. Every fault that they could show is listed here with the fix that the design carries and the testbench or run that covers it. A test marked *corners* runs at tt in the first release and at every corner once the corner runs are closed.
+The architecture was read by reviewers who had no part in it and who worked concrete cases by hand. Every fault that they could show is listed here with the fix that the design carries and the testbench or run that covers it. A test marked *corners* runs at tt in the first release and at every corner once the corner runs are closed.
 
 .. list-table::
    :header-rows: 1

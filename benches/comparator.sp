@@ -1,0 +1,119 @@
+comparator testbench
+
+* feed the supplies, the reference and IREF
+* Give IREF the pin's capacitance, because a bare current source leaves the node with almost none
+* and the time step collapses there when the comparator's clock kicks VBP.
+vdda vdda 0 {vdd}
+vss vss 0 0
+vref vref_src 0 {vref}
+rref vref_src vref 100
+iref iref 0 0.5u
+ciref iref 0 1p
+ven en 0 {vdd}
+vtail vdda vtail 0
+
+* clock the comparator, high from 0.3 us for half of each 625 ns period
+vclk clk_src 0 pulse(0 {vdd} 0.3u 200p 200p 312.3n 625n)
+rclk clk_src clk 100
+
+* drive the inputs through 1.6 pF top plates, stepping in each low phase
+* Start with a full-scale input of each sign, then alternate 20 mV and 0.5 LSB inputs of both signs,
+* so that every small decision must flip the SR latch.
+.param small=0.88m large=20m full=0.9
+vcmin vcmin 0 {vref/2}
+vbotp botp_src 0 pwl(0 0 0.68u 0 0.6802u {-full/2} 1.3052u {-full/2} 1.3054u {full/2}
++ 1.9302u {full/2} 1.9304u {-large/2} 2.5552u {-large/2} 2.5554u {small/2} 3.1802u {small/2} 3.1804u {large/2}
++ 3.8052u {large/2} 3.8054u {-small/2} 4.4302u {-small/2} 4.4304u {-large/2} 5.0552u {-large/2} 5.0554u {small/2}
++ 5.6802u {small/2} 5.6804u {large/2} 6.3052u {large/2} 6.3054u {-small/2} 6.9302u {-small/2} 6.9304u {-large/2}
++ 7.5552u {-large/2} 7.5554u {small/2} 8.1802u {small/2} 8.1804u {large/2} 8.8052u {large/2} 8.8054u {-small/2})
+vbotn botn_src 0 pwl(0 0 0.68u 0 0.6802u {full/2} 1.3052u {full/2} 1.3054u {-full/2}
++ 1.9302u {-full/2} 1.9304u {large/2} 2.5552u {large/2} 2.5554u {-small/2} 3.1802u {-small/2} 3.1804u {-large/2}
++ 3.8052u {-large/2} 3.8054u {small/2} 4.4302u {small/2} 4.4304u {large/2} 5.0552u {large/2} 5.0554u {-small/2}
++ 5.6802u {-small/2} 5.6804u {-large/2} 6.3052u {-large/2} 6.3054u {small/2} 6.9302u {small/2} 6.9304u {large/2}
++ 7.5552u {large/2} 7.5554u {-small/2} 8.1802u {-small/2} 8.1804u {-large/2} 8.8052u {-large/2} 8.8054u {small/2})
+rbotp botp_src botp 5k
+rbotn botn_src botn 5k
+cdacp botp inp 1.6p
+cdacn botn inn 1.6p
+rdcp inp vcmin 1g
+rdcn inn vcmin 1g
+
+* join the loops as the top level does
+xdut inp inn clk outp outn vcm vref iref en nwell nwell ref_gate ref_gate clamp_gate clamp_gate
++ vtail vdda vss comparator_core
+
+* load the outputs with the controller's inputs
+coutp outp 0 5f
+coutn outn 0 5f
+
+* start from the operating point with EN high, so that the well has settled before the first edge
+.control
+set num_threads=1
+save v(clk) v(outp) v(outn) v(inp) v(inn) v(nwell) v(vdda) i(vtail)
+tran 0.2n 9.4u
+
+echo "simulated 15 cycles, checking the decisions"
+meas tran vsup find v(vdda) at=0.1u
+let vhalf = vsup / 2
+let period = 625n
+let first = 0.3u + 0.1n
+
+* list the expected decision and the input (1 for 20 mV, 2 for 0.5 LSB, 3 for full scale) of each cycle
+compose want values 0 0 1 0 1 1 0 0 1 1 0 0 1 1 0
+compose kind values 0 3 3 1 2 1 2 1 2 1 2 1 2 1 2
+
+* read each decision 300 ns after its rising edge and time the flips
+* Take i1 from the large-input cycles, which flip whatever the offset of a mismatch sample.
+let wrong = 0
+let isum = 0
+let icount = 0
+let tworst = 0
+let k = 1
+let before = 0
+meas tran outp0 find v(outp) at=1.2u
+if outp0 > vhalf
+  let before = 1
+end
+while k < 15
+  let trise = first + k * period
+  let tlook = trise + 300n
+  meas tran outk find v(outp) at=$&tlook
+  let now = 0
+  if outk > vhalf
+    let now = 1
+  end
+  if now <> want[k]
+    let wrong = wrong + 1
+  end
+  if now <> before
+    meas tran tdec when v(outp)=$&vhalf cross=1 td=$&trise
+    if kind[k] = 1
+      meas tran ik avg i(vtail) from=$&trise to=$&tdec
+      let isum = isum + ik
+      let icount = icount + 1
+    end
+    if kind[k] = 2
+      let tk = tdec - trise
+      if tk > tworst
+        let tworst = tk
+      end
+    end
+  end
+  let before = now
+  let k = k + 1
+end
+
+* print the figures
+let wrong_decisions = wrong
+echo "wrong_decisions = $&wrong_decisions"
+if icount > 0
+  let i1_ua = 1e6 * isum / icount
+  echo "i1_ua = $&i1_ua"
+end
+if tworst > 0
+  let t_decide_ns = 1e9 * tworst
+  echo "t_decide_ns = $&t_decide_ns"
+end
+.endc
+
+.end
