@@ -28,13 +28,9 @@ proc linearity::parse {text} {
     return $points
 }
 
-# Fit the endpoints and give INL, offset and gain error against the ideal line.
-# The ideal code is 511.5 + input / LSB, so its mid transition sits at 0 V.
-proc linearity::figures {points lsb_mv {expected 8}} {
-    variable mid_code
-    if {[llength $points] != $expected} {
-        error "expected $expected conversions, found [llength $points]"
-    }
+# Give each point's distance from the line through the end points, in LSB,
+# as a list of {input code deviation} sorted by input
+proc linearity::deviations {points lsb_mv} {
     if {$lsb_mv <= 0} {
         error "LSB must be positive, not $lsb_mv"
     }
@@ -44,13 +40,31 @@ proc linearity::figures {points lsb_mv {expected 8}} {
     if {$last_input - $first_input < $lsb_mv} {
         error "the inputs span less than one LSB"
     }
-
-    # Fit the line through the end points
     set slope [expr {double($last_code - $first_code) / ($last_input - $first_input)}]
-    set inl 0.0
+    set result {}
     foreach point $points {
         lassign $point input code
-        set error [expr {abs($code - ($first_code + $slope * ($input - $first_input)))}]
+        lappend result [list $input $code [expr {$code - ($first_code + $slope * ($input - $first_input))}]]
+    }
+    return $result
+}
+
+# Fit the endpoints and give INL, offset and gain error against the ideal line.
+# The ideal code is 511.5 + input / LSB, so its mid transition sits at 0 V.
+proc linearity::figures {points lsb_mv {expected 8}} {
+    variable mid_code
+    if {[llength $points] != $expected} {
+        error "expected $expected conversions, found [llength $points]"
+    }
+    set deviations [deviations $points $lsb_mv]
+    lassign [lindex $deviations 0] first_input first_code
+    lassign [lindex $deviations end] last_input last_code
+    set slope [expr {double($last_code - $first_code) / ($last_input - $first_input)}]
+
+    # Take the worst deviation
+    set inl 0.0
+    foreach point $deviations {
+        set error [expr {abs([lindex $point 2])}]
         if {$error > $inl} {set inl $error}
     }
 

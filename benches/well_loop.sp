@@ -380,7 +380,8 @@ foreach scale 1 0.25 3
     if $state = 0
       echo "rail_mv skipped for IREF x $scale, pin $pin: the well regulates at VDDA - $&drop V, OTA sinking $&sinkfrac of its tail, clamp sourcing $&clampfrac"
     else
-      tran 12.5n 5u 0 10n
+      * a 2 ns step limit, because with 10 ns some mismatch samples at ss_cold stop with a timestep too small
+      tran 12.5n 5u 0 2n
       meas tran nwavg avg v(nwell) from=2.5u to=5u
       if $state = 1
         let railmv = ($vddv - nwavg) * 1e3

@@ -62,6 +62,10 @@ check "points in reverse order give the same INL" {[near [dict get $figures inl_
 set figures [linearity::figures [lreverse [line_points 520 1]] 1.0]
 check "points in reverse order give the same offset" {[near [dict get $figures offset_lsb] 8.5]}
 
+set deviations [linearity::deviations [lreverse [line_points 512 1 {2 3.0}]] 1.0]
+check "deviations come sorted by input" {[lindex $deviations 0 0] == -400}
+check "deviations give each point's distance" {[near [lindex $deviations 2 2] 3] && [near [lindex $deviations 3 2] 0]}
+
 puts "bad input"
 check "seven points fail" {[catch {linearity::figures [lrange [line_points 512 1] 0 6] 1.0}]}
 check "no points fail" {[catch {linearity::figures {} 1.0}]}

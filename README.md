@@ -1,0 +1,62 @@
+# eurysar
+
+eurysar is a 10-bit, 100 kS/s fully differential successive-approximation ADC hard macro on IHP SG13G2, for the telemetry channel of a power-management chip. It runs from one 1.08 to 1.32 V supply over -40 to 90 C. Each input swings 0 to 0.9 V around 0.45 V, so the differential full scale is ±0.9 V against the 0.9 V bench reference and one LSB is 1.758 mV. A 1.6 MHz clock gives 16 cycles per conversion.
+
+Its aim is a small spread over corners rather than peak figures. The comparator's PMOS devices share one n-well (NWELL), and a replica of the comparator's input pair and tail, running at one eighth of the current, drives that well through a five-transistor OTA. The loop holds the replica's common-source node at a headroom target below the supply, so the comparator tail keeps its headroom at slow, cold, low supply with no bias margin and no trim. SG13G2 allows forward body bias only, so the well stays between the supply and a clamp 0.4 V below it.
+
+## Block diagram
+
+```
+ VINP -> sampler --VTOPP--+------------------+
+                          |                  v
+                      dac (P) <- DP[9:0]   comparator_core --COMP--> sar_logic --> DOUT[9:0], DVALID
+                          |                  ^   (comparator,           |  SAMPLE, COMP_CLK,
+ VINN -> sampler --VTOPN--+------------------+    well bias)            |  DP[9:0], DN[9:0]
+                      dac (N) <- DN[9:0]         | NWELL                v
+                                                 +--> test_mux --> TEST_OUT (TEST_SEL)
+ IREF, VREF, EN --> well bias: mirror, replica, OTA, reference, clamp, VCM divider
+```
+
+| Block | Cell | Contents |
+|---|---|---|
+| Sampler | `sampler` | Bootstrapped NMOS T-switch whose middle node is held at VCM during hold |
+| DAC | `dac` | Split cap_cmim array, 6-bit main and 4-bit sub with a bridge capacitor, bottom-plate switches to VREF and VSS |
+| Comparator core | `comparator_core` | Double-tail comparator with an SR latch, and the well bias that drives its shared n-well |
+| Test mux | `test_mux` | Transmission gate from NWELL to TEST_OUT, parked at VDDA while deselected |
+| Controller | `sar_ctrl` | Synchronous SystemVerilog SAR logic, simulated in ngspice through d_cosim and Verilator |
+| Top | `eurysar` | Schematic that joins the blocks, included by the testbenches |
+
+## Results
+
+RESULTS_TABLE
+
+## Using it
+
+The project needs the `signoff` command, which judges every figure against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason.
+
+It also needs ngspice with XSPICE and d_cosim, xschem, Verilator, Tcl 8.6 and the IHP SG13G2 PDK under `$PDK_ROOT`.
+
+To convert the eight DC inputs at the typical corner and print the codes:
+
+```
+make convert
+```
+
+To build everything and run the tests and the whole sign-off:
+
+```
+make test
+```
+
+`make test` netlists the schematics with xschem, verilates the controller for d_cosim, runs the project's own tests (`tests/`) and then `signoff run signoff/eurysar.toml`, and prints `signoff/pending`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | Schematics and symbols of every block, with the reasons for sizes beside the devices |
+| `rtl/` | The controller, its d_cosim wrapper and the SPICE subcircuit that runs it |
+| `benches/` | ngspice testbenches and the Tcl scripts that compute figures from them |
+| `signoff/` | The sign-off configuration, the specification's limits and the pending list |
+| `tests/` | Tests of the project's own scripts, with their inputs in `tests/cases/` |
+| `doc/` | Design review table and design notes |
