@@ -9,7 +9,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
 all: netlists cosim
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/xschem/eurysar_top.spice
 
 # Netlist one schematic and make its top a real subcircuit, so that a deck can include it.
 # xschem can exit 1 without a netlist when many start together, so the file itself is checked.
@@ -22,17 +22,10 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(SCHEMATICS)
 	@! grep -q "IS MISSING" $@ || { echo "$* uses a symbol that xschem cannot find"; rm -f $@; exit 1; }
 	@sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*+/+/' -e 's/^\*\*\.ends/.ends/' $@
 
-# The top keeps only its own subcircuit, so that a testbench takes every
-# block from sign-off's cells and none twice.
-build/xschem/eurysar.spice: xschem/eurysar.sch $(wildcard xschem/*.sym) $(SCHEMATICS)
-	@mkdir -p build/xschem $(HOME)/.xschem
-	@echo "netlist eurysar"
-	@rm -f $@ build/xschem/eurysar_full.spice
-	@xschem -n -s -q -x --rcfile $(XSCHEM_RC) --tcl 'set undo_type memory' -o build/xschem $< >build/xschem/eurysar.log 2>&1 || true
-	@test -s $@ || { echo "xschem wrote no netlist for eurysar, see build/xschem/eurysar.log"; exit 1; }
-	@! grep -q "IS MISSING" $@ || { echo "eurysar uses a symbol that xschem cannot find"; rm -f $@; exit 1; }
-	@mv $@ build/xschem/eurysar_full.spice
-	@sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*+/+/' -e 's/^\*\*\.ends/.ends/' build/xschem/eurysar_full.spice | sed -n '1,/^\.ends/p' >$@
+# The testbenches include the top without its blocks, so that they take
+# every block from sign-off's cells and none twice.
+build/xschem/eurysar_top.spice: build/xschem/eurysar.spice
+	@sed -n '1,/^\.ends/p' $< >$@
 
 cosim: build/cosim/sar_ctrl.so
 
@@ -51,7 +44,8 @@ build/cosim/sar_ctrl.so: rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
 
 # Convert the eight DC inputs at typical and print the codes
 convert: all
-	signoff sim signoff/eurysar.toml adc_dc --corner tt
+	signoff sim signoff/eurysar.toml adc_dc --corner tt --out build/convert
+	@grep '^conversion' build/convert/spec/adc_dc/tt/run.log
 
 unit:
 	tclsh tests/test_linearity.tcl

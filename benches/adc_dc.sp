@@ -1,10 +1,9 @@
 eurysar whole converter, eight DC inputs
 
-.include $ROOT/build/xschem/eurysar.spice
+.include $ROOT/build/xschem/eurysar_top.spice
 .include $ROOT/rtl/sar_logic.spice
 
 .param period=625n
-.param lsb={2*vref/1024}
 
 * Supplies and bench references, ramped up in 0.5 us.
 * The run starts from all nodes at 0 V, because the operating point of the

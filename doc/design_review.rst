@@ -56,7 +56,7 @@ The architecture was read by reviewers who had no part in it and who worked conc
      - The sub-array node has no DC path, so its charge is undefined.
      - Minor
      - The sub node is reset during sampling.
-     - ``adc_dc`` runs with no transient operating point note.
+     - ``adc_dc`` powers up from 0 V and needs no operating point. The ``dac`` and ``sampler`` testbenches still take theirs from ngspice's transient fallback, which stays open.
    * - R10
      - Conversions start before the well has settled.
      - Minor
@@ -90,5 +90,5 @@ The architecture was read by reviewers who had no part in it and who worked conc
    * - S2
      - The clamp's accuracy is judged without mismatch, although the offsets of the clamp and reference amplifiers add to it.
      - Serious
-     - Large, long input devices in both amplifiers keep the offset inside the 10 mV.
-     - A project row runs ``well_rail`` over 5 mismatch samples (*corners*).
+     - Both amplifiers use large, long input pairs (4/4 um) and long loads (2/8 um) for a small random offset.
+     - The project row ``well_rail_mismatch`` runs the rail cases over 5 mismatch samples at every corner.

@@ -28,7 +28,25 @@ Its aim is a small spread over corners rather than peak figures. The comparator'
 
 ## Results
 
-RESULTS_TABLE
+All figures come from one sign-off run (`make test` on a clean clone, 12.6 minutes on 8 cores), on the schematics with estimated wire loads. Nothing is extracted yet, and the rows that the specification judges on the model are not built.
+
+| Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| INL of eight DC inputs, endpoint fit (LSB) | at most 2 | 0.86 | 0.00 | 0.43 |
+| Offset before trim (LSB) | reported | -0.5 | 0.0 | 0.0 |
+| Gain error before trim (%) | reported | 1.91 | 1.81 | 2.02 |
+| VDDA power at 100 kS/s (uW) | at most 8 at tt (4 stretch) | 2.52 | 2.31 | 7.67 |
+| VREF power at 100 kS/s (uW) | reported | 0.37 | 0.34 | 0.45 |
+| Comparator first-stage current, 5 mismatch samples (uA) | within 15% of tt | 0.489 to 0.506 | 0.482 to 0.501 | 0.479 to 0.495 |
+| Well loop phase margin, least (deg) | at least 55 | 74.3 | 67.1 | 85.1 |
+| Well settling after enable, longest (us) | at most 50 | 32.4 | 38.4 | 26.5 |
+| Railed well error, test pin idle and selected (mV) | at most 10 | 0.64 | 2.35 | 7.02 |
+| Railed well error, 5 mismatch samples (mV) | at most 10 | 5.09 | 4.60 | 8.50 |
+| Test pin error against NWELL (mV) | at most 5 | 0.08 | 0.28 | 0.05 |
+| SNDR at -0.5 dBFS (dB) | at least 56 | not built | not built | not built |
+| Model against transistor codes (LSB) | at most 1 | not built | not built | not built |
+
+The datasheet is `doc/datasheet.md`. The comparator current spreads from -3.8% to +1.5% of its typical value (0.498 uA). The controller's testbench, reset test and flow rows are not built yet. `signoff/pending` lists every open item with its reason.
 
 ## Using it
 
@@ -59,4 +77,4 @@ make test
 | `benches/` | ngspice testbenches and the Tcl scripts that compute figures from them |
 | `signoff/` | The sign-off configuration, the specification's limits and the pending list |
 | `tests/` | Tests of the project's own scripts, with their inputs in `tests/cases/` |
-| `doc/` | Design review table and design notes |
+| `doc/` | Datasheet (`doc/datasheet.md`), design review table and design notes, one for each design failure met |
