@@ -28,7 +28,7 @@ Its aim is a small spread over corners rather than peak figures. The comparator'
 
 ## Results
 
-All figures come from one sign-off run (`make test` on a clean clone, 12.6 minutes on 8 cores), on the schematics with estimated wire loads. Nothing is extracted yet, and the rows that the specification judges on the model are not built.
+All figures come from one sign-off run (`make test` on a clean clone, 14 minutes on 8 cores), on the schematics with estimated wire loads. Nothing is extracted yet, and the rows that the specification judges on the model are not built.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
