@@ -28,9 +28,8 @@ proc linearity::parse {text} {
     return $points
 }
 
-# Give each point's distance from the line through the end points, in LSB,
-# as a list of {input code deviation} sorted by input
-proc linearity::deviations {points lsb_mv} {
+# Give the line through the end points as {first_input first_code slope}
+proc linearity::endpoint_line {points lsb_mv} {
     if {$lsb_mv <= 0} {
         error "LSB must be positive, not $lsb_mv"
     }
@@ -40,9 +39,15 @@ proc linearity::deviations {points lsb_mv} {
     if {$last_input - $first_input < $lsb_mv} {
         error "the inputs span less than one LSB"
     }
-    set slope [expr {double($last_code - $first_code) / ($last_input - $first_input)}]
+    return [list $first_input $first_code [expr {double($last_code - $first_code) / ($last_input - $first_input)}]]
+}
+
+# Give each point's distance from the endpoint line, in LSB,
+# as a list of {input code deviation} sorted by input
+proc linearity::deviations {points lsb_mv} {
+    lassign [endpoint_line $points $lsb_mv] first_input first_code slope
     set result {}
-    foreach point $points {
+    foreach point [lsort -real -index 0 $points] {
         lassign $point input code
         lappend result [list $input $code [expr {$code - ($first_code + $slope * ($input - $first_input))}]]
     }
@@ -56,14 +61,11 @@ proc linearity::figures {points lsb_mv {expected 8}} {
     if {[llength $points] != $expected} {
         error "expected $expected conversions, found [llength $points]"
     }
-    set deviations [deviations $points $lsb_mv]
-    lassign [lindex $deviations 0] first_input first_code
-    lassign [lindex $deviations end] last_input last_code
-    set slope [expr {double($last_code - $first_code) / ($last_input - $first_input)}]
+    lassign [endpoint_line $points $lsb_mv] first_input first_code slope
 
     # Take the worst deviation
     set inl 0.0
-    foreach point $deviations {
+    foreach point [deviations $points $lsb_mv] {
         set error [expr {abs([lindex $point 2])}]
         if {$error > $inl} {set inl $error}
     }

@@ -7,6 +7,9 @@
 source [file join [file dirname [info script]] .. .. benches linearity.tcl]
 
 set here [file dirname [file normalize [info script]]]
+
+# The sign-off corners all use VREF = 0.9 V
+set lsb_mv [expr {1800.0 / 1024}]
 set data [file join $here transfer.dat]
 set output [open $data w]
 set plots {}
@@ -19,10 +22,10 @@ foreach folder $argv {
     set channel [open [file join $folder run.log]]
     set points [linearity::parse [read $channel]]
     close $channel
-    set figures [linearity::figures $points [expr {1800.0 / 1024}]]
+    set figures [linearity::figures $points $lsb_mv]
     puts "transfer: $corner, INL [format %.2f [dict get $figures inl_lsb]] LSB"
     puts $output "# $corner"
-    foreach point [linearity::deviations $points [expr {1800.0 / 1024}]] {
+    foreach point [linearity::deviations $points $lsb_mv] {
         puts $output [join $point " "]
     }
     puts $output "\n"
@@ -40,7 +43,7 @@ puts $script "set multiplot layout 2,1"
 puts $script "set grid"
 puts $script "set key left top"
 puts $script "set ylabel 'code'"
-puts $script "plot [join $plots ", "], 511.5 + x / (1800.0 / 1024) with lines dashtype 2 title 'ideal'"
+puts $script "plot [join $plots ", "], 511.5 + x / $lsb_mv with lines dashtype 2 title 'ideal'"
 puts $script "set xlabel 'differential input (mV)'"
 puts $script "set ylabel 'deviation from endpoint line (LSB)'"
 puts $script "set yrange \[-2:2\]"
