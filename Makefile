@@ -4,8 +4,11 @@ SHELL := /bin/bash
 XSCHEM_RC := xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
+CONFIG := signoff/eurysar.toml
+BENCH ?= comparator
+CORNER ?= tt
 
-.PHONY: all netlists cosim convert unit test signoff clean
+.PHONY: all netlists cosim convert sim dc_mismatch crossings unit test signoff clean
 
 all: netlists cosim
 
@@ -46,14 +49,32 @@ build/cosim/sar_ctrl.so: rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
 # exits non-zero while the model's row of this testbench has no figure, so
 # the job stands or falls by the codes in the log.
 convert: all
-	-signoff sim signoff/eurysar.toml adc_dc --corner tt --out build/convert
-	@grep '^conversion' build/convert/spec/adc_dc/tt/run.log
+	@echo "convert: whole converter on transistors at tt, 162.5 us from power-up, eight conversions"
+	@echo "convert: this takes about 3 minutes on one core; the log is build/convert/spec/adc_dc/tt/run.log"
+	-@signoff sim $(CONFIG) adc_dc --corner tt --out build/convert >build/convert.log 2>&1
+	@grep '^conversion' build/convert/spec/adc_dc/tt/run.log || { echo "convert: no codes, see build/convert.log"; exit 1; }
 
+# Run one testbench at one corner while designing, for example
+# make sim BENCH=comparator CORNER=ss_cold
+sim: all
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)/$(CORNER)
+
+# Convert the eight DC inputs with three mismatch samples at the extremes, outside CI
+dc_mismatch: all
+	signoff sim $(CONFIG) adc_dc --corner ss_cold,ff_hot --samples 3 --out build/dc_mismatch
+
+# Run each block's shortest testbench at the crossings of the ranges, outside CI.
+# The log of every run stays in build/crossings, failures too.
+crossings: all
+	tclsh benches/crossings.tcl
+
+# Own tests of the scripts that compute figures
 unit:
-	tclsh tests/test_linearity.tcl
+	@status=0; for test in tests/test_*.tcl; do echo "== $$test"; tclsh $$test || status=1; done; exit $$status
 
+# Print the sign-off run's CPU time, because CI holds it to a budget
 signoff: all
-	signoff run signoff/eurysar.toml
+	@/usr/bin/time -f "signoff run: %U s user, %S s system, %e s elapsed" signoff run $(CONFIG)
 
 # Own tests, then the whole sign-off, then what stays open
 test: all unit signoff

@@ -5,6 +5,11 @@ eurysar whole converter, eight DC inputs
 
 .param period=625n
 
+* The default gmin of 1 pS drains the held top plates by tens of pA.
+* Shunt every node with 1 TOhm instead, at most 1 pA a node, because without it
+* Newton fails in the comparator latch's regeneration on some samples.
+.option gmin=1e-15 rshunt=1e12
+
 * Supplies and bench references, ramped up in 0.5 us.
 * The run starts from all nodes at 0 V, because the operating point of the
 * whole converter, with its latches and the logic at reset, does not converge.
@@ -15,6 +20,7 @@ rref vref_bench vref 10
 cref vref 0 100n
 iref iref 0 pwl(0 0 0.5u 0.5u)
 riref iref 0 1g
+ciref iref 0 2p
 
 * Clock, reset and enable with 200 ps edges
 vclk clk_source 0 pulse(0 {vdd} 0 200p 200p {period/2-200p} {period})
@@ -52,7 +58,9 @@ ctest test_out 0 2p
 set num_threads=1
 save v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(dvalid)
 + v(vinp) v(vinn) v(vdda) v(vref_bench) i(vdda) i(vref_source)
-tran 1n 162.5u uic
+* Bound the step at 200 ns only. The clock edges, decisions and DAC moves set
+* it elsewhere, and a 1 ns bound gave the same codes in four times the time.
+tran 10n 162.5u 0 200n uic
 
 * Read the code after each DVALID, and the input that it sampled 6.875 us before
 let supply = v(vdda)[length(v(vdda))-1]
