@@ -8,9 +8,9 @@ CONFIG := signoff/eurysar.toml
 BENCH ?= comparator
 CORNER ?= tt
 
-.PHONY: all netlists cosim convert sim dc_mismatch crossings unit test signoff clean
+.PHONY: all netlists cosim gds plots convert sim dc_mismatch crossings unit test signoff clean
 
-all: netlists cosim
+all: netlists cosim gds
 
 netlists: $(NETLISTS) build/xschem/eurysar_top.spice
 
@@ -29,6 +29,22 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(SCHEMATICS)
 # every block from sign-off's cells and none twice.
 build/xschem/eurysar_top.spice: build/xschem/eurysar.spice
 	@sed -n '1,/^\.ends/p' $< >$@
+
+gds: build/gds/comparator_core.gds
+
+# Draw the comparator core. Magic's exit code says nothing about the script, so the GDS is checked.
+build/gds/comparator_core.gds: layout/comparator_core.tcl
+	@echo "draw comparator_core"
+	@mkdir -p build/gds build/layout
+	@rm -f $@
+	@magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/comparator_core.tcl </dev/null >build/layout/magic.log 2>&1 || true
+	@test -s $@ || { echo "Magic wrote no GDS, see build/layout/magic.log"; exit 1; }
+
+# Datasheet pictures, outside CI
+plots: doc/plots/layout.png
+
+doc/plots/layout.png: build/gds/comparator_core.gds doc/plots/layout.tcl
+	tclsh doc/plots/layout.tcl
 
 cosim: build/cosim/sar_ctrl.so
 
@@ -72,9 +88,11 @@ crossings: all
 unit:
 	@status=0; for test in tests/test_*.tcl; do echo "== $$test"; tclsh $$test || status=1; done; exit $$status
 
-# Print the sign-off run's CPU time, because CI holds it to a budget
+# Run every configuration and print each run's CPU time, because CI holds it to a budget
 signoff: all
-	@/usr/bin/time -f "signoff run: %U s user, %S s system, %e s elapsed" signoff run $(CONFIG)
+	@status=0; for config in $(CONFIG) signoff/eurysar_core.toml; do \
+	  /usr/bin/time -f "signoff run $$config: %U s user, %S s system, %e s elapsed" signoff run $$config || status=1; \
+	done; exit $$status
 
 # Own tests, then the whole sign-off, then what stays open
 test: all unit signoff

@@ -10,6 +10,7 @@ set crossings {
     {ff_hot_passives_worst {} "ff, 90 C, 1.32 V, passives worst case"}
 }
 set benches {sampler dac comparator well_rail test_mux idle}
+set cores 4
 set out build/crossings
 set record doc/crossings.md
 
@@ -25,50 +26,45 @@ proc table_rows {folder} {
     return [lrange [lsearch -all -inline -regexp $lines {^\| [a-z]}] 1 end]
 }
 
-# Run every bench at every crossing
+# Run every bench at every crossing, mismatch samples left out
 file mkdir $out
 set sections {}
 foreach crossing $crossings {
     lassign $crossing corner supply title
-    set rows {}
-    foreach bench $benches {
-        set folder [file join $out $corner $bench]
-        set command [list signoff sim $config $bench --corner $corner --out $folder]
-        if {$supply ne ""} {
-            lappend command --at vdd=$supply
-        }
-        puts "crossings: $title, $bench"
-        set status [catch {exec {*}$command >& $folder.log} message]
-        set outcome [expr {$status ? "exit non-zero" : "ran"}]
-        set found [table_rows $folder]
-        if {[llength $found] == 0} {
-            lappend rows "| $bench | no figure | | | $outcome, see $folder.log |"
-            puts "crossings: $bench printed no figure at $title"
-            continue
-        }
-        foreach line $found {
-            set cells [lmap cell [split [string trim $line |] |] {string trim $cell}]
-            lassign $cells row limit worst unit where least greatest verdict
-            lappend rows "| $bench | $row | $worst $unit | $limit | $verdict |"
-        }
+    set folder [file join $out $corner]
+    set command [list signoff sim $config {*}$benches --corner $corner --samples 0 -j $cores --out $folder]
+    if {$supply ne ""} {
+        lappend command --at vdd=$supply
     }
-    lappend sections [list $title $corner $supply $rows]
+    puts "crossings: $title, [llength $benches] testbenches"
+    set status [catch {exec {*}$command >& $folder.log}]
+    set rows {}
+    foreach line [table_rows $folder] {
+        set cells [lmap cell [split [string trim $line |] |] {string trim $cell}]
+        lassign $cells row limit worst unit where least greatest verdict
+        lappend rows "| $row | $worst $unit | $limit | $verdict |"
+    }
+    if {[llength $rows] == 0} {
+        lappend rows "| none | no figure | | see $folder.log |"
+    }
+    puts "crossings: [llength $rows] rows, signoff sim [expr {$status ? "exited non-zero" : "exited 0"}]"
+    lappend sections [list $title $corner $supply $status $rows]
 }
 
 # Write the record
 set channel [open $record w]
 puts $channel "# Crossings\n"
-puts $channel "This file is written by `make crossings` (benches/crossings.tcl), which runs each block's shortest testbench once at the crossings of the specification's ranges, outside CI. Every figure is from the schematics with estimated wire loads, or from the core's extraction where signoff/eurysar.toml gives the core a layout. Failures stay in the table.\n"
+puts $channel "This file is written by `make crossings` (benches/crossings.tcl), which runs each block's shortest testbench once at the crossings of the specification's ranges, outside CI: [join $benches {, }]. Mismatch samples are left out. Each figure is the row's worst value on the netlists that signoff/eurysar.toml names, which is the extraction for the drawn comparator core and the schematics with estimated wire loads for the rest. Failures stay in the tables.\n"
 foreach section $sections {
-    lassign $section title corner supply rows
+    lassign $section title corner supply status rows
     puts $channel "## $title\n"
-    set how "`signoff sim benches/crossings.toml BENCH --corner $corner"
+    set how "signoff sim $config [join $benches { }] --corner $corner --samples 0"
     if {$supply ne ""} {
         append how " --at vdd=$supply"
     }
-    puts $channel "Run by ${how}`.\n"
-    puts $channel "| Bench | Row | Figure | Limit | Status |"
-    puts $channel "|---|---|---|---|---|"
+    puts $channel "Run by `$how`, which [expr {$status ? "exited non-zero" : "exited 0"}].\n"
+    puts $channel "| Row | Figure | Limit | Status |"
+    puts $channel "|---|---|---|---|"
     puts $channel [join $rows "\n"]
     puts $channel ""
 }

@@ -48,25 +48,13 @@ C {lab_pin.sym} 180 100 0 0 {name=l21 lab=CLKB}
 C {lab_pin.sym} 220 70 0 1 {name=l22 lab=D2}
 C {lab_pin.sym} 220 130 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 220 100 0 1 {name=l24 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 -200 0 0 {name=C1 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 400 -230 0 1 {name=l25 lab=TS}
-C {lab_pin.sym} 400 -170 0 1 {name=l26 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 480 -200 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 480 -230 0 1 {name=l27 lab=VS}
-C {lab_pin.sym} 480 -170 0 1 {name=l28 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 100 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 400 70 0 1 {name=l29 lab=D1}
-C {lab_pin.sym} 400 130 0 1 {name=l30 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 480 100 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 480 70 0 1 {name=l31 lab=D2}
-C {lab_pin.sym} 480 130 0 1 {name=l32 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 560 100 0 0 {name=C14 model=cap_cmim w=1.6e-6 l=1.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 560 100 0 0 {name=C14 model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 560 70 0 1 {name=l33 lab=D1}
 C {lab_pin.sym} 560 130 0 1 {name=l34 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 660 100 0 0 {name=C15 model=cap_cmim w=1.6e-6 l=1.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 660 100 0 0 {name=C15 model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 660 70 0 1 {name=l35 lab=D2}
 C {lab_pin.sym} 660 130 0 1 {name=l36 lab=VSS}
-T {C14 and C15 raise the charge integrated before the latch fires, which sets the input noise} 0 200 0 0 0.2 0.2 {}
+T {C14 and C15 set the charge integrated before the latch fires, and so the input noise, which is highest at ff_hot} 0 200 0 0 0.2 0.2 {}
 T {second stage} 800 -480 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -350 0 0 {name=M7 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 -350 0 0 {name=l37 lab=CLK}
@@ -109,18 +97,6 @@ C {lab_pin.sym} 1080 100 0 0 {name=l65 lab=D2}
 C {lab_pin.sym} 1120 70 0 1 {name=l66 lab=X2}
 C {lab_pin.sym} 1120 130 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 1120 100 0 1 {name=l68 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1300 -200 0 0 {name=C5 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1300 -230 0 1 {name=l69 lab=LP}
-C {lab_pin.sym} 1300 -170 0 1 {name=l70 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1380 -200 0 0 {name=C6 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1380 -230 0 1 {name=l71 lab=LN}
-C {lab_pin.sym} 1380 -170 0 1 {name=l72 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1300 100 0 0 {name=C7 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1300 70 0 1 {name=l73 lab=X1}
-C {lab_pin.sym} 1300 130 0 1 {name=l74 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1380 100 0 0 {name=C8 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1380 70 0 1 {name=l75 lab=X2}
-C {lab_pin.sym} 1380 130 0 1 {name=l76 lab=VSS}
 T {SR latch} 1700 -480 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -350 0 0 {name=M15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1680 -350 0 0 {name=l77 lab=LN}
@@ -182,18 +158,6 @@ C {lab_pin.sym} 2680 -200 0 0 {name=l121 lab=Q}
 C {lab_pin.sym} 2720 -230 0 1 {name=l122 lab=OUTN}
 C {lab_pin.sym} 2720 -170 0 1 {name=l123 lab=VSS}
 C {lab_pin.sym} 2720 -200 0 1 {name=l124 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2900 -200 0 0 {name=C9 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2900 -230 0 1 {name=l125 lab=Q}
-C {lab_pin.sym} 2900 -170 0 1 {name=l126 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2980 -200 0 0 {name=C10 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2980 -230 0 1 {name=l127 lab=QB}
-C {lab_pin.sym} 2980 -170 0 1 {name=l128 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2900 100 0 0 {name=C11 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 2900 70 0 1 {name=l129 lab=Y1}
-C {lab_pin.sym} 2900 130 0 1 {name=l130 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2980 100 0 0 {name=C12 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 2980 70 0 1 {name=l131 lab=Y2}
-C {lab_pin.sym} 2980 130 0 1 {name=l132 lab=VSS}
 T {LN low sets Q, LP low resets it, both high during reset holds the decision} 1700 180 0 0 0.2 0.2 {}
 T {clock} 800 300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 420 0 0 {name=M27 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -206,9 +170,6 @@ C {lab_pin.sym} 780 570 0 0 {name=l137 lab=CLK}
 C {lab_pin.sym} 820 540 0 1 {name=l138 lab=CLKB}
 C {lab_pin.sym} 820 600 0 1 {name=l139 lab=VSS}
 C {lab_pin.sym} 820 570 0 1 {name=l140 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1000 500 0 0 {name=C13 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1000 470 0 1 {name=l141 lab=CLKB}
-C {lab_pin.sym} 1000 530 0 1 {name=l142 lab=VSS}
 T {tail enable} 1400 300 0 0 0.3 0.3 {}
 T {M2 opens as soon as LP or LN falls. Left on, the tail would charge D1, D2 and the pair's channel} 1400 340 0 0 0.2 0.2 {}
 T {to VDDA in every cycle, which is seven times the charge that the decision needs.} 1400 370 0 0 0.2 0.2 {}
@@ -242,12 +203,3 @@ C {lab_pin.sym} 1380 900 0 0 {name=l163 lab=LN}
 C {lab_pin.sym} 1420 870 0 1 {name=l164 lab=Z2}
 C {lab_pin.sym} 1420 930 0 1 {name=l165 lab=VSS}
 C {lab_pin.sym} 1420 900 0 1 {name=l166 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1900 500 0 0 {name=C16 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1900 470 0 1 {name=l167 lab=TAILB}
-C {lab_pin.sym} 1900 530 0 1 {name=l168 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1980 500 0 0 {name=C17 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 1980 470 0 1 {name=l169 lab=Z1}
-C {lab_pin.sym} 1980 530 0 1 {name=l170 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2060 500 0 0 {name=C18 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 2060 470 0 1 {name=l171 lab=Z2}
-C {lab_pin.sym} 2060 530 0 1 {name=l172 lab=VSS}

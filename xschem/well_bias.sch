@@ -27,13 +27,10 @@ T {same as the comparator tail, 1:1} 40 165 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 320 120 0 0 {name=RBP w=0.5e-6 l=4e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 90 0 1 {name=l5 lab=IREF}
 C {lab_pin.sym} 320 150 0 1 {name=l6 lab=VBP}
-C {sg13g2_pr/cap_cmim.sym} 640 120 0 0 {name=CBP model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 640 120 0 0 {name=CBP model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 640 90 0 1 {name=l7 lab=VBP}
 C {lab_pin.sym} 640 150 0 1 {name=l8 lab=VDDA}
-T {holds VBP through clock kicks} 670 165 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 960 120 0 0 {name=CP1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 960 90 0 1 {name=l9 lab=VBP}
-C {lab_pin.sym} 960 150 0 1 {name=l10 lab=VSS}
+T {2.4 pF holds VBP through clock kicks, so the IREF pin load barely moves the tail current} 670 165 0 0 0.15 0.15 {}
 T {replica at one eighth} 0 350 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 440 0 0 {name=MRT l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 440 0 0 {name=l11 lab=VBP}
@@ -58,12 +55,6 @@ C {lab_pin.sym} 940 440 0 0 {name=l23 lab=VCM}
 C {lab_pin.sym} 980 410 0 1 {name=l24 lab=VS}
 C {lab_pin.sym} 980 470 0 1 {name=l25 lab=VSS}
 C {lab_pin.sym} 980 440 0 1 {name=l26 lab=NWELL}
-C {sg13g2_pr/cap_cpara.sym} 1280 440 0 0 {name=CP2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1280 410 0 1 {name=l27 lab=RT}
-C {lab_pin.sym} 1280 470 0 1 {name=l28 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1600 440 0 0 {name=CP3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1600 410 0 1 {name=l29 lab=VS}
-C {lab_pin.sym} 1600 470 0 1 {name=l30 lab=VSS}
 T {enable} 0 670 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 760 0 0 {name=MIP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 760 0 0 {name=l31 lab=EN}
@@ -81,9 +72,6 @@ C {lab_pin.sym} 660 730 0 1 {name=l40 lab=VDDA}
 C {lab_pin.sym} 660 790 0 1 {name=l41 lab=NWELL}
 C {lab_pin.sym} 660 760 0 1 {name=l42 lab=VDDA}
 T {parks the well at VDDA} 680 805 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 960 760 0 0 {name=CP4 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 960 730 0 1 {name=l43 lab=ENB}
-C {lab_pin.sym} 960 790 0 1 {name=l44 lab=VSS}
 T {NMOS bias leg} 0 990 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1080 0 0 {name=MPL l=2u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 1080 0 0 {name=l45 lab=VBP}
@@ -107,12 +95,6 @@ C {lab_pin.sym} 940 1080 0 0 {name=l57 lab=ENB}
 C {lab_pin.sym} 980 1050 0 1 {name=l58 lab=NB}
 C {lab_pin.sym} 980 1110 0 1 {name=l59 lab=VSS}
 C {lab_pin.sym} 980 1080 0 1 {name=l60 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1280 1080 0 0 {name=CP5 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1280 1050 0 1 {name=l61 lab=PL}
-C {lab_pin.sym} 1280 1110 0 1 {name=l62 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1600 1080 0 0 {name=CP6 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1600 1050 0 1 {name=l63 lab=NB}
-C {lab_pin.sym} 1600 1110 0 1 {name=l64 lab=VSS}
 T {well OTA} 0 1310 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=MOT l=4u w=9u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 1400 0 0 {name=l65 lab=NB}
@@ -142,22 +124,10 @@ C {lab_pin.sym} 1300 1370 0 1 {name=l82 lab=VDDA}
 C {lab_pin.sym} 1300 1430 0 1 {name=l83 lab=WELL_DRIVE}
 C {lab_pin.sym} 1300 1400 0 1 {name=l84 lab=VDDA}
 T {twice MO3 to hold the railed well against the test load} 1320 1445 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 1400 0 0 {name=CP7 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1600 1370 0 1 {name=l85 lab=OT}
-C {lab_pin.sym} 1600 1430 0 1 {name=l86 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 0 1600 0 0 {name=CP8 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 0 1570 0 1 {name=l87 lab=OD}
-C {lab_pin.sym} 0 1630 0 1 {name=l88 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 320 1600 0 0 {name=CP9 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 320 1570 0 1 {name=l89 lab=WELL_DRIVE}
-C {lab_pin.sym} 320 1630 0 1 {name=l90 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 640 1600 0 0 {name=CNW model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 640 1570 0 1 {name=l91 lab=NWELL}
 C {lab_pin.sym} 640 1630 0 1 {name=l92 lab=VDDA}
 T {dominant pole, absorbs comparator kicks} 670 1645 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 960 1600 0 0 {name=CP10 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 960 1570 0 1 {name=l93 lab=NWELL}
-C {lab_pin.sym} 960 1630 0 1 {name=l94 lab=VSS}
 T {VCM divider} 0 1830 0 0 0.4 0.4 {}
 C {sg13g2_pr/rhigh.sym} 0 1920 0 0 {name=RV1 w=0.5e-6 l=190e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1890 0 1 {name=l95 lab=VREF}
@@ -192,15 +162,13 @@ C {lab_pin.sym} 660 2120 0 1 {name=l114 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 960 2120 0 0 {name=CVCM model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 960 2090 0 1 {name=l115 lab=VCM}
 C {lab_pin.sym} 960 2150 0 1 {name=l116 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1280 2120 0 0 {name=CP11 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1280 2090 0 1 {name=l117 lab=VCM}
-C {lab_pin.sym} 1280 2150 0 1 {name=l118 lab=VSS}
 T {reference amplifier} 0 2350 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2440 0 0 {name=MAT l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2440 0 0 {name=MAT l=4u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 2440 0 0 {name=l119 lab=NB}
 C {lab_pin.sym} 20 2410 0 1 {name=l120 lab=AT}
 C {lab_pin.sym} 20 2470 0 1 {name=l121 lab=VSS}
 C {lab_pin.sym} 20 2440 0 1 {name=l122 lab=VSS}
+T {3 units, slews CREF up within 5 us of enable} 40 2485 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 2440 0 0 {name=MA1 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 300 2440 0 0 {name=l123 lab=VCM}
 C {lab_pin.sym} 340 2410 0 1 {name=l124 lab=AD}
@@ -236,18 +204,6 @@ C {lab_pin.sym} 300 2640 0 0 {name=l145 lab=REF_GATE}
 C {lab_pin.sym} 340 2610 0 1 {name=l146 lab=VCL}
 C {lab_pin.sym} 340 2670 0 1 {name=l147 lab=VR1}
 C {lab_pin.sym} 340 2640 0 1 {name=l148 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 640 2640 0 0 {name=CP12 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 640 2610 0 1 {name=l149 lab=AT}
-C {lab_pin.sym} 640 2670 0 1 {name=l150 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 960 2640 0 0 {name=CP13 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 960 2610 0 1 {name=l151 lab=AD}
-C {lab_pin.sym} 960 2670 0 1 {name=l152 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1280 2640 0 0 {name=CP14 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1280 2610 0 1 {name=l153 lab=VR1}
-C {lab_pin.sym} 1280 2670 0 1 {name=l154 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1600 2640 0 0 {name=CP15 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1600 2610 0 1 {name=l155 lab=REF_DRIVE}
-C {lab_pin.sym} 1600 2670 0 1 {name=l156 lab=VSS}
 T {R1 and the VDDA string} 0 2870 0 0 0.4 0.4 {}
 C {sg13g2_pr/rhigh.sym} 0 2960 0 0 {name=RA1 w=0.5e-6 l=42e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 2930 0 1 {name=l157 lab=VR1}
@@ -364,12 +320,6 @@ C {lab_pin.sym} 1600 3990 0 1 {name=l228 lab=VDDA}
 C {sg13g2_pr/cap_cmim.sym} 0 4160 0 0 {name=CCL model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 4130 0 1 {name=l229 lab=VCL}
 C {lab_pin.sym} 0 4190 0 1 {name=l230 lab=VDDA}
-C {sg13g2_pr/cap_cpara.sym} 320 4160 0 0 {name=CP16 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 320 4130 0 1 {name=l231 lab=VHT}
-C {lab_pin.sym} 320 4190 0 1 {name=l232 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 640 4160 0 0 {name=CP17 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 640 4130 0 1 {name=l233 lab=VCL}
-C {lab_pin.sym} 640 4190 0 1 {name=l234 lab=VSS}
 T {clamp} 0 4390 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 4480 0 0 {name=MCT l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 4480 0 0 {name=l235 lab=NB}
@@ -409,15 +359,10 @@ C {lab_pin.sym} 20 4710 0 1 {name=l261 lab=NWELL}
 C {lab_pin.sym} 20 4680 0 1 {name=l262 lab=VDDA}
 T {sources the OTA's full sink current} 40 4725 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 320 4680 0 0 {name=CCC model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 320 4650 0 1 {name=l263 lab=CLAMP_DRIVE}
+C {lab_pin.sym} 320 4650 0 1 {name=l263 lab=CZ}
 C {lab_pin.sym} 320 4710 0 1 {name=l264 lab=NWELL}
 T {Miller compensation} 350 4725 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 640 4680 0 0 {name=CP18 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 640 4650 0 1 {name=l265 lab=CT}
-C {lab_pin.sym} 640 4710 0 1 {name=l266 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 960 4680 0 0 {name=CP19 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 960 4650 0 1 {name=l267 lab=CD}
-C {lab_pin.sym} 960 4710 0 1 {name=l268 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1280 4680 0 0 {name=CP20 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1280 4650 0 1 {name=l269 lab=CLAMP_DRIVE}
-C {lab_pin.sym} 1280 4710 0 1 {name=l270 lab=VSS}
+C {sg13g2_pr/rhigh.sym} 1600 4680 0 0 {name=RZ w=0.5e-6 l=42e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 4650 0 1 {name=l271 lab=CLAMP_DRIVE}
+C {lab_pin.sym} 1600 4710 0 1 {name=l272 lab=CZ}
+T {one R1 unit in series with CCC, a zero that keeps the margin with the test pin's 20 pF on the well} 1630 4725 0 0 0.15 0.15 {}
