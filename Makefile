@@ -8,7 +8,7 @@ CONFIG := signoff/eurysar.toml
 BENCH ?= comparator
 CORNER ?= tt
 
-.PHONY: all netlists cosim gds plots convert sim dc_mismatch crossings unit test signoff clean
+.PHONY: all netlists cosim gds plots convert sim dc_mismatch supply_sweep crossings unit test signoff clean
 
 all: netlists cosim gds
 
@@ -78,6 +78,10 @@ sim: all
 # Convert the eight DC inputs with three mismatch samples at the extremes, outside CI
 dc_mismatch: all
 	signoff sim $(CONFIG) adc_dc --corner ss_cold,ff_hot --samples 3 --out build/dc_mismatch
+
+# Lowest supply that holds the comparator current at ss_cold, with and without the well loop, outside CI
+supply_sweep: all
+	tclsh benches/supply_sweep.tcl $(CONFIG)
 
 # Run each block's shortest testbench at the crossings of the ranges, outside CI.
 # The log of every run stays in build/crossings, failures too.

@@ -3,14 +3,20 @@ comparator testbench
 * feed the supplies, the reference and IREF
 * Give IREF the pin's capacitance, because a bare current source leaves the node with almost none
 * and the time step collapses there when the comparator's clock kicks VBP.
+* With loop = 0, EN is low and the well sits at VDDA, which shows what the well loop buys.
+.param loop = 1
 vdda vdda 0 {vdd}
 vss vss 0 0
 vref vref_src 0 {vref}
 rref vref_src vref 100
 iref iref 0 0.5u
-ciref iref 0 1p
-ven en 0 {vdd}
+ciref iref 0 2p
+ven en 0 {vdd*loop}
 vtail vdda vtail 0
+
+* tail saturation voltage, the largest of the three corners at the schematic (0.146 V at ff_hot,
+* from comp_vdsat), on a node so that the control section can read it
+vvdsat tail_vdsat 0 0.146
 
 * clock the comparator, high from 0.3 us for half of each 625 ns period
 vclk clk_src 0 pulse(0 {vdd} 0.3u 200p 200p 312.3n 625n)
@@ -49,11 +55,11 @@ coutn outn 0 5f
 * start from the operating point with EN high, so that the well has settled before the first edge
 .control
 set num_threads=1
-save v(clk) v(outp) v(outn) v(inp) v(inn) v(nwell) v(vdda) i(vtail)
+save v(clk) v(outp) v(outn) v(inp) v(inn) v(vcmin) v(nwell) v(vdda) v(vtail) v(xdut.x1.ts) v(tail_vdsat) i(vtail)
 tran 0.2n 9.4u
 
 echo "simulated 15 cycles, checking the decisions"
-meas tran vsup find v(vdda) at=0.1u
+meas tran vsup find v(vdda) at=0.1u > /dev/null
 let vhalf = vsup / 2
 let period = 625n
 let first = 0.3u + 0.1n
@@ -66,30 +72,36 @@ compose kind values 0 3 3 1 2 1 2 1 2 1 2 1 2 1 2
 * Take i1 from the large-input cycles, which flip whatever the offset of a mismatch sample.
 let wrong = 0
 let isum = 0
+let vsum = 0
+let tail_drop = v(vtail) - v(xdut.x1.ts)
 let icount = 0
 let tworst = 0
 let k = 1
 let before = 0
-meas tran outp0 find v(outp) at=1.2u
+meas tran outp0 find v(outp) at=1.2u > /dev/null
 if outp0 > vhalf
   let before = 1
 end
 while k < 15
   let trise = first + k * period
   let tlook = trise + 300n
-  meas tran outk find v(outp) at=$&tlook
+  meas tran outk find v(outp) at=$&tlook > /dev/null
   let now = 0
   if outk > vhalf
     let now = 1
   end
   if now <> want[k]
     let wrong = wrong + 1
+    let wanted = want[k]
+    echo "comparator: cycle $&k decided $&now against $&wanted"
   end
   if now <> before
-    meas tran tdec when v(outp)=$&vhalf cross=1 td=$&trise
+    meas tran tdec when v(outp)=$&vhalf cross=1 td=$&trise > /dev/null
     if kind[k] = 1
-      meas tran ik avg i(vtail) from=$&trise to=$&tdec
+      meas tran ik avg i(vtail) from=$&trise to=$&tdec > /dev/null
+      meas tran vk avg tail_drop from=$&trise to=$&tdec > /dev/null
       let isum = isum + ik
+      let vsum = vsum + vk
       let icount = icount + 1
     end
     if kind[k] = 2
@@ -103,12 +115,30 @@ while k < 15
   let k = k + 1
 end
 
+* check that the inputs start at the common mode
+* A failed operating point can leave the inputs far from VCM, held there by the 1 GOhm
+* resistors, and the pair then has more gate drive than in the converter. No figure is
+* printed then.
+meas tran input_start avg v(inp) from=0.2u to=0.3u > /dev/null
+meas tran common_start avg v(vcmin) from=0.2u to=0.3u > /dev/null
+let input_error = abs(input_start - common_start)
+if input_error > 0.01
+  echo "comparator: inputs start $&input_error V from the common mode, so no figures"
+  let icount = 0
+  let tworst = 0
+  let wrong = -1
+end
+
 * print the figures
 let wrong_decisions = wrong
-echo "wrong_decisions = $&wrong_decisions"
+if wrong >= 0
+  echo "wrong_decisions = $&wrong_decisions"
+end
 if icount > 0
   let i1_ua = 1e6 * isum / icount
   echo "i1_ua = $&i1_ua"
+  let tail_margin_mv = 1000 * (vsum / icount - v(tail_vdsat)[0])
+  echo "tail_margin_mv = $&tail_margin_mv"
 end
 if tworst > 0
   let t_decide_ns = 1e9 * tworst

@@ -6,11 +6,14 @@
 * more than the leakage that this bench measures, so it is lowered.
 .option gmin=1e-15
 
-* supplies and reference
-Vsupply supply 0 {vdd}
+* supplies and reference, ramped up in 0.15 us before the first sample
+* The run starts from every node at 0 V with uic, because the held top plates and the
+* sampler's stacks have no operating point that converges.
+.param ramp = 0.15u
+Vsupply supply 0 pwl(0 0 {ramp} {vdd})
 Rsupply supply vdda 1
 Csupply vdda 0 1n
-Vreference reference 0 {vref}
+Vreference reference 0 pwl(0 0 {ramp} {vref})
 Rreference reference vref 2
 Creference vref 0 1n
 
@@ -20,23 +23,23 @@ Rcm_low vcm 0 4Meg
 Ccm vcm 0 1p
 
 * static logic high for the mid-code bits
-Vhigh high_source 0 {vdd}
+Vhigh high_source 0 pwl(0 0 {ramp} {vdd})
 Rhigh high_source high 100
 
 * SAMPLE and RST, four cycles high in every 10 us conversion
-* SAMPLE starts low, because the boost capacitor has no defined charge in an operating point
-* taken while tracking. RST starts high, so the sub nodes have one.
+* SAMPLE starts low, so that the boost capacitor charges before the first window. RST follows
+* the supply up, so that the sub nodes start defined.
 Vsample sample_source 0 pwl(0 0 0.2u 0 {0.2u+rise} {vdd} 2.5u {vdd} {2.5u+rise} 0 10u 0 {10u+rise} {vdd} 12.5u {vdd} {12.5u+rise} 0
 + 20u 0 {20u+rise} {vdd} 22.5u {vdd} {22.5u+rise} 0 30u 0 {30u+rise} {vdd} 32.5u {vdd} {32.5u+rise} 0)
 Rsample sample_source sample 100
-Vreset reset_source 0 pwl(0 {vdd} 2.5u {vdd} {2.5u+rise} 0 10u 0 {10u+rise} {vdd} 12.5u {vdd} {12.5u+rise} 0
+Vreset reset_source 0 pwl(0 0 {ramp} {vdd} 2.5u {vdd} {2.5u+rise} 0 10u 0 {10u+rise} {vdd} 12.5u {vdd} {12.5u+rise} 0
 + 20u 0 {20u+rise} {vdd} 22.5u {vdd} {22.5u+rise} 0 30u 0 {30u+rise} {vdd} 32.5u {vdd} {32.5u+rise} 0)
 Rreset reset_source rst 100
 
 * inputs: full scale, full-scale step in the hold before the second window, then the droop case and its mirror
 Vinp inp_source 0 pwl(0 0 9u 0 {9u+rise} 0.9 19u 0.9 {19u+rise} 0.025 29u 0.025 {29u+rise} 0.875)
 Rinp inp_source inp 1k
-Vinn inn_source 0 pwl(0 0.9 9u 0.9 {9u+rise} 0 19u 0 {19u+rise} 0.875 29u 0.875 {29u+rise} 0.025)
+Vinn inn_source 0 pwl(0 0 {ramp} 0.9 9u 0.9 {9u+rise} 0 19u 0 {19u+rise} 0.875 29u 0.875 {29u+rise} 0.025)
 Rinn inn_source inn 1k
 
 * samplers
@@ -56,7 +59,7 @@ save v(vdda) v(inp) v(inn) v(topp) v(topn) v(vcm)
 + v(xsn.boost_top) v(xsn.boost_bottom) v(xsn.gate) v(xsn.gate_low) v(xsn.pgate) v(xsn.mid)
 + v(xsn.stack1) v(xsn.stack2) v(xsn.hold) v(xsn.track) v(xsn.hold_late)
 echo "sampler: transient over four conversions"
-tran 1n 39u
+tran 1n 39u uic
 
 * tracking error at the end of the window after the full-scale step
 meas tran top_p_end find v(topp) at=12.5u > /dev/null

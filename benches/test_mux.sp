@@ -8,7 +8,7 @@ vss vss 0 0
 vref vref_src 0 {vref}
 rref vref_src vref 100
 iref iref 0 0.5u
-ciref iref 0 1p
+ciref iref 0 2p
 ven en 0 {vdd}
 vtail vdda vtail 0
 
@@ -38,12 +38,12 @@ save v(nwell) v(test_out) v(vdda) v(test_sel)
 tran 20n 175u
 
 echo "simulated 175 us, measuring the pin and the well"
-meas tran vsup find v(vdda) at=1u
-meas tran nwell_idle avg v(nwell) from=2u to=5u
-meas tran nwell_sel avg v(nwell) from=145u to=154u
-meas tran nwell_low min v(nwell) from=2u to=175u
+meas tran vsup find v(vdda) at=1u > /dev/null
+meas tran nwell_idle avg v(nwell) from=2u to=5u > /dev/null
+meas tran nwell_sel avg v(nwell) from=145u to=154u > /dev/null
+meas tran nwell_low min v(nwell) from=2u to=175u > /dev/null
 let gap = abs(v(test_out) - v(nwell))
-meas tran gap_end max gap from=145u to=154u
+meas tran gap_end max gap from=145u to=154u > /dev/null
 
 * print the figures, the lowest well against VCL = VDDA - 0.40 V
 let error_mv = 1000 * gap_end

@@ -273,6 +273,24 @@ C {lab_pin.sym} 3980 600 0 0 {name=l193 lab=MAINB}
 C {lab_pin.sym} 4020 570 0 1 {name=l194 lab=MAIN}
 C {lab_pin.sym} 4020 630 0 1 {name=l195 lab=VSS}
 C {lab_pin.sym} 4020 600 0 1 {name=l196 lab=VSS}
+T {idle levels} 4400 700 0 0 0.3 0.3 {}
+T {While PASS is low, DO is held at VDDA so that DOB reads not done, and WEAK and REF sit at a rail.} 4400 740 0 0 0.2 0.2 {}
+T {Left to leakage, DO came up half way after a ramped power-up and DOB drew 3.6 uA.} 4400 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4400 900 0 0 {name=MDU l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4380 900 0 0 {name=l301 lab=PASS}
+C {lab_pin.sym} 4420 870 0 1 {name=l302 lab=VDDA}
+C {lab_pin.sym} 4420 930 0 1 {name=l303 lab=DO}
+C {lab_pin.sym} 4420 900 0 1 {name=l304 lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4600 900 0 0 {name=MWU l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4580 900 0 0 {name=l305 lab=PASS}
+C {lab_pin.sym} 4620 870 0 1 {name=l306 lab=VDDA}
+C {lab_pin.sym} 4620 930 0 1 {name=l307 lab=WEAK}
+C {lab_pin.sym} 4620 900 0 1 {name=l308 lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 900 0 0 {name=MRD l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4780 900 0 0 {name=l309 lab=PASSB}
+C {lab_pin.sym} 4820 870 0 1 {name=l310 lab=REF}
+C {lab_pin.sym} 4820 930 0 1 {name=l311 lab=VSS}
+C {lab_pin.sym} 4820 900 0 1 {name=l312 lab=VSS}
 T {wire loads} 4400 -480 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 4400 -350 0 0 {name=C1 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 4400 -380 0 1 {name=l197 lab=SELB}

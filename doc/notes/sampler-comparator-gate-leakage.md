@@ -15,3 +15,7 @@ These are operating-point values for one 4 x 2 um PMOS with source, drain and bo
 ## Fix
 
 The sampler bench now loads each sampler with the DAC alone, so that `droop_lsb` is the sampler's own leakage. The dac bench keeps a 4 x 2 um PMOS on each top plate, and it removes the resulting drift from `settle_lsb` by extrapolating the next cycle's slope back to 312 ns. The droop that the comparator adds during a conversion is not covered by either bench and needs a check with the comparator in place.
+
+## Check with the comparator in place
+
+The hold testbench now joins the comparator core to the held top plates and clocks ten decisions. The comparator adds about 0.02 LSB to the droop at ff_hot (see the note Comparator gate current on the held top plates), far less than the operating-point values above suggest, because the pair's channel exists only while the tail conducts.
