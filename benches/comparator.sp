@@ -5,6 +5,9 @@ comparator testbench
 * and the time step collapses there when the comparator's clock kicks VBP.
 * With loop = 0, EN is low and the well sits at VDDA, which shows what the well loop buys.
 .param loop = 1
+* Shunt every node with 1 TOhm, at most 1 pA a node, because Newton otherwise fails in
+* some latch regenerations once the step is no longer bound to 0.2 ns.
+.option rshunt=1e12
 vdda vdda 0 {vdd}
 vss vss 0 0
 vref vref_src 0 {vref}
@@ -56,7 +59,7 @@ coutn outn 0 5f
 .control
 set num_threads=1
 save v(clk) v(outp) v(outn) v(inp) v(inn) v(vcmin) v(nwell) v(vdda) v(vtail) v(xdut.x1.ts) v(tail_vdsat) i(vtail)
-tran 0.2n 9.4u
+tran 0.2n 9.4u 0 2n
 
 echo "simulated 15 cycles, checking the decisions"
 meas tran vsup find v(vdda) at=0.1u > /dev/null

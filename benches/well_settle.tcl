@@ -1,0 +1,129 @@
+# Well settling after enable
+
+set enable_time 1e-6
+set band 1e-3
+set window 2.5e-6
+set target_tolerance 2e-3
+set offset_low -0.01
+set offset_high 0.06
+set clamp_idle 0.1
+
+# Read one enable step: time, NWELL, VS, VHT, VCL, VDDA and CLAMP_DRIVE a row
+proc read_step {path} {
+    set file [open $path r]
+    set rows {}
+    set header 1
+    while {[gets $file line] >= 0} {
+        set line [string trim $line]
+        if {$line eq ""} {
+            continue
+        }
+        if {$header} {
+            set header 0
+            if {![string is double -strict [lindex $line 0]]} {
+                continue
+            }
+        }
+        if {[llength $line] != 7} {
+            close $file
+            error "$path: expected 7 columns, got '$line'"
+        }
+        foreach value $line {
+            if {![string is double -strict $value]} {
+                close $file
+                error "$path: not a number in '$line'"
+            }
+        }
+        lappend rows $line
+    }
+    close $file
+    if {[llength $rows] < 2} {
+        error "$path: no samples"
+    }
+    return $rows
+}
+
+# Measure one step: the settled well, its target, the OTA input offset, the clamp drive and the settling time
+proc measure_step {rows fraction} {
+    global enable_time band window
+    set end [lindex $rows end 0]
+    set count 0
+    set well 0.0
+    set offset 0.0
+    set supply 0.0
+    set clamp 0.0
+    set drive 0.0
+    foreach row $rows {
+        lassign $row time nwell vs vht vcl vdda clamp_drive
+        if {$time >= $end - $window} {
+            incr count
+            set well [expr {$well + $nwell}]
+            set offset [expr {$offset + $vs - $vht}]
+            set supply [expr {$supply + $vdda}]
+            set clamp [expr {$clamp + $vcl}]
+            set drive [expr {$drive + $vdda - $clamp_drive}]
+        }
+    }
+    set well [expr {$well / $count}]
+    set offset [expr {$offset / $count}]
+    set supply [expr {$supply / $count}]
+    set clamp [expr {$clamp / $count}]
+    set drive [expr {$drive / $count}]
+    set target [expr {$supply - $fraction * ($supply - $clamp)}]
+
+    # Take the first sample after the last one outside the band, so that ripple counts
+    set settled ""
+    set previous ""
+    foreach row $rows {
+        lassign $row time nwell
+        if {$previous ne "" && abs([lindex $previous 1] - $well) > $band} {
+            set settled $time
+        }
+        set previous $row
+    }
+    if {$settled ne ""} {
+        set settled [expr {($settled - $enable_time) * 1e6}]
+    }
+    return [list $well $target $offset $drive $settled]
+}
+
+set folder [expr {[llength $argv] > 0 ? [lindex $argv 0] : ([info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : ".")}]
+set names {1 quarter 2 half 3 three-quarter}
+set files [lsort [glob -nocomplain -directory $folder well_step_*.txt]]
+if {[llength $files] == 0} {
+    puts "settle_us not measured: no enable step record (well_step_*.txt) in $folder"
+    exit 1
+}
+
+# Judge each point that regulates
+set failed 0
+foreach path $files {
+    if {![regexp {well_step_([123])\.txt$} $path -> job]} {
+        puts "well_settle: $path is not a step record of a known point"
+        set failed 1
+        continue
+    }
+    set name [dict get $names $job]
+    if {[catch {read_step $path} rows]} {
+        puts "settle_us not measured at the $name point: $rows"
+        set failed 1
+        continue
+    }
+    lassign [measure_step $rows [expr {$job / 4.0}]] well target offset drive settled
+    puts [format "well_settle: %s point, NWELL settles at %.5f V, %.2f mV from its target, VS - VHT %.1f mV, CLAMP_DRIVE at VDDA - %.3f V" \
+        $name $well [expr {($well - $target) * 1e3}] [expr {$offset * 1e3}] $drive]
+
+    # Count the point only where the well settles at its target, the OTA inputs sit near their usual
+    # offset and the clamp amplifier rests at VDDA
+    if {abs($well - $target) > $target_tolerance || $offset < $offset_low || $offset > $offset_high || $drive > $clamp_idle} {
+        puts "settle_us skipped at the $name point: the well does not regulate there"
+        continue
+    }
+    if {$settled eq ""} {
+        puts "settle_us not measured at the $name point: the well never leaves 1 mV of its settled value"
+        set failed 1
+        continue
+    }
+    puts [format "settle_us = %.4g" $settled]
+}
+exit $failed

@@ -6,14 +6,14 @@ The well bias holds the replica's common-source node VS at VHT = VDDA - h by mov
 
 | Block | Devices | Sizes and reasons |
 |---|---|---|
-| Tail mirror | MD, CBP | 4/2 um, the comparator tail's own size for a 1:1 mirror. 0.3 pF from VBP to VDDA |
+| Tail mirror | MD, CBP | 4/2 um, the comparator tail's own size for a 1:1 mirror. CBP 40 x 40 um (about 2.4 pF) from VBP to VDDA, so that the IREF pin's capacitance barely moves the tail current (see well_bias-iref-pin.md) |
 | Replica | MRT, MRS, MR1, MR2 | Tail 0.5/2 um, switch 0.25/0.13 um, pair halves 0.25/1 um, each one eighth of the comparator's device. Gates at VCM, drains at VSS, wells on NWELL |
 | NMOS bias | MPL, MNB | 0.6/2 um PMOS in NWELL (about 90 nA), into a 1/4 um NMOS unit that every NMOS tail copies |
 | Well OTA | MOT, MO1 to MO4 | Tail of 9 units (about 1.0 uA at tt). Inputs 4/1 um. Load 40/1 um diode and 80/1 um output, so that the output sources twice the diode current and holds the railed well against the test load |
 | Well capacitor | CNW | 70 x 70 um cap_cmim (about 7.5 pF) from NWELL to VDDA, the dominant pole and the store for the comparator's charge steps |
-| Reference | MA1 to MA4, MAT, MF, CREF | NMOS pair 4/4 um, PMOS loads 2/8 um, tail of one unit. MF 2/2 um forces VCM across R1. CREF 25 x 25 um sets the loop's dominant pole |
+| Reference | MA1 to MA4, MAT, MF, CREF | NMOS pair 4/4 um, PMOS loads 2/8 um, tail of three units, so that the reference is up within 5 us of enable (see well_loop-reference-startup.md). MF 2/2 um forces VCM across R1. CREF 25 x 25 um sets the loop's dominant pole |
 | Resistors | RA, RB, RV | rhigh, 0.5 um wide. R1 is 18 units of 42 um (about 2.25 MOhm, 0.2 uA at VREF = 0.9 V). The VDDA string puts VHT at 15.5 units and VCL at 16 units. The VCM divider has four 190 um units a half |
-| Clamp | MC1 to MC4, MCT, MCP, CCC | NMOS pair 4/4 um, PMOS loads 2/8 um, tail of one unit. MCP 2/0.5 um sources the OTA's full sink current. CCC 50 x 50 um is the Miller capacitor from CLAMP_DRIVE to NWELL |
+| Clamp | MC1 to MC4, MCT, MCP, CCC | NMOS pair 4/4 um, PMOS loads 2/8 um, tail of one unit. MCP 2/0.5 um sources the OTA's full sink current. CCC 50 x 50 um is the Miller capacitor to NWELL, in series with RZ (one R1 unit) for the margin with the test pin selected (see clamp-test-pin-margin.md) |
 
 The VHT tap sits at h = (15.5/18)·VCM = 0.3875 V at VREF = 0.9 V. With the OTA's 2:1 output mirror its systematic offset (about 23 mV) adds to it, and the well then sits at VDDA - 0.26 V at tt and VREF = 0.9 V. The VDDA string lies over an n-well at VDDA and R1 over the substrate, so that both see the same few hundred mV from their bodies.
 
@@ -25,21 +25,23 @@ EN low turns off the replica (MRS), the NMOS bias leg (MPLS and MNBO), the refer
 
 | Loop | Port pair | Opened in well_loop | Margin at tt |
 |---|---|---|---|
-| Well OTA | WELL_DRIVE, NWELL | at VDDA - 0.2 V and - 0.3 V | 109 and 110 deg |
-| Reference | REF_DRIVE, REF_GATE | at VREF = 0.9 V | 85 deg |
-| Clamp | CLAMP_DRIVE, CLAMP_GATE | with the well at the clamp | 65 deg |
+| Well OTA | WELL_DRIVE, NWELL | a quarter, a half and three quarters of the way from VDDA to VCL, pin idle and selected | 109 to 120 deg |
+| Reference | REF_DRIVE, REF_GATE | at VREF = 0.9 V | 80 deg |
+| Clamp | CLAMP_DRIVE, CLAMP_GATE | with the well at the clamp, pin idle and selected | 71 and 72 deg |
 
 The well loop's low-frequency gain is only about 10 dB, because NWELL moves VS with a body-effect gain of about 0.2. The loop therefore leaves a few mV between the OTA's inputs, which shifts the regulating point and does nothing to the rails.
 
 ## Power at tt
 
+The currents below are drain currents at the half point, from well_devices on the schematic (`tclsh benches/well_devices.tcl tt`).
+
 | Leg | Current |
 |---|---|
 | Mirror diode (IREF) | 504 nA |
-| Replica | 77 nA |
-| NMOS bias leg | 93 nA |
-| Well OTA | 1015 nA |
-| Reference amplifier | 96 nA |
-| Reference current | 184 nA |
-| Clamp amplifier | 120 nA |
-| Total from VDDA | 2.09 uA, 2.5 uW |
+| Replica | 76 nA |
+| NMOS bias leg | 91 nA |
+| Well OTA | 983 nA |
+| Reference amplifier | 278 nA |
+| Reference current | 181 nA |
+| Clamp amplifier | 117 nA |
+| Total from VDDA | 2.23 uA, 2.7 uW |

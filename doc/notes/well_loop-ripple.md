@@ -6,4 +6,6 @@ Each evaluation phase lifts NWELL by a charge step from the comparator's devices
 
 ## Fix
 
-CNW was raised to 70 x 70 um (about 7.5 pF). In the final runs the ripple is 0.16 to 0.28 mV peak to peak at every corner, with the comparator as it now stands. The bench now samples NWELL just before every rising and every falling clock edge and takes the settle time as the moment after which both samples stay within 1 mV of their own final values. This is the settling of the periodic steady state, and the bench prints the remaining ripple beside it. A larger CNW lowers the loop's unity gain in proportion, so check `settle_us` against the 50 us limit after any change to CNW or to the comparator's devices in NWELL.
+CNW was raised to 70 x 70 um (about 7.5 pF). The ripple is now 0.14 to 0.42 mV peak to peak over the corners, largest at ff_hot, with the comparator as it now stands.
+
+The settling time is judged on every sample of NWELL, 12.5 ns apart, against a band of 1 mV about the well's mean over the last four clock cycles. The ripple within each cycle therefore counts against the band, and the figure is the time after enable of the first sample that follows the last one outside it. A larger CNW lowers the loop's speed in proportion, so check `settle_us` against the 50 us limit after any change to CNW or to the comparator's devices in NWELL.

@@ -1,9 +1,9 @@
-# Supply rail cannot be reached at tt by stepping IREF
+# Supply rail at tt
 
 ## Failure
 
-At tt with VREF = 0.9 V the well regulates near VDDA - 0.26 V. Stepping IREF down to a quarter moves it only to VDDA - 0.048 V, because the replica's VS falls by about 50 mV while the span of the loop is about 80 mV of VS. With the test pin selected the well then drops to VDDA - 0.121 V. Every NMOS tail, the OTA's included, is mirrored from IREF, so a lower IREF also weakens the OTA that must source the 0.13 uA of the test load, and stepping further cannot rail the well with the pin selected. The well_loop bench shows it at tt in the IREF x 0.25 cases, which it reports as regulating with no rail figure.
+The first well_loop bench tried to put the well on its supply rail at tt by stepping IREF down to a quarter, and could not. At tt with VREF = 0.9 V the well regulates near VDDA - 0.25 V, close to the middle of its span. A quarter of IREF lowers the replica's VS by only about 50 mV (n·kT/q·ln 4 in weak inversion), while the body effect moves VS by about 80 mV over the whole span, so the well only rises to VDDA - 0.046 V and still regulates, with the OTA inputs 9 mV apart. Every NMOS tail, the OTA's included, is mirrored from IREF, so a lower IREF also weakens the pull-up that must hold the railed well against the test load.
 
-## Status
+## Resolution
 
-Open. The supply-rail figures come from ff_hot, which rests at the supply (1.1 mV idle and 3.3 mV selected at nominal IREF). A resistor tail or a copy of the reference current VCM/R1 would make the OTA independent of IREF, but either one weakens the OTA at ss_cold, where the settle time is already 34 to 38 us.
+The supply rail is not a state of the typical corner. It needs a replica whose source-gate voltage at zero body bias already falls short of the headroom target h, which happens only with a low PMOS threshold, at fast process and high temperature. Of the three corners, ff_hot rests at the supply at nominal IREF (OTA inputs 126 mV below their usual offset), and the well_loop and well_rail benches judge the supply-rail cases there, with the test pin idle and selected and with IREF at 1, 0.25 and 3 times nominal. tt reaches the clamp with IREF at three times nominal, and ss_cold rests at the clamp in every case.
