@@ -66,7 +66,7 @@ build/cosim/sar_ctrl.so: rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
 # the job stands or falls by the codes in the log.
 convert: all
 	@echo "convert: whole converter on transistors at tt, 162.5 us from power-up, eight conversions"
-	@echo "convert: this takes about 3 minutes on one core; the log is build/convert/spec/adc_dc/tt/run.log"
+	@echo "convert: this takes about 5 minutes on one core; the log is build/convert/spec/adc_dc/tt/run.log"
 	-@signoff sim $(CONFIG) adc_dc --corner tt --out build/convert >build/convert.log 2>&1
 	@grep '^conversion' build/convert/spec/adc_dc/tt/run.log || { echo "convert: no codes, see build/convert.log"; exit 1; }
 

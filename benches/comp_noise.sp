@@ -49,7 +49,8 @@ xrcheck_bias check_bias 0 0 rhigh w=0.5e-6 l=20e-6 m=1 b=0
 set num_threads=1
 save v(vdda) v(clk) v(xdut.x1.tailb) v(xdut.x1.d1) v(xdut.x1.d2)
 echo "comp_noise: one decision to time the integration window"
-tran 0.1n 0.7u
+* Bound the step at 2 ns only; the edges and the decision set it where they happen.
+tran 0.1n 0.7u 0 2n
 
 * window from the tail switch closing to the decision, at 20 mV, which is shorter than at small inputs
 let half = v(vdda)[0] / 2

@@ -23,7 +23,7 @@ proc table_rows {folder} {
     set channel [open $file]
     set lines [split [read $channel] "\n"]
     close $channel
-    return [lrange [lsearch -all -inline -regexp $lines {^\| [a-z]}] 1 end]
+    return [lrange [lsearch -all -inline -regexp $lines {^\| }] 2 end]
 }
 
 # Run every bench at every crossing, mismatch samples left out
@@ -43,6 +43,10 @@ foreach crossing $crossings {
         set cells [lmap cell [split [string trim $line |] |] {string trim $cell}]
         lassign $cells row limit worst unit where least greatest verdict
         lappend rows "| $row | $worst $unit | $limit | $verdict |"
+    }
+    foreach bench $benches {
+        if {![regexp "\n$bench \[^\n\]*no line 'name = number'" "\n[exec cat $folder.log]"]} continue
+        lappend rows "| $bench | no figure printed | | see $folder.log |"
     }
     if {[llength $rows] == 0} {
         lappend rows "| none | no figure | | see $folder.log |"

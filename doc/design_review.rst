@@ -30,7 +30,7 @@ The architecture was read by reviewers who had no part in it and who worked conc
    * - R4
      - A ground-referred headroom target needs VREF above 1.13 V to regulate at ss_cold, which starves the replica tail.
      - Serious
-     - VHT = VDDA - h from the same converter, so a VREF step moves the target with a gain near 0.9. Points where a loop device leaves saturation print no value.
+     - VHT = VDDA - h from the same converter, so a VREF step moves the target with a gain near 0.9. The plan printed no value where a loop device leaves saturation. That rule is replaced by C3 below.
      - ``well_loop`` phase margin and settling at a quarter, a half and three quarters of the span (*corners*).
    * - R5
      - Hold leakage of a plain switch at ff_hot is 6 to 20 times its budget, which costs 1 to 2 dB of SNDR.
@@ -51,12 +51,12 @@ The architecture was read by reviewers who had no part in it and who worked conc
      - VBP follows NWELL, so a PMOS gated by VBP in a VDDA well carries the wrong current at the clamp.
      - Minor
      - Every PMOS gated by VBP sits in NWELL, and other legs come from NMOS mirrors.
-     - ``well_loop`` prints each bias leg's current at both rails.
+     - ``well_devices`` prints each bias leg's current at both rails, on the schematic only (``benches/well_devices.tcl``, outside CI), because device probes do not survive extraction.
    * - R9
      - The sub-array node has no DC path, so its charge is undefined.
      - Minor
      - The sub node is reset during sampling.
-     - ``adc_dc`` powers up from 0 V and needs no operating point. The ``dac`` and ``sampler`` testbenches still take theirs from ngspice's transient fallback, which stays open.
+     - ``adc_dc`` powers up from 0 V and needs no operating point. The ``dac`` and ``sampler`` testbenches ramp up from 0 V with uic as well (C6).
    * - R10
      - Conversions start before the well has settled.
      - Minor
@@ -92,3 +92,94 @@ The architecture was read by reviewers who had no part in it and who worked conc
      - Serious
      - Both amplifiers use large, long input pairs (4/4 um) and long loads (2/8 um) for a small random offset.
      - The project row ``well_rail_mismatch`` runs the rail cases over 5 mismatch samples at every corner.
+
+Corners, mismatch and CI
+------------------------
+
+The first cut converted at all three corners on schematics. Closing the corners brought the cases below, each with the fix that the design or the testbenches now carry.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - ``adc_dc`` bounded every step at 1 ns and took 9 to 15 CPU-minutes a corner, so CI missed its time-out on a slower machine. Without the bound, Newton failed in the comparator latch's regeneration.
+     - Serious
+     - Steps bounded at 200 ns, and every node shunted by 1 TOhm. The codes and powers match the 1 ns run at every corner (doc/notes/adc_dc-timestep.md). The comparator testbench has the same shunt and a 2 ns bound. ``make test`` prints the CPU time of each sign-off run.
+     - ``adc_dc`` at every corner and with 3 mismatch samples at tt, within its 20-minute time-out.
+   * - C2
+     - Every mismatch sample of ``well_loop`` ran all its analyses, about 80 CPU-minutes in CI.
+     - Minor
+     - ``well_loop`` keeps the locked rows at three corners. The mismatch rows read ``well_rail`` (rails only) and ``well_settle`` (enable step at the three-quarter point only), which share the deck's parts by ``.include``.
+     - ``well_rail_mismatch``, ``well_settle_mismatch``.
+   * - C3
+     - At the quarter point the OTA's output PMOS has only VDDA - NWELL across it (72 to 124 mV, under its vdsat of 104 to 126 mV), so the plan's rule printed no phase margin at a point where the well regulates.
+     - Minor
+     - A point counts as regulating when the well settles at its target inside the span with the OTA inputs near their usual offset. ``pm_deg`` is printed there, and the devices out of saturation are logged beside it from node voltages. MO4 out of saturation only lowers the loop gain, and Tian's method measures the loop as it is.
+     - ``well_loop``: 117 to 123 deg at the quarter point, pin idle.
+   * - C4
+     - One ss_cold mismatch sample settled in 49.9 us against 50 us, and settling was judged on matched devices only.
+     - Minor
+     - The reference amplifier's tail went from one bias unit to three, so the reference is up within 5 us of EN instead of 11 us.
+     - ``well_settle_mismatch``, 5 samples at ss_cold, the slowest corner. One extracted sample takes 40.7 us against the 40 us aim, which stays open.
+   * - C5
+     - 1 pF on IREF lowered the first-stage current by 4 to 5%.
+     - Minor
+     - CBP grew from 0.3 pF to 2.4 pF. 1 pF against 5 pF on the pin now moves the current by 0.2% at most. Every testbench loads IREF with 2 pF.
+     - Comparator rows at every corner with 2 pF on IREF.
+   * - C6
+     - The ``sampler`` and ``dac`` testbenches started from ngspice's transient fallback.
+     - Minor
+     - Both ramp every source from 0 V and run with uic.
+     - ``sampler`` and ``dac`` rows.
+   * - C7
+     - The comparator's gate current on the held top plates was estimated at 220 pA at ff_hot against a 70 pA budget.
+     - Minor
+     - None needed. The pair's channel exists only until each decision, and the comparator adds about 0.02 LSB to the sampler's own droop.
+     - ``hold_droop``: samplers, DACs and the core clocking ten decisions.
+   * - C8
+     - ``adc_dc`` ran with the default gmin, tens of pA of false leakage on the held top plates.
+     - Minor
+     - ``gmin=1e-15`` as in the sampler testbench. The codes at tt did not move.
+     - ``adc_dc``.
+   * - C9
+     - Every loop was opened with TEST_SEL low, and the clamp rang by about 10 mV with 20 pF on the well. With the pin selected the clamp had 50.8 deg at tt.
+     - Serious
+     - A nulling resistor (RZ, one R1 unit) in series with the clamp's Miller capacitor: 71.8, 72.1 and 102.4 deg with the pin selected.
+     - ``well_loop`` opens the well and clamp loops with the pin idle and selected.
+   * - C10
+     - Settling was sampled before each clock edge, so the ripple between edges was not judged, and the supply rail could not be reached at tt.
+     - Minor
+     - Settling is judged on every 12.5 ns sample against a 1 mV band, ripple included (0.14 to 0.42 mV). The supply rail needs a low PMOS threshold, so it is judged at ff_hot, which rests at the supply at nominal IREF. At tt a quarter of IREF lowers VS by only 50 mV, the well rises only to VDDA - 0.046 V and still regulates, and every tail follows IREF.
+     - ``well_loop`` and ``well_rail`` at ff_hot.
+   * - C11
+     - DC linearity was judged on matched devices only.
+     - Minor
+     - None needed.
+     - ``dc_inl_mismatch``, 3 samples at tt in CI. ``make dc_mismatch`` runs 3 samples at ss_cold and ff_hot outside CI.
+   * - C12
+     - The deselected test mux floated DO at 0.84 V and WEAK at 0.25 V after a ramped power-up, and drew 3.65 uA at ss, -40 C, 1.32 V.
+     - Serious
+     - MDU holds DO, MWU holds WEAK and MRD pulls REF to VSS while the mux is deselected. The mux now draws 0.25 nA there.
+     - ``idle`` prints each block's VDDA current after a ramped power-up (``idle_sampler``, ``idle_dac``, ``idle_core``, ``idle_mux``), and ``power_corners`` reports the converter's power at every corner.
+   * - C13
+     - The comparator's input-referred noise was 653 uV at ff_hot, which left the SNDR budget at 56.8 dB there.
+     - Serious
+     - The integrating capacitors C14 and C15 grew from 1.6 to 4.5 um square.
+     - ``comp_noise``, an estimate from ``.noise``.
+   * - C14
+     - The well loop's benefit was not shown, and at 0.9 V the current without the loop rose again.
+     - Minor
+     - None needed. The 0.9 V point was a bench artefact: the failed operating point left both inputs at 13 mV. The comparator testbench now refuses inputs that start more than 10 mV from the common mode.
+     - ``comp_open_current``, ``comp_open_decision`` and ``comp_open_tail_margin`` against the loop rows, and ``make supply_sweep``.
+   * - C15
+     - Without its estimated wire loads, the schematic comparator made 3 wrong decisions at 0.88 mV at ff_hot, because LP and LN load the TAILB NAND unequally.
+     - Minor
+     - The drawn core gives LP and LN near-equal wiring (1.3 fF apart) and D1 and D2 9.8 fF each.
+     - ``comp_sign`` on the extracted core.
+

@@ -2,18 +2,7 @@
 
 source [file join [file dirname [info script]] .. benches linearity.tcl]
 
-set passed 0
-set failed 0
-
-proc check {name condition} {
-    if {[uplevel 1 [list expr $condition]]} {
-        incr ::passed
-        puts "pass  $name"
-    } else {
-        incr ::failed
-        puts "FAIL  $name"
-    }
-}
+source [file join [file dirname [info script]] check.tcl]
 
 proc near {a b} {expr {abs($a - $b) < 1e-9}}
 

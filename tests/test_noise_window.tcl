@@ -4,18 +4,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. benches noise_window.tcl]
 set cases [file join $here cases noise_window]
 
-set passed 0
-set failed 0
-
-proc check {name condition} {
-    if {[uplevel 1 [list expr $condition]]} {
-        incr ::passed
-        puts "pass  $name"
-    } else {
-        incr ::failed
-        puts "FAIL  $name"
-    }
-}
+source [file join [file dirname [info script]] check.tcl]
 
 proc within {value expected tolerance} {
     expr {abs($value / $expected - 1) < $tolerance}

@@ -4,18 +4,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. benches supply_sweep.tcl]
 set cases [file join $here cases supply_sweep]
 
-set passed 0
-set failed 0
-
-proc check {name condition} {
-    if {[uplevel 1 [list expr $condition]]} {
-        incr ::passed
-        puts "pass  $name"
-    } else {
-        incr ::failed
-        puts "FAIL  $name"
-    }
-}
+source [file join [file dirname [info script]] check.tcl]
 
 proc read_case {name} {
     set file [open [file join $::cases $name]]

@@ -4,18 +4,7 @@ set root [file join [file dirname [info script]] ..]
 set script [file join $root benches well_settle.tcl]
 set cases [file join $root tests cases well_settle]
 
-set passed 0
-set failed 0
-
-proc check {name condition} {
-    if {[uplevel 1 [list expr $condition]]} {
-        incr ::passed
-        puts "pass  $name"
-    } else {
-        incr ::failed
-        puts "FAIL  $name"
-    }
-}
+source [file join [file dirname [info script]] check.tcl]
 
 # Run the script on one case and return its exit code and its settle_us figures in order
 proc run_case {name} {

@@ -28,37 +28,49 @@ Its aim is a small spread over corners rather than peak figures. The comparator'
 
 ## Results
 
-All figures come from one sign-off run (`make test` on a clean clone, 14 minutes on 8 cores), on the schematics with estimated wire loads. Nothing is extracted yet, and the rows that the specification judges on the model are not built.
+All figures come from one sign-off run (`make test` on a clean clone, 12.6 minutes on 8 cores). The comparator core is drawn, so every testbench simulates its extraction (capacitance only). The sampler, DAC and test mux stay schematics with estimated wire loads. The rows that the specification judges on the model are not built.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| INL of eight DC inputs, endpoint fit (LSB) | at most 2 | 0.86 | 0.00 | 0.43 |
-| Offset before trim (LSB) | reported | -0.5 | 0.0 | 0.0 |
-| Gain error before trim (%) | reported | 1.91 | 1.81 | 2.02 |
-| VDDA power at 100 kS/s (uW) | at most 8 at tt (4 stretch) | 2.52 | 2.31 | 7.67 |
-| VREF power at 100 kS/s (uW) | reported | 0.37 | 0.34 | 0.45 |
-| Comparator first-stage current, 5 mismatch samples (uA) | within 15% of tt | 0.489 to 0.506 | 0.482 to 0.501 | 0.479 to 0.495 |
-| Well loop phase margin, least (deg) | at least 55 | 74.3 | 67.1 | 85.1 |
-| Well settling after enable, longest (us) | at most 50 | 32.4 | 38.4 | 26.5 |
-| Railed well error, test pin idle and selected (mV) | at most 10 | 0.64 | 2.35 | 7.02 |
-| Railed well error, 5 mismatch samples (mV) | at most 10 | 5.09 | 4.60 | 8.50 |
-| Test pin error against NWELL (mV) | at most 5 | 0.08 | 0.28 | 0.05 |
+| INL of eight DC inputs, endpoint fit (LSB) | at most 2 | 0.71 | 0.86 | 0.57 |
+| INL, 3 mismatch samples (LSB) | at most 2 | 0.57 to 0.86 | | |
+| Offset before trim (LSB) | reported | 0.0 | -0.5 | -0.5 |
+| Gain error before trim (%) | reported | 2.23 | 2.12 | 2.33 |
+| VDDA power at 100 kS/s (uW) | at most 8 at tt (4 stretch) | 2.84 | 2.19 | 3.94 |
+| Comparator first-stage current, 5 mismatch samples (uA) | within 15% of tt | 0.495 to 0.520 | 0.480 to 0.510 | 0.504 to 0.526 |
+| Comparator input noise, estimate from .noise (uV rms) | | 227 | 166 | 305 |
+| Well loop phase margin, least (deg) | at least 55 | 71.1 | 70.9 | 80.0 |
+| Well settling after enable, longest (us) | at most 50 | 33.4 | 38.8 | 29.4 |
+| Well settling, 5 mismatch samples (us) | at most 50 | | 37.6 to 40.7 | |
+| Railed well error, test pin idle and selected (mV) | at most 10 | 2.81 | 3.91 | 7.39 |
+| Railed well error, 5 mismatch samples (mV) | at most 10 | 8.57 | 9.49 | 7.41 |
+| Test pin error against NWELL (mV) | at most 5 | 0.07 | 0.28 | 0.05 |
 | SNDR at -0.5 dBFS (dB) | at least 56 | not built | not built | not built |
 | Model against transistor codes (LSB) | at most 1 | not built | not built | not built |
 
-The datasheet is `doc/datasheet.md`. The comparator current spreads from -3.8% to +1.5% of its typical value (0.498 uA). The controller's testbench, reset test and flow rows are not built yet. `signoff/pending` lists every open item with its reason.
+The comparator current spreads from -4.8% to +4.4% of its typical value (0.504 uA). The drawn core passes the kit's DRC with no error and matches its schematic in LVS, and its own configuration, `signoff/eurysar_core.toml`, signs it off. The datasheet is `doc/datasheet.md`, the crossings of the ranges are in `doc/crossings.md`, and `signoff/pending` lists every open item with its reason.
+
+The sign-off run took 4,349 CPU-seconds for `signoff/eurysar.toml` and 145 for `signoff/eurysar_core.toml`, about 75 CPU-minutes in all, measured while a second job shared the machine. `make test` prints both figures.
 
 ## Using it
 
 The project needs the `signoff` command, which judges every figure against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason.
 
-It also needs ngspice with XSPICE and d_cosim, xschem, Verilator, Tcl 8.6 and the IHP SG13G2 PDK under `$PDK_ROOT`.
+It also needs ngspice with XSPICE and d_cosim, xschem, Magic, KLayout, Verilator, Tcl 8.6, GNU time and the IHP SG13G2 PDK under `$PDK_ROOT`.
 
-To convert the eight DC inputs at the typical corner and print the codes:
+To convert the eight DC inputs at the typical corner and print the codes (about 5 minutes on one core):
 
 ```
 make convert
 ```
+
+To run one testbench at one corner while you design:
+
+```
+make sim BENCH=comparator CORNER=ss_cold
+```
+
+Longer runs stay outside CI: `make dc_mismatch` (DC linearity with mismatch at ss_cold and ff_hot), `make supply_sweep` (the lowest supply that holds the comparator current at ss_cold, with and without the well loop), `make crossings` (each block's shortest testbench at the crossings of the ranges, written to `doc/crossings.md`) and `make plots` (the layout picture).
 
 To build everything and run the tests and the whole sign-off:
 
@@ -66,13 +78,14 @@ To build everything and run the tests and the whole sign-off:
 make test
 ```
 
-`make test` netlists the schematics with xschem, verilates the controller for d_cosim, runs the project's own tests (`tests/`) and then `signoff run signoff/eurysar.toml`, and prints `signoff/pending`.
+`make test` netlists the schematics with xschem, draws the comparator core with Magic, verilates the controller for d_cosim, runs the project's own tests (`tests/`), then `signoff run` on `signoff/eurysar.toml` and `signoff/eurysar_core.toml`, and prints `signoff/pending`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | Schematics and symbols of every block, with the reasons for sizes beside the devices |
+| `layout/` | Magic Tcl script that draws the comparator core |
 | `rtl/` | The controller, its d_cosim wrapper and the SPICE subcircuit that runs it |
 | `benches/` | ngspice testbenches and the Tcl scripts that compute figures from them |
 | `signoff/` | The sign-off configuration, the specification's limits and the pending list |

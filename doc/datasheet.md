@@ -2,7 +2,7 @@
 
 eurysar is a 10-bit, 100 kS/s fully differential SAR ADC hard macro for IHP SG13G2. It samples each input on the top plate of a split-capacitor DAC through a bootstrapped NMOS T-switch, compares the two top plates with a double-tail dynamic comparator, and resolves one bit per clock cycle under a synchronous controller. The comparator's PMOS devices share one n-well, NWELL, whose voltage is set by a replica loop so that the comparator's tail keeps its headroom over process, supply and temperature without a bias margin or a trim.
 
-This release is a schematic-level first cut. Every figure below comes from ngspice on the schematics with estimated wire loads, not from an extracted layout, and the dynamic figures (SNDR) are not available yet because the real-number model is not built.
+In this release the comparator core (the comparator with its well bias) is drawn, and every figure that involves it comes from its extracted layout (capacitance only). The sampler, the DAC and the test mux are schematics with estimated wire loads. The dynamic figures (SNDR) are budget estimates only, because the real-number model is not built yet.
 
 ## Pins
 
@@ -42,38 +42,88 @@ After EN rises, the controller converts but holds DVALID low for 128 cycles, unt
 
 ## Performance
 
-All figures are from the sign-off run of `make test` on a clean clone, on the schematics with estimated wire loads (ngspice, transistors). The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, passives wcs) and ff_hot (1.32 V, 90 C, passives bcs).
+All figures are from the sign-off run of `make test` on a clean clone (ngspice, transistors). The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, passives wcs) and ff_hot (1.32 V, 90 C, passives bcs). The view column says which netlists the testbench used: *extracted* where only the drawn core is involved, *extracted and schematic* where the core's extraction runs beside schematic blocks.
 
-| Parameter | Condition | tt | ss_cold | ff_hot | Limit |
-|---|---|---|---|---|---|
-| INL, eight DC inputs (LSB) | endpoint fit, -0.84 to 0.84 V | 0.86 | 0.00 | 0.43 | at most 2 |
-| Offset (LSB) | before trim | -0.5 | 0.0 | 0.0 | |
-| Gain error (%) | before trim | 1.91 | 1.81 | 2.02 | |
-| VDDA power (uW) | 100 kS/s | 2.52 | 2.31 | 7.67 | at most 8 at tt |
-| VREF power (uW) | 100 kS/s | 0.37 | 0.34 | 0.45 | |
-| Comparator first-stage current (uA) | 5 mismatch samples | 0.489 to 0.506 | 0.482 to 0.501 | 0.479 to 0.495 | within 15% of tt |
-| Comparator decision time (ns) | 0.88 mV input | 22.2 | 29.3 | 15.5 | at most 312 |
-| Well loop phase margin (deg) | least over points and loops | 74.3 | 67.1 | 85.1 | at least 55 |
-| Well settling (us) | from EN to within 1 mV | 32.4 | 38.4 | 26.5 | at most 50 |
-| Railed well error (mV) | pin idle and selected | 0.64 | 2.35 | 7.02 | at most 10 |
-| Railed well error (mV) | 5 mismatch samples | 5.09 | 4.60 | 8.50 | at most 10 |
-| Test pin error (mV) | 10 MOhm and 20 pF load | 0.08 | 0.28 | 0.05 | at most 5 |
-| NWELL shift with the pin selected (mV) | | -25.9 | -0.1 | -2.2 | |
-| Hold droop (LSB) | 6.25 us, inputs at 25 mV and 0.875 V | 0.002 | 0.003 | 0.133 | at most 0.25 |
-| Top-plate parasitic (%) | against 64 Cu | 1.78 | 1.46 | 2.19 | at most 4 |
+| Parameter | Condition | View | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|---|---|
+| INL, eight DC inputs (LSB) | endpoint fit, -0.84 to 0.84 V | extracted and schematic | 0.71 | 0.86 | 0.57 | at most 2 |
+| INL with mismatch (LSB) | 3 samples | extracted and schematic | 0.57 to 0.86 | | | at most 2 |
+| Offset (LSB) | before trim | extracted and schematic | 0.0 | -0.5 | -0.5 | |
+| Gain error (%) | before trim | extracted and schematic | 2.23 | 2.12 | 2.33 | |
+| VDDA power (uW) | 100 kS/s | extracted and schematic | 2.84 | 2.19 | 3.94 | at most 8 at tt |
+| Comparator first-stage current (uA) | 5 mismatch samples | extracted | 0.495 to 0.520 | 0.480 to 0.510 | 0.504 to 0.526 | within 15% of tt |
+| Comparator decision time (ns) | 0.88 mV input | extracted | 94.0 | 123.1 | 68.4 | at most 312 |
+| Comparator input noise (uV rms) | estimate from .noise | extracted | 227 | 166 | 305 | |
+| Tail margin over saturation (mV) | during integration | extracted | 266 | 109 | 412 | at least 0 |
+| Well loop phase margin (deg) | least over points and loops, pin idle and selected | extracted and schematic | 71.1 | 70.9 | 80.0 | at least 55 |
+| Well settling (us) | from EN to within 1 mV, ripple included | extracted and schematic | 33.4 | 38.8 | 29.4 | at most 50 |
+| Well settling (us) | 5 mismatch samples | extracted and schematic | | 37.6 to 40.7 | | at most 50 |
+| Railed well error (mV) | pin idle and selected | extracted and schematic | 2.81 | 3.91 | 7.39 | at most 10 |
+| Railed well error (mV) | 5 mismatch samples | extracted and schematic | 8.57 | 9.49 | 7.41 | at most 10 |
+| Test pin error (mV) | 10 MOhm and 20 pF load | extracted and schematic | 0.07 | 0.28 | 0.05 | at most 5 |
+| Hold droop (LSB) | 6.25 us, inputs at 25 mV and 0.875 V, comparator clocking | extracted and schematic | 0.001 | 0.005 | 0.164 | at most 0.25 |
+| Top-plate parasitic (%) | against 64 Cu | schematic | 1.78 | 1.46 | 2.19 | at most 4 |
 
-At tt the well regulates and the railed-well figure comes from IREF stepped up until the clamp holds the well. At ss_cold the well rests at the clamp and at ff_hot at the supply. Only the typical power is specified. The ff_hot figure has not been broken down by block yet.
+At tt the well regulates, and the railed-well figure comes from IREF stepped up until the clamp holds the well. At ss_cold the well rests at the clamp and at ff_hot at the supply. Only the typical power is specified. With the mismatch samples at ss_cold and ff_hot of `make dc_mismatch`, the INL stays between 0.57 and 0.86 LSB and the offset between -4 and +1 LSB (5 of 6 runs, because one ss_cold sample stopped with a timestep too small).
 
 ![DC transfer and deviation from the endpoint line at each corner](plots/transfer.png)
 
-The plot is made by `doc/plots/transfer.tcl` from the adc_dc run logs of the sign-off run named above.
+The transfer plot is made by `doc/plots/transfer.tcl` from the adc_dc run logs of the first schematic release and has not been redrawn from the extracted runs.
+
+## Power by block
+
+After a ramped power-up with EN high, the clock stopped and TEST_SEL low (`idle` testbench):
+
+| Block | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Both samplers (uA) | 0.0013 | 0.0003 | 0.022 |
+| Both DACs (uA) | 0.0003 | 0.0000 | 0.031 |
+| Comparator core with the well bias (uA) | 2.14 | 1.85 | 2.56 |
+| Test mux (uA) | 0.0015 | 0.0001 | 0.047 |
+| VDDA power (uW) | 2.57 | 2.00 | 3.51 |
+
+The well bias takes almost all of it. The plan puts the replica, OTA, reference and clamp at 1.8 uW of the 3.0 uW budget, which is the price of the loop. The logic power is not available until the controller is routed.
+
+## SNDR budget
+
+The real-number model is not built, so the SNDR is a budget. It adds the error powers in LSB² against a -0.5 dBFS sine (116,800 LSB²), with the comparator noise and the droop from the runs above and the DAC term from the kit's cap_cmim mismatch (1% divided by the square root of the area in um² for each instance, the 90th percentile of 2000 draws).
+
+| Term (LSB²) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Quantization | 0.0833 | 0.0833 | 0.0833 |
+| Comparator noise, estimate from .noise | 0.0167 | 0.0090 | 0.0301 |
+| Sampling kT/C, 1.6 pF a side | 0.0017 | 0.0013 | 0.0020 |
+| DAC mismatch | 0.0140 | 0.0140 | 0.0140 |
+| Hold droop, taken as uniform | 0.0000 | 0.0000 | 0.0089 |
+| SNDR (dB) | 60.0 | 60.4 | 59.3 |
+
+The comparator noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the `comp_noise` testbench holds a second copy of the core at the operating point that it passes halfway through the integration window and integrates its `.noise` over that window. The window is timed on a 20 mV decision, which is shorter than at small inputs, so the estimate errs high. Latch noise is not included.
+
+## What the well loop buys
+
+The comparator testbench runs once with EN high and once with EN low, where the well rests at VDDA:
+
+| Corner | Current, loop / VDDA (uA) | Decision time, loop / VDDA (ns) | Tail margin, loop / VDDA (mV) |
+|---|---|---|---|
+| tt | 0.504 / 0.500 | 94.0 / 95.9 | 266 / 236 |
+| ss_cold | 0.490 / 0.483 | 123.1 / 127.4 | 109 / 56 |
+| ff_hot | 0.512 / 0.512 | 68.4 / 68.4 | 412 / 412 |
+
+At ff_hot the well rests at VDDA either way. At ss_cold the loop holds the well at its clamp and doubles the tail's margin over saturation. The current holds the specification's band at all three corners without the loop, so the loop buys supply headroom rather than the corner figures. At ss, -40 C, `make supply_sweep` on the schematic core found the current within 15% of typical down to 0.975 V with the well at VDDA and down to 0.90 V with the loop. Without the loop you would need about 75 mV more supply, or a bias margin, for the same spread.
+
+## Layout
+
+![Comparator core layout](plots/layout.png)
+
+The comparator core is 194.7 x 130.3 um (25,377 um²). The input pair is common-centroid with dummies and the replica's pair sits beside it in the same NWELL. The tail and the mirror diode are interleaved. The picture is made by `make plots`.
 
 ## Well bias and test pin
 
-The well loop regulates near the typical corner, rests at VDDA at fast and hot corners and rests at the clamp, VDDA - (4/9)·VREF, at slow and cold ones. Setting TEST_SEL high routes NWELL to TEST_OUT. Note that the 10 MOhm test load draws current from the well, so a regulating well moves by up to a few tens of mV while the pin is selected (`nwell_shift_mv` in the table). A railed well stays within the rail limit with the pin selected. Keep TEST_SEL static during conversions.
+The well loop regulates near the typical corner, rests at VDDA at fast and hot corners and rests at the clamp, VDDA - (4/9)·VREF, at slow and cold ones. Setting TEST_SEL high routes NWELL to TEST_OUT. Note that the 10 MOhm test load draws current from the well, so a regulating well moves by up to a few tens of mV while the pin is selected (-27.7 mV at tt, -0.1 mV at ss_cold and -2.3 mV at ff_hot in the `test_mux` testbench). A railed well stays within the rail limit with the pin selected. Keep TEST_SEL static during conversions.
 
 ## Limitations of this release
 
-- The comparator core is not drawn yet, so no figure is from an extracted layout.
-- SNDR, the model agreement and the controller's flow, slack and testbenches are not available yet.
+- The sampler, the DAC and the test mux are schematics with estimated wire loads.
+- SNDR is a budget, and the model agreement and the controller's flow, slack and testbenches are not available yet.
+- One extracted ss_cold mismatch sample settles in 40.7 us, inside the 50 us limit but past the loop's own 40 us aim.
 - The list of open items, with reasons, is `signoff/pending`.
