@@ -28,7 +28,7 @@ Its aim is a small spread over corners rather than peak figures. The comparator'
 
 ## Results
 
-All figures come from one sign-off run (`make test` on a clean clone, 12.6 minutes on 8 cores). The comparator core is drawn, so every testbench simulates its extraction (capacitance only). The sampler, DAC and test mux stay schematics with estimated wire loads. The rows that the specification judges on the model are not built.
+All figures come from one sign-off run (`make test` on a clean clone, 12.4 minutes on 8 cores). The comparator core is drawn, so every testbench simulates its extraction (capacitance only). The sampler, DAC and test mux stay schematics with estimated wire loads. The rows that the specification judges on the model are not built.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -50,7 +50,7 @@ All figures come from one sign-off run (`make test` on a clean clone, 12.6 minut
 
 The comparator current spreads from -4.8% to +4.4% of its typical value (0.504 uA). The drawn core passes the kit's DRC with no error and matches its schematic in LVS, and its own configuration, `signoff/eurysar_core.toml`, signs it off. The datasheet is `doc/datasheet.md`, the crossings of the ranges are in `doc/crossings.md`, and `signoff/pending` lists every open item with its reason.
 
-The sign-off run took 4,349 CPU-seconds for `signoff/eurysar.toml` and 145 for `signoff/eurysar_core.toml`, about 75 CPU-minutes in all, measured while a second job shared the machine. `make test` prints both figures.
+The sign-off run took 4,501 CPU-seconds for `signoff/eurysar.toml` and 148 for `signoff/eurysar_core.toml`, about 77 CPU-minutes in all, which is over the 60 CPU-minutes that CI is budgeted for. The six whole-converter runs take 34 of them. `make test` prints both figures.
 
 ## Using it
 
