@@ -1,13 +1,15 @@
 comparator testbench
 
-* feed the supplies, the reference and IREF
-* Give IREF the pin's capacitance, because a bare current source leaves the node with almost none
-* and the time step collapses there when the comparator's clock kicks VBP.
 * With loop = 0, EN is low and the well sits at VDDA, which shows what the well loop buys.
 .param loop = 1
+
 * Shunt every node with 1 TOhm, at most 1 pA a node, because Newton otherwise fails in
 * some latch regenerations once the step is no longer bound to 0.2 ns.
 .option rshunt=1e12
+
+* feed the supplies, the reference and IREF
+* Give IREF the pin's capacitance, because a bare current source leaves the node with almost none
+* and the time step collapses there when the comparator's clock kicks VBP.
 vdda vdda 0 {vdd}
 vss vss 0 0
 vref vref_src 0 {vref}
@@ -55,7 +57,7 @@ xdut inp inn clk outp outn vcm vref iref en nwell nwell ref_gate ref_gate clamp_
 coutp outp 0 5f
 coutn outn 0 5f
 
-* start from the operating point with EN high, so that the well has settled before the first edge
+* start from the operating point, so that the well has settled before the first edge
 .control
 set num_threads=1
 save v(clk) v(outp) v(outn) v(inp) v(inn) v(vcmin) v(nwell) v(vdda) v(vtail) v(xdut.x1.ts) v(tail_vdsat) i(vtail)
