@@ -8,7 +8,7 @@ CONFIG := signoff/eurysar.toml
 BENCH ?= comparator
 CORNER ?= tt
 
-.PHONY: all netlists cosim gds plots convert sim dc_mismatch supply_sweep crossings unit test signoff clean
+.PHONY: all netlists cosim gds plots convert sim flow dc_mismatch supply_sweep crossings unit test signoff clean
 
 all: netlists cosim gds
 
@@ -74,6 +74,11 @@ convert: all
 # make sim BENCH=comparator CORNER=ss_cold
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)/$(CORNER)
+
+# Take the controller through the stock flow and time it, while designing.
+# Every product and report stays in build/flow.
+flow:
+	tclsh benches/sar_flow.tcl
 
 # Convert the eight DC inputs with three mismatch samples at the extremes, outside CI
 dc_mismatch: all
