@@ -12,7 +12,7 @@ namespace eval flow_reports {
     }
 
     proc number {value what} {
-        if {![string is double -strict $value]} {
+        if {![string is double -strict $value] || [string match -nocase *inf* $value] || [string match -nocase *nan* $value]} {
             error "$what is not a number: '$value'"
         }
         return $value

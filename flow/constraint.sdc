@@ -79,8 +79,9 @@ set_load 0.05 [get_ports {sample comp_clk}]
 set_input_delay -clock clk -max 300.0 [get_ports comp]
 set_input_delay -clock clk -min 0.0 [get_ports comp]
 
-# Every output moves on the falling edge and must settle within 12.5 ns,
-# because the DACs and the sampler use the rest of the low phase.
+# Every output moves on the falling edge and must settle within 12.5 ns.
+# The DACs and the sampler use the rest of the low phase, and the chip
+# reads DOUT and DVALID on the rising edge.
 set outputs [get_ports {sample dac_p[*] dac_n[*] dout[*] dvalid}]
 set_output_delay -clock clk -max [expr {$half_period - 12.5}] $outputs
 set_output_delay -clock clk -min 0.0 $outputs
