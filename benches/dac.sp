@@ -92,7 +92,7 @@ set num_threads=1
 let lsb = 0.9 / 512
 save v(topp) v(topn) v(xdp.sub) v(xdn.sub)
 echo "dac: transient over 27 codes"
-tran 1n 20.250u uic
+tran 1n 20.250u 0 10n uic
 
 * sub-node range over both DACs
 meas tran low_p min v(xdp.sub) > /dev/null

@@ -59,7 +59,7 @@ save v(vdda) v(inp) v(inn) v(topp) v(topn) v(vcm)
 + v(xsn.boost_top) v(xsn.boost_bottom) v(xsn.gate) v(xsn.gate_low) v(xsn.pgate) v(xsn.mid)
 + v(xsn.stack1) v(xsn.stack2) v(xsn.hold) v(xsn.track) v(xsn.hold_late)
 echo "sampler: transient over four conversions"
-tran 1n 39u uic
+tran 1n 39u 0 20n uic
 
 * tracking error at the end of the window after the full-scale step
 meas tran top_p_end find v(topp) at=12.5u > /dev/null

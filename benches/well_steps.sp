@@ -72,8 +72,8 @@ foreach job $settlepoints
   alter @vvref[dc] = $vqs[$job]
   echo "well: enable step at VREF = $vqs[$job] V, well aimed at the $pointname point"
 
-  * Bound the step at 5 ns, because with 10 ns one ss_cold mismatch sample stops at its first decision.
-  tran 12.5n 57.5u 0 5n
+  * Bound the step at 50 ns only, because the breakpoints already hold it short through each decision.
+  tran 12.5n 57.5u 0 50n
   let tend = time[length(time) - 1]
   if tend < 57.4e-6
     echo "settle_us skipped at the $pointname point: the transient stopped at $&tend s"

@@ -1,0 +1,37 @@
+# CI CPU time
+
+The sign-off runs of CI took 4,758 CPU-seconds (79 CPU-minutes) against a budget of 60. The six adc_dc runs of the whole converter took about 34 of them and the three well benches about 28.
+
+## Where adc_dc spends its time
+
+A 30 us window of adc_dc at tt (`rusage all`, one run on a quiet machine) took 65 s for 12,331 time points and 39,359 Newton iterations on 1,714 equations. Of that, 56 s (86%) was device load, so the cost is the 278 MOS devices evaluated at every iteration, not the matrix. The time points cluster at the clock edges: per 625 ns cycle about 60 fall in the 25 ns after the rising edge, 54 around the comparator's decision and 87 in the 25 ns after the falling edge, where the controller moves the DAC and the comparator resets. The quiet parts of the cycle already take steps near the 200 ns bound.
+
+The run must cover 162.5 us, because the controller holds DVALID low for 128 cycles after EN and the eight codes follow. So only fewer points per cycle, or cheaper points, can save time.
+
+## Solver settings tried on adc_dc
+
+Each setting was added to the deck's own `.option` line and run with `signoff sim`.
+
+| Setting | Result |
+|---|---|
+| reltol=1e-3 | Half the time, but the matched tt run stopped with a timestep too small at 119.5 us and two of three tt mismatch samples at 76 and 79 us |
+| KLU | 25% less CPU, but tt mismatch sample 2 stopped at 30.7 us |
+| reltol=1e-3 with KLU | Three of four tt runs stopped |
+| trapezoidal | 23% fewer points and the same codes in all four tt runs, but ss_cold stopped at 18.9 us |
+| trtol=14, minbreak=20p | The same number of points |
+| chgtol=1e-16 | 2.4 times the points |
+| reltol=1e-3 with trtol=1 | 6,715 points in the 30 us window, but the whole tt run stopped at 119.5 us and ss_cold at 8.2 us |
+
+Every stop fell inside a latch regeneration, so the deck keeps gear integration with the configuration's reltol of 1e-4 and the 200 ns bound.
+
+## Well benches
+
+The enable steps force breakpoints through each decision and used a 5 ns bound. Without the breakpoints, a 50 ns bound stopped at 3 to 4 us at ss_cold, and so did the trapezoidal method, tighter abstol and vntol, and a 100 nF bench capacitor on VREF. chgtol=1e-16 and trtol=1 each carried that run through with the same settling time (38.75 us against 38.76 us), at 138 and 94 CPU-seconds. With the breakpoints kept and the bound raised to 50 ns, the five ss_cold mismatch samples of well_settle gave exactly the figures of the 5 ns runs (37.55 to 40.68 us) in 90 CPU-seconds a run, against about 130. The rail transients with a 10 ns bound in place of 2 ns gave the same rails and took the same time, so they were left as they were.
+
+## Block benches
+
+| Bench | Change | CPU at ff_hot | Figures at ff_hot |
+|---|---|---|---|
+| sampler | 1 ns bound to 20 ns | 70 to 7.6 s | droop 0.1331 to 0.1312 LSB, junction and tracking unchanged |
+| dac | 1 ns bound to 10 ns | 42 to 9.9 s | unchanged to four digits |
+| hold | 10 ns bound to 50 ns | 42 s (56 s a run in the last CI run, loaded) | droop 0.1628 LSB against 0.164 LSB before |
