@@ -1,0 +1,420 @@
+# Block runs and parameters of the converter model
+
+source [file join [file dirname [info script]] noise_window.tcl]
+
+namespace eval blocks {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    variable model_files {model/parameters.sv model/sampler.sv model/dac.sv model/comparator.sv
+        model/eurysar_model.sv rtl/sar_ctrl.sv}
+}
+
+proc blocks::read_file {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc blocks::is_number {text} {
+    variable number
+    return [regexp "^$number\$" $text]
+}
+
+# Lines of an ngspice log that void its results
+proc blocks::log_errors {text} {
+    set found {}
+    foreach line [split $text "\n"] {
+        if {[regexp {^\s*(Error|ERROR|Fatal)\b|error:|[Tt]imestep too small|simulation\(s\) aborted|interrupted due to error|no such vector|failed!?\s*$|Unable to open} $line]} {
+            lappend found [string trim $line]
+        }
+    }
+    return $found
+}
+
+# Write a block deck into the run folder and run it
+# The deck's title comes first, then the corner's header, the cells and the parameters. A
+# drawn core is extracted flat, so its inner nets lose their hierarchy separator, as they do
+# in signoff's own decks.
+proc blocks::simulate {folder name parameters} {
+    variable root
+    set template [split [read_file [file join $root benches $name.sp]] "\n"]
+    set netlist $::env(SIGNOFF_NETLIST)
+    set body [join [lrange $template 1 end] "\n"]
+    if {![regexp -nocase -line {^\.subckt\s+comparator\s} [read_file $netlist]]} {
+        set body [string map {xdut.x1. xdut.x1_} $body]
+    }
+    set lines [list [lindex $template 0] ".include \"$::env(SIGNOFF_HEADER)\"" ".include \"$netlist\""]
+    dict for {key value} $parameters {
+        lappend lines ".param $key=$value"
+    }
+    lappend lines $body
+    set deck [file join $folder $name.sp]
+    set channel [open $deck w]
+    puts $channel [join $lines "\n"]
+    close $channel
+
+    set log [file join $folder $name.log]
+    set status [catch {exec -ignorestderr sh -c "cd '$folder' && exec ngspice -b $name.sp >$name.log 2>&1"} message]
+    set text [expr {[file exists $log] ? [read_file $log] : ""}]
+    if {$status} {
+        error "ngspice failed on $name ($message), see $log"
+    }
+    if {[llength [set errors [log_errors $text]]]} {
+        error "ngspice reported '[lindex $errors 0]' in $name, see $log"
+    }
+    return $text
+}
+
+# Window run: integration window, the level halfway and the reset levels
+proc blocks::window_levels {text} {
+    variable number
+    set result [dict create]
+    foreach {key pattern} [list \
+            window "integration window ($number) s" \
+            level "integrating nodes at ($number) V halfway" \
+            source_level "reset levels: common source ($number) V" \
+            well_level "reset levels: common source $number V, well ($number) V"] {
+        if {![regexp $pattern $text -> value]} {
+            error "the window run gives no $key"
+        }
+        dict set result $key $value
+    }
+    if {[dict get $result window] <= 0} {
+        error "the integration window [dict get $result window] s is not positive"
+    }
+    return $result
+}
+
+# Rows of a wrdata file with a given number of numeric columns
+proc blocks::read_rows {path columns} {
+    set rows {}
+    foreach line [split [read_file $path] "\n"] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {![llength $fields]} continue
+        if {[llength $fields] != $columns} {
+            error "$path: row '$line' has [llength $fields] fields, not $columns"
+        }
+        foreach field $fields {
+            if {![is_number $field]} {
+                error "$path: row '$line' is not numeric"
+            }
+        }
+        lappend rows $fields
+    }
+    return $rows
+}
+
+# Input at which the first stage's drain currents balance, from a sweep of {input difference}
+# Exactly one crossing is accepted, because two would mean that the stage is not held in integration.
+proc blocks::balance_offset {rows} {
+    if {[llength $rows] < 3} {
+        error "the balance sweep has [llength $rows] points"
+    }
+    set crossings {}
+    for {set index 1} {$index < [llength $rows]} {incr index} {
+        lassign [lindex $rows [expr {$index - 1}]] x1 y1
+        lassign [lindex $rows $index] x2 y2
+        if {$x2 <= $x1} {
+            error "the balance sweep does not rise at point $index"
+        }
+        if {$y1 == 0} {
+            lappend crossings $x1
+        } elseif {$y1 * $y2 < 0} {
+            lappend crossings [expr {$x1 - $y1 * ($x2 - $x1) / ($y2 - $y1)}]
+        }
+    }
+    if {[llength $crossings] != 1} {
+        error "the first stage balances [llength $crossings] times in the sweep, not once"
+    }
+    return [lindex $crossings 0]
+}
+
+# Least-squares polynomial of the given order through {x y} points, lowest power first
+proc blocks::fit {points order} {
+    set size [expr {$order + 1}]
+    if {[llength $points] < $size} {
+        error "[llength $points] points cannot fit order $order"
+    }
+    set matrix {}
+    for {set row 0} {$row < $size} {incr row} {
+        set line {}
+        for {set column 0} {$column <= $size} {incr column} {
+            lappend line 0.0
+        }
+        lappend matrix $line
+    }
+    foreach point $points {
+        lassign $point x y
+        for {set row 0} {$row < $size} {incr row} {
+            for {set column 0} {$column < $size} {incr column} {
+                lset matrix $row $column [expr {[lindex $matrix $row $column] + pow($x, $row + $column)}]
+            }
+            lset matrix $row $size [expr {[lindex $matrix $row $size] + $y * pow($x, $row)}]
+        }
+    }
+
+    # Solve by elimination with partial pivoting
+    for {set pivot 0} {$pivot < $size} {incr pivot} {
+        set best $pivot
+        for {set row $pivot} {$row < $size} {incr row} {
+            if {abs([lindex $matrix $row $pivot]) > abs([lindex $matrix $best $pivot])} {
+                set best $row
+            }
+        }
+        set swap [lindex $matrix $pivot]
+        lset matrix $pivot [lindex $matrix $best]
+        lset matrix $best $swap
+        set head [lindex $matrix $pivot $pivot]
+        if {abs($head) < 1e-300} {
+            error "the fit of order $order is singular"
+        }
+        for {set row 0} {$row < $size} {incr row} {
+            if {$row == $pivot} continue
+            set factor [expr {[lindex $matrix $row $pivot] / $head}]
+            for {set column $pivot} {$column <= $size} {incr column} {
+                lset matrix $row $column [expr {[lindex $matrix $row $column] - $factor * [lindex $matrix $pivot $column]}]
+            }
+        }
+    }
+    set result {}
+    for {set row 0} {$row < $size} {incr row} {
+        lappend result [expr {[lindex $matrix $row $size] / [lindex $matrix $row $row]}]
+    }
+    return $result
+}
+
+# Array run: lines "KIND SIDE INDEX [NAME VALUE]..." or "KIND SIDE INDEX VALUE", as a dict by
+# side and index of their values
+proc blocks::array_lines {text kind names} {
+    set result [dict create]
+    foreach line [split $text "\n"] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[lindex $fields 0] ne $kind} continue
+        lassign $fields - side position
+        set rest [lrange $fields 3 end]
+        set values {}
+        if {$names eq ""} {
+            set values $rest
+            set good [expr {[llength $rest] == 1}]
+        } else {
+            set good [expr {[llength $rest] == 2 * [llength $names]}]
+            foreach {name value} $rest wanted $names {
+                set good [expr {$good && $name eq $wanted}]
+                lappend values $value
+            }
+        }
+        foreach value $values {
+            set good [expr {$good && [is_number $value]}]
+        }
+        if {!$good || $side ni {p n} || ![string is integer -strict $position]} {
+            error "unreadable $kind line: [string trim $line]"
+        }
+        if {[dict exists $result $side $position]} {
+            error "$kind $side $position is given twice"
+        }
+        dict set result $side $position $values
+    }
+    return $result
+}
+
+# Sampler figures of one side: transfer, tracking residual and droop rate
+# The transfer maps the tracked level to the held one about the common mode. The residual is
+# the share of the step from the last held level that is left at the end of the window. The
+# droop rate follows the held level.
+proc blocks::sampler_side {samples vref} {
+    set vcm [expr {$vref / 2.0}]
+    set count [dict size $samples]
+    if {$count < 5} {
+        error "the sampler run gives $count conversions, not 5"
+    }
+    set transfer {}
+    set droop {}
+    set span 0.0
+    set step_error 0.0
+    set step_size 0.0
+    for {set index 0} {$index < $count} {incr index} {
+        if {![dict exists $samples $index]} {
+            error "the sampler run has no conversion $index"
+        }
+        lassign [dict get $samples $index] input error injection drift time
+        set tracked [expr {$input + $error}]
+        set held [expr {$tracked + $injection}]
+        set late [expr {$held + $drift}]
+        if {$time <= 0} {
+            error "conversion $index has a hold of $time s"
+        }
+        lappend transfer [list [expr {$tracked - $vcm}] [expr {$held - $vcm}]]
+        lappend droop [list [expr {$held - $vcm}] [expr {($late - $held) / $time}]]
+        set span [expr {max($span, abs($held - $vcm))}]
+        if {$index > 0} {
+            lassign [dict get $samples [expr {$index - 1}]] input_before error_before injection_before drift_before
+            set late_before [expr {$input_before + $error_before + $injection_before + $drift_before}]
+            set step [expr {$late_before - $input}]
+            set step_error [expr {$step_error + ($tracked - $input) * $step}]
+            set step_size [expr {$step_size + $step * $step}]
+        }
+    }
+    if {$step_size < 1e-6} {
+        error "the sampler run has no step to track"
+    }
+    set result [dict create residual [expr {$step_error / $step_size}] droop_span $span]
+    foreach coefficient [fit $transfer 3] index {0 1 2 3} {
+        dict set result gain_$index $coefficient
+    }
+    foreach coefficient [fit $droop 2] index {0 1 2} {
+        dict set result droop_$index $coefficient
+    }
+    return $result
+}
+
+# Weight of each bit on one side: its top-plate step per volt that its bottom plate moved
+# Bit 9 of the P side and bits 8 to 0 of the N side leave the mid-code by falling.
+proc blocks::dac_side {steps side vref} {
+    set result [dict create]
+    for {set bit 0} {$bit < 10} {incr bit} {
+        if {![dict exists $steps $bit]} {
+            error "the DAC run has no step for bit $bit on side $side"
+        }
+        set falls [expr {($side eq "p") == ($bit == 9)}]
+        set weight [expr {[lindex [dict get $steps $bit] 0] / ($falls ? -$vref : $vref)}]
+        if {$weight <= 0} {
+            error "bit $bit on side $side moves its top plate the wrong way ($weight)"
+        }
+        dict set result weight_$bit $weight
+    }
+    return $result
+}
+
+# Every figure of the array run, by parameter name
+proc blocks::array_figures {text vref} {
+    set samples [array_lines $text sample {input error injection droop time}]
+    set steps [array_lines $text step {}]
+    set result [dict create]
+    foreach side {p n} {
+        foreach part {samples steps} {
+            if {![dict exists [set $part] $side]} {
+                error "the array run gives no $part for side $side"
+            }
+        }
+        dict for {key value} [sampler_side [dict get $samples $side] $vref] {
+            dict set result sampler_${side}_$key $value
+        }
+        dict for {key value} [dac_side [dict get $steps $side] $side $vref] {
+            dict set result dac_${side}_$key $value
+        }
+        if {![regexp "capacitance $side ($::blocks::number)" $text -> capacitance] || $capacitance <= 0} {
+            error "the array run gives no top-plate capacitance for side $side"
+        }
+        dict set result sampler_${side}_capacitance $capacitance
+    }
+    return $result
+}
+
+# Comparator noise over the window, after checking that the kit's resistors make their noise
+proc blocks::comparator_noise {text spectrum window temperature} {
+    variable number
+    if {![regexp "check resistor ($number) Ohm" $text -> resistance]
+        || ![regexp "check resistor noise ($number) V/rtHz" $text -> density]} {
+        error "the balance run gives no resistor check"
+    }
+    set ratio [resistor_ratio $density $resistance $temperature]
+    if {$ratio < 0.8 || $ratio > 1.25} {
+        error [format "the kit resistor makes %.3g of its 4kTR noise in .noise, so no noise estimate" $ratio]
+    }
+    return [input_noise [read_spectrum $spectrum] $window]
+}
+
+proc blocks::write_parameters {path parameters} {
+    set channel [open $path w]
+    foreach key [lsort [dict keys $parameters]] {
+        puts $channel [format "%s %.12g" $key [dict get $parameters $key]]
+    }
+    close $channel
+}
+
+# Compile the model with a testbench and run it in the folder
+proc blocks::run_model {folder testbench arguments} {
+    variable root
+    variable model_files
+    set sources {}
+    foreach file [concat $model_files [list $testbench]] {
+        lappend sources [file join $root $file]
+    }
+    set name [file rootname [file tail $testbench]]
+    set binary [file join $folder $name.vvp]
+    if {[catch {exec iverilog -g2012 -o $binary {*}$sources 2>@1} message]} {
+        error "iverilog failed on $testbench: $message"
+    }
+    if {[catch {exec sh -c "cd '$folder' && exec vvp -n '$binary' $arguments 2>&1"} output]} {
+        error "the model run $name failed: $output"
+    }
+    if {[regexp -line {^(FATAL|ERROR|.*\$fatal).*} $output line]} {
+        error "the model run $name stopped: $line"
+    }
+    return $output
+}
+
+# Error power of each cause in LSB² against the sine, from the parameters alone
+# Noise adds the comparator's estimate and kT/C of both sides. Mismatch is the DAC's deviation
+# at each code from its best line, and distortion the samplers' transfer and their droop over
+# the whole hold as if the plates stayed at the input, less the best line, so it is an upper
+# bound. Gain and offset errors make no error power.
+proc blocks::terms {parameters vref amplitude samples cycles hold} {
+    set lsb [expr {2.0 * $vref / 1024}]
+    set p $parameters
+    set kt_c 0.0
+    foreach side {p n} {
+        set kt_c [expr {$kt_c + 1.380649e-23 * [dict get $p temperature_k] / [dict get $p sampler_${side}_capacitance]}]
+    }
+    set noise [expr {([dict get $p comparator_noise] ** 2 + $kt_c) / $lsb / $lsb}]
+
+    # DAC level of every code, from the differential weight of each bit
+    set levels {}
+    for {set code 0} {$code < 1024} {incr code} {
+        set level 0.0
+        for {set bit 0} {$bit < 10} {incr bit} {
+            set weight [expr {[dict get $p dac_p_weight_$bit] + [dict get $p dac_n_weight_$bit]}]
+            set away [expr {(($code >> $bit) & 1) - ($bit == 9 ? 0 : 1)}]
+            set level [expr {$level + $weight * $away * $vref / $lsb}]
+        }
+        lappend levels $level
+    }
+
+    # Visit the codes and levels of the sine
+    set pi [expr {acos(-1)}]
+    set dac_points {}
+    set sampler_points {}
+    for {set index 0} {$index < $samples} {incr index} {
+        set input [expr {$amplitude * sin(2 * $pi * $cycles * $index / $samples + 0.3)}]
+        set code [expr {min(1023, max(0, int(floor(512 + $input / $lsb))))}]
+        lappend dac_points [list $code [lindex $levels $code]]
+        set held 0.0
+        foreach side {p n} sign {1 -1} {
+            set x [expr {$sign * $input / 2}]
+            set transfer 0.0
+            for {set k 0} {$k < 4} {incr k} {
+                set transfer [expr {$transfer + [dict get $p sampler_${side}_gain_$k] * $x ** $k}]
+            }
+            set rate 0.0
+            for {set k 0} {$k < 3} {incr k} {
+                set rate [expr {$rate + [dict get $p sampler_${side}_droop_$k] * $x ** $k}]
+            }
+            set held [expr {$held + $sign * ($transfer + $rate * $hold)}]
+        }
+        lappend sampler_points [list $input [expr {$held / $lsb}]]
+    }
+    return [dict create quantization [expr {1.0 / 12}] noise $noise \
+        mismatch [residual_power $dac_points] distortion [residual_power $sampler_points]]
+}
+
+# Mean square of the points' distance from their least-squares line
+proc blocks::residual_power {points} {
+    lassign [fit $points 1] offset slope
+    set total 0.0
+    foreach point $points {
+        lassign $point x y
+        set total [expr {$total + ($y - $offset - $slope * $x) ** 2}]
+    }
+    return [expr {$total / [llength $points]}]
+}
