@@ -4,7 +4,9 @@ eurysar model block run: sampler transfer, hold droop and DAC bit weights
 
 * The default gmin of 1 pS drains the held top plates by tens of pA, more than
 * the leakage that this run measures, so it is lowered.
-.option gmin=1e-15
+* The tolerance is relaxed to 1e-3, which takes about 40% off the run. At tt it moved every
+* step, injection and droop by less than 10 uV (0.006 LSB) against the 1e-4 of the other benches.
+.option gmin=1e-15 reltol=1e-3
 
 * supplies and reference, ramped up in 0.15 us before the first window
 * The transient starts from every node at 0 V with uic, because the held top plates and
@@ -48,55 +50,57 @@ Vinn inn_source 0 pwl(0 0 {ramp} {vref-level0}
 + {w2+move} {vref-level2} {w2+move+rise} {vref-level3} {w3+move} {vref-level3} {w3+move+rise} {vref-level4})
 Rinn inn_source inn 1k
 
-* bit steps after the last droop window, one bit a 0.625 us step in the order of a conversion
-* Bit 9 leaves the mid-code first and every other bit then joins it, so that the top plates walk
-* as in a conversion. The N side mirrors the P side.
+* bit weights after the last droop window, from small steps at the top plates' own level
+* State A of bit K has bit K set and the bits below it clear, state B the other way round,
+* with bit 9 as in the mid-code above them, so that the step from A to B is the bit's error
+* against the bits below it and the top plate hardly moves. Bit 0 is stepped on its own. This
+* keeps the top-plate parasitic, whose gate capacitance bends with the level, out of the weights.
+* The N side mirrors the P side. The states are, one a slot: A and B of bits 1 to 8, bit 0
+* set over the mid-code, the mid-code (A of bit 9) and B of bit 9.
 .param bits = {w4+frame} slot = 625n
-.param tbit9 = {bits} tbit8 = {bits+slot} tbit7 = {bits+2*slot} tbit6 = {bits+3*slot} tbit5 = {bits+4*slot}
-.param tbit4 = {bits+5*slot} tbit3 = {bits+6*slot} tbit2 = {bits+7*slot} tbit1 = {bits+8*slot} tbit0 = {bits+9*slot}
-Vp9 dp9_source 0 pwl(0 0 {ramp} {vdd} {tbit9} {vdd} {tbit9+bit_rise} 0)
+Vp9 dp9_source 0 pwl(0 0 {ramp} {vdd} {bits+18*slot} {vdd} {bits+18*slot+bit_rise} 0)
 Rp9 dp9_source dp9 100
-Vn9 dn9_source 0 pwl(0 0 {tbit9} 0 {tbit9+bit_rise} {vdd})
+Vn9 dn9_source 0 pwl(0 0 {bits+18*slot} 0 {bits+18*slot+bit_rise} {vdd})
 Rn9 dn9_source dn9 100
-Vp8 dp8_source 0 pwl(0 0 {tbit8} 0 {tbit8+bit_rise} {vdd})
+Vp8 dp8_source 0 pwl(0 0 {bits+14*slot} 0 {bits+14*slot+bit_rise} {vdd} {bits+15*slot} {vdd} {bits+15*slot+bit_rise} 0 {bits+18*slot} 0 {bits+18*slot+bit_rise} {vdd})
 Rp8 dp8_source dp8 100
-Vn8 dn8_source 0 pwl(0 0 {ramp} {vdd} {tbit8} {vdd} {tbit8+bit_rise} 0)
+Vn8 dn8_source 0 pwl(0 0 {ramp} {vdd} {bits+14*slot} {vdd} {bits+14*slot+bit_rise} 0 {bits+15*slot} 0 {bits+15*slot+bit_rise} {vdd} {bits+18*slot} {vdd} {bits+18*slot+bit_rise} 0)
 Rn8 dn8_source dn8 100
-Vp7 dp7_source 0 pwl(0 0 {tbit7} 0 {tbit7+bit_rise} {vdd})
+Vp7 dp7_source 0 pwl(0 0 {bits+12*slot} 0 {bits+12*slot+bit_rise} {vdd} {bits+13*slot} {vdd} {bits+13*slot+bit_rise} 0 {bits+15*slot} 0 {bits+15*slot+bit_rise} {vdd} {bits+16*slot} {vdd} {bits+16*slot+bit_rise} 0 {bits+18*slot} 0 {bits+18*slot+bit_rise} {vdd})
 Rp7 dp7_source dp7 100
-Vn7 dn7_source 0 pwl(0 0 {ramp} {vdd} {tbit7} {vdd} {tbit7+bit_rise} 0)
+Vn7 dn7_source 0 pwl(0 0 {ramp} {vdd} {bits+12*slot} {vdd} {bits+12*slot+bit_rise} 0 {bits+13*slot} 0 {bits+13*slot+bit_rise} {vdd} {bits+15*slot} {vdd} {bits+15*slot+bit_rise} 0 {bits+16*slot} 0 {bits+16*slot+bit_rise} {vdd} {bits+18*slot} {vdd} {bits+18*slot+bit_rise} 0)
 Rn7 dn7_source dn7 100
-Vp6 dp6_source 0 pwl(0 0 {tbit6} 0 {tbit6+bit_rise} {vdd})
+Vp6 dp6_source 0 pwl(0 0 {bits+10*slot} 0 {bits+10*slot+bit_rise} {vdd} {bits+11*slot} {vdd} {bits+11*slot+bit_rise} 0 {bits+13*slot} 0 {bits+13*slot+bit_rise} {vdd} {bits+14*slot} {vdd} {bits+14*slot+bit_rise} 0 {bits+15*slot} 0 {bits+15*slot+bit_rise} {vdd} {bits+16*slot} {vdd} {bits+16*slot+bit_rise} 0 {bits+18*slot} 0 {bits+18*slot+bit_rise} {vdd})
 Rp6 dp6_source dp6 100
-Vn6 dn6_source 0 pwl(0 0 {ramp} {vdd} {tbit6} {vdd} {tbit6+bit_rise} 0)
+Vn6 dn6_source 0 pwl(0 0 {ramp} {vdd} {bits+10*slot} {vdd} {bits+10*slot+bit_rise} 0 {bits+11*slot} 0 {bits+11*slot+bit_rise} {vdd} {bits+13*slot} {vdd} {bits+13*slot+bit_rise} 0 {bits+14*slot} 0 {bits+14*slot+bit_rise} {vdd} {bits+15*slot} {vdd} {bits+15*slot+bit_rise} 0 {bits+16*slot} 0 {bits+16*slot+bit_rise} {vdd} {bits+18*slot} {vdd} {bits+18*slot+bit_rise} 0)
 Rn6 dn6_source dn6 100
-Vp5 dp5_source 0 pwl(0 0 {tbit5} 0 {tbit5+bit_rise} {vdd})
+Vp5 dp5_source 0 pwl(0 0 {bits+8*slot} 0 {bits+8*slot+bit_rise} {vdd} {bits+9*slot} {vdd} {bits+9*slot+bit_rise} 0 {bits+11*slot} 0 {bits+11*slot+bit_rise} {vdd} {bits+12*slot} {vdd} {bits+12*slot+bit_rise} 0 {bits+13*slot} 0 {bits+13*slot+bit_rise} {vdd} {bits+14*slot} {vdd} {bits+14*slot+bit_rise} 0 {bits+15*slot} 0 {bits+15*slot+bit_rise} {vdd} {bits+16*slot} {vdd} {bits+16*slot+bit_rise} 0 {bits+18*slot} 0 {bits+18*slot+bit_rise} {vdd})
 Rp5 dp5_source dp5 100
-Vn5 dn5_source 0 pwl(0 0 {ramp} {vdd} {tbit5} {vdd} {tbit5+bit_rise} 0)
+Vn5 dn5_source 0 pwl(0 0 {ramp} {vdd} {bits+8*slot} {vdd} {bits+8*slot+bit_rise} 0 {bits+9*slot} 0 {bits+9*slot+bit_rise} {vdd} {bits+11*slot} {vdd} {bits+11*slot+bit_rise} 0 {bits+12*slot} 0 {bits+12*slot+bit_rise} {vdd} {bits+13*slot} {vdd} {bits+13*slot+bit_rise} 0 {bits+14*slot} 0 {bits+14*slot+bit_rise} {vdd} {bits+15*slot} {vdd} {bits+15*slot+bit_rise} 0 {bits+16*slot} 0 {bits+16*slot+bit_rise} {vdd} {bits+18*slot} {vdd} {bits+18*slot+bit_rise} 0)
 Rn5 dn5_source dn5 100
-Vp4 dp4_source 0 pwl(0 0 {tbit4} 0 {tbit4+bit_rise} {vdd})
+Vp4 dp4_source 0 pwl(0 0 {bits+6*slot} 0 {bits+6*slot+bit_rise} {vdd} {bits+7*slot} {vdd} {bits+7*slot+bit_rise} 0 {bits+9*slot} 0 {bits+9*slot+bit_rise} {vdd} {bits+10*slot} {vdd} {bits+10*slot+bit_rise} 0 {bits+11*slot} 0 {bits+11*slot+bit_rise} {vdd} {bits+12*slot} {vdd} {bits+12*slot+bit_rise} 0 {bits+13*slot} 0 {bits+13*slot+bit_rise} {vdd} {bits+14*slot} {vdd} {bits+14*slot+bit_rise} 0 {bits+15*slot} 0 {bits+15*slot+bit_rise} {vdd} {bits+16*slot} {vdd} {bits+16*slot+bit_rise} 0 {bits+18*slot} 0 {bits+18*slot+bit_rise} {vdd})
 Rp4 dp4_source dp4 100
-Vn4 dn4_source 0 pwl(0 0 {ramp} {vdd} {tbit4} {vdd} {tbit4+bit_rise} 0)
+Vn4 dn4_source 0 pwl(0 0 {ramp} {vdd} {bits+6*slot} {vdd} {bits+6*slot+bit_rise} 0 {bits+7*slot} 0 {bits+7*slot+bit_rise} {vdd} {bits+9*slot} {vdd} {bits+9*slot+bit_rise} 0 {bits+10*slot} 0 {bits+10*slot+bit_rise} {vdd} {bits+11*slot} {vdd} {bits+11*slot+bit_rise} 0 {bits+12*slot} 0 {bits+12*slot+bit_rise} {vdd} {bits+13*slot} {vdd} {bits+13*slot+bit_rise} 0 {bits+14*slot} 0 {bits+14*slot+bit_rise} {vdd} {bits+15*slot} {vdd} {bits+15*slot+bit_rise} 0 {bits+16*slot} 0 {bits+16*slot+bit_rise} {vdd} {bits+18*slot} {vdd} {bits+18*slot+bit_rise} 0)
 Rn4 dn4_source dn4 100
-Vp3 dp3_source 0 pwl(0 0 {tbit3} 0 {tbit3+bit_rise} {vdd})
+Vp3 dp3_source 0 pwl(0 0 {bits+4*slot} 0 {bits+4*slot+bit_rise} {vdd} {bits+5*slot} {vdd} {bits+5*slot+bit_rise} 0 {bits+7*slot} 0 {bits+7*slot+bit_rise} {vdd} {bits+8*slot} {vdd} {bits+8*slot+bit_rise} 0 {bits+9*slot} 0 {bits+9*slot+bit_rise} {vdd} {bits+10*slot} {vdd} {bits+10*slot+bit_rise} 0 {bits+11*slot} 0 {bits+11*slot+bit_rise} {vdd} {bits+12*slot} {vdd} {bits+12*slot+bit_rise} 0 {bits+13*slot} 0 {bits+13*slot+bit_rise} {vdd} {bits+14*slot} {vdd} {bits+14*slot+bit_rise} 0 {bits+15*slot} 0 {bits+15*slot+bit_rise} {vdd} {bits+16*slot} {vdd} {bits+16*slot+bit_rise} 0 {bits+18*slot} 0 {bits+18*slot+bit_rise} {vdd})
 Rp3 dp3_source dp3 100
-Vn3 dn3_source 0 pwl(0 0 {ramp} {vdd} {tbit3} {vdd} {tbit3+bit_rise} 0)
+Vn3 dn3_source 0 pwl(0 0 {ramp} {vdd} {bits+4*slot} {vdd} {bits+4*slot+bit_rise} 0 {bits+5*slot} 0 {bits+5*slot+bit_rise} {vdd} {bits+7*slot} {vdd} {bits+7*slot+bit_rise} 0 {bits+8*slot} 0 {bits+8*slot+bit_rise} {vdd} {bits+9*slot} {vdd} {bits+9*slot+bit_rise} 0 {bits+10*slot} 0 {bits+10*slot+bit_rise} {vdd} {bits+11*slot} {vdd} {bits+11*slot+bit_rise} 0 {bits+12*slot} 0 {bits+12*slot+bit_rise} {vdd} {bits+13*slot} {vdd} {bits+13*slot+bit_rise} 0 {bits+14*slot} 0 {bits+14*slot+bit_rise} {vdd} {bits+15*slot} {vdd} {bits+15*slot+bit_rise} 0 {bits+16*slot} 0 {bits+16*slot+bit_rise} {vdd} {bits+18*slot} {vdd} {bits+18*slot+bit_rise} 0)
 Rn3 dn3_source dn3 100
-Vp2 dp2_source 0 pwl(0 0 {tbit2} 0 {tbit2+bit_rise} {vdd})
+Vp2 dp2_source 0 pwl(0 0 {bits+2*slot} 0 {bits+2*slot+bit_rise} {vdd} {bits+3*slot} {vdd} {bits+3*slot+bit_rise} 0 {bits+5*slot} 0 {bits+5*slot+bit_rise} {vdd} {bits+6*slot} {vdd} {bits+6*slot+bit_rise} 0 {bits+7*slot} 0 {bits+7*slot+bit_rise} {vdd} {bits+8*slot} {vdd} {bits+8*slot+bit_rise} 0 {bits+9*slot} 0 {bits+9*slot+bit_rise} {vdd} {bits+10*slot} {vdd} {bits+10*slot+bit_rise} 0 {bits+11*slot} 0 {bits+11*slot+bit_rise} {vdd} {bits+12*slot} {vdd} {bits+12*slot+bit_rise} 0 {bits+13*slot} 0 {bits+13*slot+bit_rise} {vdd} {bits+14*slot} {vdd} {bits+14*slot+bit_rise} 0 {bits+15*slot} 0 {bits+15*slot+bit_rise} {vdd} {bits+16*slot} {vdd} {bits+16*slot+bit_rise} 0 {bits+18*slot} 0 {bits+18*slot+bit_rise} {vdd})
 Rp2 dp2_source dp2 100
-Vn2 dn2_source 0 pwl(0 0 {ramp} {vdd} {tbit2} {vdd} {tbit2+bit_rise} 0)
+Vn2 dn2_source 0 pwl(0 0 {ramp} {vdd} {bits+2*slot} {vdd} {bits+2*slot+bit_rise} 0 {bits+3*slot} 0 {bits+3*slot+bit_rise} {vdd} {bits+5*slot} {vdd} {bits+5*slot+bit_rise} 0 {bits+6*slot} 0 {bits+6*slot+bit_rise} {vdd} {bits+7*slot} {vdd} {bits+7*slot+bit_rise} 0 {bits+8*slot} 0 {bits+8*slot+bit_rise} {vdd} {bits+9*slot} {vdd} {bits+9*slot+bit_rise} 0 {bits+10*slot} 0 {bits+10*slot+bit_rise} {vdd} {bits+11*slot} {vdd} {bits+11*slot+bit_rise} 0 {bits+12*slot} 0 {bits+12*slot+bit_rise} {vdd} {bits+13*slot} {vdd} {bits+13*slot+bit_rise} 0 {bits+14*slot} 0 {bits+14*slot+bit_rise} {vdd} {bits+15*slot} {vdd} {bits+15*slot+bit_rise} 0 {bits+16*slot} 0 {bits+16*slot+bit_rise} {vdd} {bits+18*slot} {vdd} {bits+18*slot+bit_rise} 0)
 Rn2 dn2_source dn2 100
-Vp1 dp1_source 0 pwl(0 0 {tbit1} 0 {tbit1+bit_rise} {vdd})
+Vp1 dp1_source 0 pwl(0 0 {bits} 0 {bits+bit_rise} {vdd} {bits+1*slot} {vdd} {bits+1*slot+bit_rise} 0 {bits+3*slot} 0 {bits+3*slot+bit_rise} {vdd} {bits+4*slot} {vdd} {bits+4*slot+bit_rise} 0 {bits+5*slot} 0 {bits+5*slot+bit_rise} {vdd} {bits+6*slot} {vdd} {bits+6*slot+bit_rise} 0 {bits+7*slot} 0 {bits+7*slot+bit_rise} {vdd} {bits+8*slot} {vdd} {bits+8*slot+bit_rise} 0 {bits+9*slot} 0 {bits+9*slot+bit_rise} {vdd} {bits+10*slot} {vdd} {bits+10*slot+bit_rise} 0 {bits+11*slot} 0 {bits+11*slot+bit_rise} {vdd} {bits+12*slot} {vdd} {bits+12*slot+bit_rise} 0 {bits+13*slot} 0 {bits+13*slot+bit_rise} {vdd} {bits+14*slot} {vdd} {bits+14*slot+bit_rise} 0 {bits+15*slot} 0 {bits+15*slot+bit_rise} {vdd} {bits+16*slot} {vdd} {bits+16*slot+bit_rise} 0 {bits+18*slot} 0 {bits+18*slot+bit_rise} {vdd})
 Rp1 dp1_source dp1 100
-Vn1 dn1_source 0 pwl(0 0 {ramp} {vdd} {tbit1} {vdd} {tbit1+bit_rise} 0)
+Vn1 dn1_source 0 pwl(0 0 {ramp} {vdd} {bits} {vdd} {bits+bit_rise} 0 {bits+1*slot} 0 {bits+1*slot+bit_rise} {vdd} {bits+3*slot} {vdd} {bits+3*slot+bit_rise} 0 {bits+4*slot} 0 {bits+4*slot+bit_rise} {vdd} {bits+5*slot} {vdd} {bits+5*slot+bit_rise} 0 {bits+6*slot} 0 {bits+6*slot+bit_rise} {vdd} {bits+7*slot} {vdd} {bits+7*slot+bit_rise} 0 {bits+8*slot} 0 {bits+8*slot+bit_rise} {vdd} {bits+9*slot} {vdd} {bits+9*slot+bit_rise} 0 {bits+10*slot} 0 {bits+10*slot+bit_rise} {vdd} {bits+11*slot} {vdd} {bits+11*slot+bit_rise} 0 {bits+12*slot} 0 {bits+12*slot+bit_rise} {vdd} {bits+13*slot} {vdd} {bits+13*slot+bit_rise} 0 {bits+14*slot} 0 {bits+14*slot+bit_rise} {vdd} {bits+15*slot} {vdd} {bits+15*slot+bit_rise} 0 {bits+16*slot} 0 {bits+16*slot+bit_rise} {vdd} {bits+18*slot} {vdd} {bits+18*slot+bit_rise} 0)
 Rn1 dn1_source dn1 100
-Vp0 dp0_source 0 pwl(0 0 {tbit0} 0 {tbit0+bit_rise} {vdd})
+Vp0 dp0_source 0 pwl(0 0 {bits+1*slot} 0 {bits+1*slot+bit_rise} {vdd} {bits+2*slot} {vdd} {bits+2*slot+bit_rise} 0 {bits+3*slot} 0 {bits+3*slot+bit_rise} {vdd} {bits+4*slot} {vdd} {bits+4*slot+bit_rise} 0 {bits+5*slot} 0 {bits+5*slot+bit_rise} {vdd} {bits+6*slot} {vdd} {bits+6*slot+bit_rise} 0 {bits+7*slot} 0 {bits+7*slot+bit_rise} {vdd} {bits+8*slot} {vdd} {bits+8*slot+bit_rise} 0 {bits+9*slot} 0 {bits+9*slot+bit_rise} {vdd} {bits+10*slot} {vdd} {bits+10*slot+bit_rise} 0 {bits+11*slot} 0 {bits+11*slot+bit_rise} {vdd} {bits+12*slot} {vdd} {bits+12*slot+bit_rise} 0 {bits+13*slot} 0 {bits+13*slot+bit_rise} {vdd} {bits+14*slot} {vdd} {bits+14*slot+bit_rise} 0 {bits+15*slot} 0 {bits+15*slot+bit_rise} {vdd} {bits+17*slot} {vdd} {bits+17*slot+bit_rise} 0 {bits+18*slot} 0 {bits+18*slot+bit_rise} {vdd})
 Rp0 dp0_source dp0 100
-Vn0 dn0_source 0 pwl(0 0 {ramp} {vdd} {tbit0} {vdd} {tbit0+bit_rise} 0)
+Vn0 dn0_source 0 pwl(0 0 {ramp} {vdd} {bits+1*slot} {vdd} {bits+1*slot+bit_rise} 0 {bits+2*slot} 0 {bits+2*slot+bit_rise} {vdd} {bits+3*slot} {vdd} {bits+3*slot+bit_rise} 0 {bits+4*slot} 0 {bits+4*slot+bit_rise} {vdd} {bits+5*slot} {vdd} {bits+5*slot+bit_rise} 0 {bits+6*slot} 0 {bits+6*slot+bit_rise} {vdd} {bits+7*slot} {vdd} {bits+7*slot+bit_rise} 0 {bits+8*slot} 0 {bits+8*slot+bit_rise} {vdd} {bits+9*slot} {vdd} {bits+9*slot+bit_rise} 0 {bits+10*slot} 0 {bits+10*slot+bit_rise} {vdd} {bits+11*slot} {vdd} {bits+11*slot+bit_rise} 0 {bits+12*slot} 0 {bits+12*slot+bit_rise} {vdd} {bits+13*slot} {vdd} {bits+13*slot+bit_rise} 0 {bits+14*slot} 0 {bits+14*slot+bit_rise} {vdd} {bits+15*slot} {vdd} {bits+15*slot+bit_rise} 0 {bits+17*slot} 0 {bits+17*slot+bit_rise} {vdd} {bits+18*slot} {vdd} {bits+18*slot+bit_rise} 0)
 Rn0 dn0_source dn0 100
 
 * charge of 5 fC into each top plate after the bit steps, for the capacitance
-.param charge_at = {tbit0+slot}
+.param charge_at = {bits+19*slot}
 Iprobep 0 topp pulse(0 10n {charge_at} 1n 1n 499n 1)
 Iproben 0 topn pulse(0 10n {charge_at} 1n 1n 499n 1)
 
@@ -119,8 +123,7 @@ xloadp comparator_source topp comparator_source comparator_well sg13_lv_pmos w=2
 xloadn comparator_source topn comparator_source comparator_well sg13_lv_pmos w=2u l=1u ng=1 m=1
 
 .csparam w0 = {w0} w1 = {w1} w2 = {w2} w3 = {w3} w4 = {w4} frame = {frame} window = {window}
-.csparam tbit9 = {tbit9} tbit8 = {tbit8} tbit7 = {tbit7} tbit6 = {tbit6} tbit5 = {tbit5}
-.csparam tbit4 = {tbit4} tbit3 = {tbit3} tbit2 = {tbit2} tbit1 = {tbit1} tbit0 = {tbit0}
+.csparam bits = {bits} slot = {slot}
 .csparam charge_at = {charge_at}
 
 .control
@@ -150,11 +153,19 @@ foreach k 0 1 2 3 4
   end
 end
 
-* each bit's step on each side, with its bottom plate moving by VREF
-foreach bit 9 8 7 6 5 4 3 2 1 0
-  let t_bit = tbit$bit
-  let t_before = t_bit - 10n
-  let t_with = t_bit + 615n
+* step from A to B of each bit, and of bit 0 as it falls back to the mid-code
+foreach bit 1 2 3 4 5 6 7 8 0 9
+  if $bit = 0
+    let slot_index = 17
+  else
+    let slot_index = 2 * $bit - 1
+  end
+  if $bit = 9
+    let slot_index = 18
+  end
+  let t_step = bits + slot_index * slot
+  let t_before = t_step - 10n
+  let t_with = t_step + 615n
   foreach side p n
     meas tran before find v(top$side) at=$&t_before > /dev/null
     meas tran with find v(top$side) at=$&t_with > /dev/null

@@ -1,0 +1,94 @@
+#!/usr/bin/env tclsh
+# Eight DC inputs on transistors, then through the model
+
+source [file join [file dirname [info script]] model_blocks.tcl]
+source [file join [file dirname [info script]] spectrum.tcl]
+source [file join [file dirname [info script]] linearity.tcl]
+source [file join [file dirname [info script]] model_agreement.tcl]
+
+proc say {text} {
+    puts "adc_dc: $text"
+    flush stdout
+}
+
+# Write the deck as signoff would run it: the corner's header and the cells first, and the
+# project's files with $ROOT filled in. A post script is given no header, so this bench runs
+# the deck itself.
+proc write_deck {folder} {
+    set root $::blocks::root
+    set lines [split [blocks::read_file [file join $root benches adc_dc.sp]] "\n"]
+    set result [list [lindex $lines 0] ".include \"$::env(SIGNOFF_HEADER)\"" ".include \"$::env(SIGNOFF_NETLIST)\""]
+    foreach line [lrange $lines 1 end] {
+        if {[regexp -nocase {^\.include\s+\$ROOT/(\S+)\s*$} $line -> path]} {
+            set copy [file join $folder [file tail $path]]
+            set channel [open $copy w]
+            puts -nonewline $channel [string map [list {$ROOT} $root] [blocks::read_file [file join $root $path]]]
+            close $channel
+            set line ".include \"$copy\""
+        }
+        lappend result [string map [list {$ROOT} $root] $line]
+    }
+    set deck [file join $folder run.sp]
+    set channel [open $deck w]
+    puts $channel [join $result "\n"]
+    close $channel
+    return $deck
+}
+
+proc main {} {
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VREF SIGNOFF_TEMP SIGNOFF_SEED} {
+        if {![info exists ::env($name)]} {
+            error "$name is not set"
+        }
+    }
+    set folder [file normalize $::env(SIGNOFF_DIR)]
+
+    # Convert on transistors
+    write_deck $folder
+    say "whole converter on transistors, eight conversions"
+    if {[catch {exec sh -c "cd '$folder' && exec ngspice -b run.sp >run.log 2>&1"} message]} {
+        error "ngspice failed on the converter ($message), see $folder/run.log"
+    }
+    set text [blocks::read_file [file join $folder run.log]]
+    if {[llength [set errors [blocks::log_errors $text]]]} {
+        error "ngspice reported '[lindex $errors 0]' in the converter run, see $folder/run.log"
+    }
+    foreach line [split $text "\n"] {
+        if {[regexp {^(conversion \d+ .*|(vref_)?power_uw = \S+)\s*$} $line -> kept]} {
+            puts $kept
+        }
+    }
+    if {[catch {exec tclsh [file join $::blocks::root benches adc_dc_post.tcl] 2>@1} figures]} {
+        error "the linearity figures failed: $figures"
+    }
+    puts $figures
+
+    # Convert the same inputs with the model
+    set points [linearity::parse $text]
+    if {[llength $points] != 8} {
+        error "the converter run gave [llength $points] conversions, not 8"
+    }
+    set parameters [blocks::parameters $folder say]
+    set path [file join $folder model.params]
+    blocks::write_parameters $path $parameters
+    set channel [open [file join $folder inputs.txt] w]
+    foreach point $points {
+        puts $channel [format %.9g [expr {[lindex $point 0] / 1000.0}]]
+    }
+    close $channel
+    file delete [file join $folder model_codes.txt]
+    say [blocks::run_model $folder benches/model_dc.sv "+parameters=$path +inputs=inputs.txt"]
+    set model [spectrum::read_codes [file join $folder model_codes.txt]]
+    set transistor {}
+    foreach point $points {
+        lappend transistor [expr {int([lindex $point 1])}]
+    }
+    say "transistor codes $transistor"
+    say "model codes      $model"
+    puts [format "model_diff_lsb = %d" [agreement::largest_difference $transistor $model]]
+}
+
+if {[catch main message]} {
+    puts "adc_dc: $message"
+    exit 1
+}
