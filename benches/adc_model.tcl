@@ -59,6 +59,7 @@ proc main {} {
     puts [format "sndr_db = %.3f" [dict get $figures sndr_db]]
     puts [format "sfdr_db = %.3f" [dict get $figures sfdr_db]]
     puts [format "enob = %.3f" [dict get $figures enob]]
+    puts [format "dac_dnl_lsb = %.4f" [blocks::dac_dnl $parameters]]
 }
 
 if {[catch main message]} {

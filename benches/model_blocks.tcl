@@ -465,3 +465,33 @@ proc blocks::residual_power {points} {
     }
     return [expr {$total / [llength $points]}]
 }
+
+# Largest DNL in LSB over every code step, from the differential weight of each bit
+# The LSB is the mean step, so that the DAC's gain does not count.
+proc blocks::dac_dnl {parameters} {
+    set weights {}
+    set total 0.0
+    for {set bit 0} {$bit < 10} {incr bit} {
+        set weight [expr {[dict get $parameters dac_p_weight_$bit] + [dict get $parameters dac_n_weight_$bit]}]
+        lappend weights $weight
+        set total [expr {$total + $weight}]
+    }
+    set lsb [expr {$total / 1023}]
+    if {$lsb <= 0} {
+        error "the DAC has no span"
+    }
+    set largest 0.0
+    set level 0.0
+    for {set code 1} {$code < 1024} {incr code} {
+        set next 0.0
+        foreach weight $weights bit {0 1 2 3 4 5 6 7 8 9} {
+            set next [expr {$next + $weight * (($code >> $bit) & 1)}]
+        }
+        set dnl [expr {($next - $level) / $lsb - 1}]
+        if {abs($dnl) > abs($largest)} {
+            set largest $dnl
+        }
+        set level $next
+    }
+    return [expr {abs($largest)}]
+}
