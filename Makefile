@@ -62,12 +62,12 @@ build/cosim/sar_ctrl.so: rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
 	  { echo "d_cosim port order changed, see build/cosim/_obj_dir/*.h"; rm -f $@; exit 1; }
 
 # Convert the eight DC inputs at typical and print the codes. signoff sim
-# exits non-zero while the model's row of this testbench has no figure, so
-# the job stands or falls by the codes in the log.
+# exits non-zero while a row of this testbench is missed, so the job stands
+# or falls by the codes in the log.
 convert: all
-	@echo "convert: whole converter on transistors at tt, 162.5 us from power-up, eight conversions"
-	@echo "convert: this takes about 5 minutes on one core; the log is build/convert/spec/adc_dc/tt/run.log"
-	-@signoff sim $(CONFIG) adc_dc --corner tt --out build/convert >build/convert.log 2>&1
+	@echo "convert: whole converter on transistors at tt, 162.5 us from power-up, eight conversions, then the model"
+	@echo "convert: this takes about 6 minutes on one core; the log is build/convert/spec/adc_dc/tt/run.log"
+	-@signoff sim $(CONFIG) adc_dc --corner tt --samples 0 --out build/convert >build/convert.log 2>&1
 	@grep '^conversion' build/convert/spec/adc_dc/tt/run.log || { echo "convert: no codes, see build/convert.log"; exit 1; }
 
 # Run one testbench at one corner while designing, for example
