@@ -8,7 +8,7 @@ CONFIG := signoff/eurysar.toml
 BENCH ?= comparator
 CORNER ?= tt
 
-.PHONY: all netlists cosim gds plots convert sim dc_mismatch supply_sweep crossings unit test signoff clean
+.PHONY: all netlists cosim gds plots schematic_images convert sim dc_mismatch supply_sweep crossings unit test signoff clean
 
 all: netlists cosim gds
 
@@ -45,6 +45,10 @@ plots: doc/plots/layout.png
 
 doc/plots/layout.png: build/gds/comparator_core.gds doc/plots/layout.tcl
 	tclsh doc/plots/layout.tcl
+
+# Schematic pictures, outside CI. They need rsvg-convert (librsvg2-bin) and ImageMagick.
+schematic_images:
+	tclsh doc/schematics/schematics.tcl
 
 cosim: build/cosim/sar_ctrl.so
 

@@ -4,174 +4,242 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -400 -300 0 0 {name=p1 lab=VIN}
-C {opin.sym} -400 -270 0 0 {name=p2 lab=VOUT}
-C {ipin.sym} -400 -240 0 0 {name=p3 lab=SAMPLE}
-C {ipin.sym} -400 -210 0 0 {name=p4 lab=VCM}
-C {iopin.sym} -400 -180 0 0 {name=p5 lab=VDDA}
-C {iopin.sym} -400 -150 0 0 {name=p6 lab=VSS}
-T {clock phases} -120 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=M1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 -300 0 0 {name=l1 lab=SAMPLE}
-C {lab_pin.sym} 20 -300 0 1 {name=l2 lab=VDDA}
-C {lab_pin.sym} 20 -330 0 1 {name=l3 lab=VDDA}
-C {lab_pin.sym} 20 -270 0 1 {name=l4 lab=HOLD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=M2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 -200 0 0 {name=l5 lab=SAMPLE}
-C {lab_pin.sym} 20 -200 0 1 {name=l6 lab=VSS}
-C {lab_pin.sym} 20 -230 0 1 {name=l7 lab=HOLD}
-C {lab_pin.sym} 20 -170 0 1 {name=l8 lab=VSS}
-T {twice the other inverters, HOLD starts the gate discharge} 60 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 -300 0 0 {name=M3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 -300 0 0 {name=l9 lab=HOLD}
-C {lab_pin.sym} 260 -300 0 1 {name=l10 lab=VDDA}
-C {lab_pin.sym} 260 -330 0 1 {name=l11 lab=VDDA}
-C {lab_pin.sym} 260 -270 0 1 {name=l12 lab=TRACK}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 -200 0 0 {name=M4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 -200 0 0 {name=l13 lab=HOLD}
-C {lab_pin.sym} 260 -200 0 1 {name=l14 lab=VSS}
-C {lab_pin.sym} 260 -230 0 1 {name=l15 lab=TRACK}
-C {lab_pin.sym} 260 -170 0 1 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 -300 0 0 {name=M5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 460 -300 0 0 {name=l17 lab=TRACK}
-C {lab_pin.sym} 500 -300 0 1 {name=l18 lab=VDDA}
-C {lab_pin.sym} 500 -330 0 1 {name=l19 lab=VDDA}
-C {lab_pin.sym} 500 -270 0 1 {name=l20 lab=HOLD_LATE}
-T {two stages after HOLD, so the resets follow the switches} 540 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 -200 0 0 {name=M6 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 460 -200 0 0 {name=l21 lab=TRACK}
-C {lab_pin.sym} 500 -200 0 1 {name=l22 lab=VSS}
-C {lab_pin.sym} 500 -230 0 1 {name=l23 lab=HOLD_LATE}
-C {lab_pin.sym} 500 -170 0 1 {name=l24 lab=LATE_TAIL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 -100 0 0 {name=M21 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 460 -100 0 0 {name=l25 lab=VDDA}
-C {lab_pin.sym} 500 -100 0 1 {name=l26 lab=VSS}
-C {lab_pin.sym} 500 -130 0 1 {name=l27 lab=LATE_TAIL}
-C {lab_pin.sym} 500 -70 0 1 {name=l28 lab=VSS}
-T {slow fall of HOLD_LATE keeps BOOST_BOTTOM grounded until M13 conducts. Below M6, so its gate area cannot kick HOLD_LATE} 540 -150 0 0 0.2 0.2 {}
-T {boost capacitor and its charge path} -120 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 60 0 0 {name=C1 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 30 0 1 {name=l29 lab=BOOST_TOP}
-C {lab_pin.sym} 0 90 0 1 {name=l30 lab=BOOST_BOTTOM}
-T {0.4 pF, gate boost about 0.98 VDDA} 40 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 60 0 0 {name=M7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 60 0 0 {name=l31 lab=GATE}
-C {lab_pin.sym} 260 60 0 1 {name=l32 lab=BOOST_TOP}
-C {lab_pin.sym} 260 30 0 1 {name=l33 lab=VDDA}
-C {lab_pin.sym} 260 90 0 1 {name=l34 lab=BOOST_TOP}
-T {well on BOOST_TOP because it rises to VDDA + VIN} 300 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 60 0 0 {name=M8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 460 60 0 0 {name=l35 lab=HOLD_LATE}
-C {lab_pin.sym} 500 60 0 1 {name=l36 lab=VSS}
-C {lab_pin.sym} 500 30 0 1 {name=l37 lab=BOOST_BOTTOM}
-C {lab_pin.sym} 500 90 0 1 {name=l38 lab=VSS}
-T {wide, holds BOOST_BOTTOM while GATE draws its charge} 540 10 0 0 0.2 0.2 {}
-T {gate boost} -120 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=M9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 300 0 0 {name=l39 lab=PGATE}
-C {lab_pin.sym} 20 300 0 1 {name=l40 lab=BOOST_TOP}
-C {lab_pin.sym} 20 270 0 1 {name=l41 lab=BOOST_TOP}
-C {lab_pin.sym} 20 330 0 1 {name=l42 lab=GATE}
-T {shares the BOOST_TOP well with M7, the only wells off VDDA} 60 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 300 0 0 {name=M10 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 300 0 0 {name=l43 lab=TRACK}
-C {lab_pin.sym} 260 300 0 1 {name=l44 lab=VDDA}
-C {lab_pin.sym} 260 270 0 1 {name=l45 lab=VDDA}
-C {lab_pin.sym} 260 330 0 1 {name=l46 lab=PGATE}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 300 0 0 {name=M11 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 460 300 0 0 {name=l47 lab=GATE}
-C {lab_pin.sym} 500 300 0 1 {name=l48 lab=VSS}
-C {lab_pin.sym} 500 270 0 1 {name=l49 lab=PGATE}
-C {lab_pin.sym} 500 330 0 1 {name=l50 lab=BOOST_BOTTOM}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 300 0 0 {name=M12 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 700 300 0 0 {name=l51 lab=TRACK}
-C {lab_pin.sym} 740 300 0 1 {name=l52 lab=VSS}
-C {lab_pin.sym} 740 270 0 1 {name=l53 lab=PGATE}
-C {lab_pin.sym} 740 330 0 1 {name=l54 lab=BOOST_BOTTOM}
-T {starts the boost while GATE is still low} 780 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 300 0 0 {name=M13 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 940 300 0 0 {name=l55 lab=GATE}
-C {lab_pin.sym} 980 300 0 1 {name=l56 lab=VSS}
-C {lab_pin.sym} 980 270 0 1 {name=l57 lab=BOOST_BOTTOM}
-C {lab_pin.sym} 980 330 0 1 {name=l58 lab=VIN}
-T {lifts the capacitor onto VIN} 1020 250 0 0 0.2 0.2 {}
-T {gate discharge} -120 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 540 0 0 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 540 0 0 {name=l59 lab=VDDA}
-C {lab_pin.sym} 20 540 0 1 {name=l60 lab=VSS}
-C {lab_pin.sym} 20 510 0 1 {name=l61 lab=GATE}
-C {lab_pin.sym} 20 570 0 1 {name=l62 lab=GATE_LOW}
-T {cascode keeps VDS below 1.32 V while GATE is at VDDA + VIN} 60 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 640 0 0 {name=M15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 640 0 0 {name=l63 lab=HOLD}
-C {lab_pin.sym} 20 640 0 1 {name=l64 lab=VSS}
-C {lab_pin.sym} 20 610 0 1 {name=l65 lab=GATE_LOW}
-C {lab_pin.sym} 20 670 0 1 {name=l66 lab=VSS}
-T {T-switch} -120 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 880 0 0 {name=M16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 880 0 0 {name=l67 lab=GATE}
-C {lab_pin.sym} 20 880 0 1 {name=l68 lab=VSS}
-C {lab_pin.sym} 20 850 0 1 {name=l69 lab=MID}
-C {lab_pin.sym} 20 910 0 1 {name=l70 lab=VIN}
-T {minimum L, because this NMOS leaks more when longer. Its leakage goes to VCM} 60 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 880 0 0 {name=M17 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 880 0 0 {name=l71 lab=GATE}
-C {lab_pin.sym} 260 880 0 1 {name=l72 lab=VSS}
-C {lab_pin.sym} 260 850 0 1 {name=l73 lab=MID}
-C {lab_pin.sym} 260 910 0 1 {name=l74 lab=STACK1}
-T {three in series cut the hold leakage to about 50 pA at ff_hot, a quarter of one device} 300 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 880 0 0 {name=M18 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 460 880 0 0 {name=l75 lab=GATE}
-C {lab_pin.sym} 500 880 0 1 {name=l76 lab=VSS}
-C {lab_pin.sym} 500 850 0 1 {name=l77 lab=STACK1}
-C {lab_pin.sym} 500 910 0 1 {name=l78 lab=STACK2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 880 0 0 {name=M19 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 700 880 0 0 {name=l79 lab=GATE}
-C {lab_pin.sym} 740 880 0 1 {name=l80 lab=VSS}
-C {lab_pin.sym} 740 850 0 1 {name=l81 lab=STACK2}
-C {lab_pin.sym} 740 910 0 1 {name=l82 lab=VOUT}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 1040 0 0 {name=M22 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 460 1040 0 0 {name=l83 lab=HOLD_LATE}
-C {lab_pin.sym} 500 1040 0 1 {name=l84 lab=VSS}
-C {lab_pin.sym} 500 1010 0 1 {name=l85 lab=STACK1}
-C {lab_pin.sym} 500 1070 0 1 {name=l86 lab=STACK1}
-T {dummy takes back the channel charge that the stack dumps at turn-off, so STACK stays above VSS at VIN = 0} 540 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 1040 0 0 {name=M23 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 700 1040 0 0 {name=l87 lab=HOLD_LATE}
-C {lab_pin.sym} 740 1040 0 1 {name=l88 lab=VSS}
-C {lab_pin.sym} 740 1010 0 1 {name=l89 lab=STACK2}
-C {lab_pin.sym} 740 1070 0 1 {name=l90 lab=STACK2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1040 0 0 {name=M20 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 1040 0 0 {name=l91 lab=HOLD_LATE}
-C {lab_pin.sym} 20 1040 0 1 {name=l92 lab=VSS}
-C {lab_pin.sym} 20 1010 0 1 {name=l93 lab=MID}
-C {lab_pin.sym} 20 1070 0 1 {name=l94 lab=VCM}
-T {middle node to VCM in hold, takes the input-side leakage} 60 990 0 0 0.2 0.2 {}
-T {wire loads} -120 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1280 0 0 {name=C2 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 0 1250 0 1 {name=l95 lab=GATE}
-C {lab_pin.sym} 0 1310 0 1 {name=l96 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 120 1280 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 120 1250 0 1 {name=l97 lab=BOOST_TOP}
-C {lab_pin.sym} 120 1310 0 1 {name=l98 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 240 1280 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 240 1250 0 1 {name=l99 lab=BOOST_BOTTOM}
-C {lab_pin.sym} 240 1310 0 1 {name=l100 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 360 1280 0 0 {name=C5 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 360 1250 0 1 {name=l101 lab=PGATE}
-C {lab_pin.sym} 360 1310 0 1 {name=l102 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 480 1280 0 0 {name=C6 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 480 1250 0 1 {name=l103 lab=MID}
-C {lab_pin.sym} 480 1310 0 1 {name=l104 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 600 1280 0 0 {name=C7 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 600 1250 0 1 {name=l105 lab=HOLD}
-C {lab_pin.sym} 600 1310 0 1 {name=l106 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 720 1280 0 0 {name=C8 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 720 1250 0 1 {name=l107 lab=TRACK}
-C {lab_pin.sym} 720 1310 0 1 {name=l108 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 840 1280 0 0 {name=C9 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 840 1250 0 1 {name=l109 lab=HOLD_LATE}
-C {lab_pin.sym} 840 1310 0 1 {name=l110 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 960 1280 0 0 {name=C10 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 960 1250 0 1 {name=l111 lab=VOUT}
-C {lab_pin.sym} 960 1310 0 1 {name=l112 lab=VSS}
+C {ipin.sym} 20 760 0 0 {name=p1 lab=VIN}
+C {opin.sym} 2650 760 0 0 {name=p2 lab=VOUT}
+C {ipin.sym} 20 160 0 0 {name=p3 lab=SAMPLE}
+C {ipin.sym} 1505 960 0 0 {name=p4 lab=VCM}
+C {iopin.sym} -60 0 0 1 {name=p5 lab=VDDA}
+C {iopin.sym} -60 1000 0 1 {name=p6 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 100 0 0 {name=M1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 220 0 0 {name=M2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 100 0 0 {name=M3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 220 0 0 {name=M4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 100 0 0 {name=M5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 220 0 0 {name=M6 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 340 0 0 {name=M21 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 340 0 0 {name=C1 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 100 0 0 {name=M7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 560 0 0 {name=M8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 260 0 1 {name=M9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 100 0 0 {name=M10 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 400 0 1 {name=M11 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 400 0 0 {name=M12 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 560 0 0 {name=M13 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2780 820 0 0 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2780 940 0 0 {name=M15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 740 1 0 {name=M16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1850 740 3 1 {name=M17 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2150 740 3 1 {name=M18 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2450 740 3 1 {name=M19 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 900 0 0 {name=M22 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2280 900 0 0 {name=M23 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1605 900 0 0 {name=M20 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 780 460 0 0 {name=C2 model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1100 260 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1380 540 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1780 360 0 0 {name=C5 model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1725 820 0 0 {name=C6 model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 200 220 0 0 {name=C7 model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 400 220 0 0 {name=C8 model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 620 220 0 0 {name=C9 model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2570 820 0 0 {name=C10 model=cparasitic C=2f spiceprefix=X}
+T {clock phases} 0 -60 0 0 0.3 0.3 {}
+T {boost capacitor and its charge path} 840 -60 0 0 0.3 0.3 {}
+T {gate boost} 1300 -60 0 0 0.3 0.3 {}
+T {T-switch} 1420 680 0 0 0.3 0.3 {}
+T {gate discharge} 2620 700 0 0 0.3 0.3 {}
+T {twice the other inverters,
+HOLD starts the gate discharge} 40 305 0 0 0.2 0.2 {}
+T {two stages after HOLD,
+so the resets follow
+the switches} 660 60 0 0 0.2 0.2 {}
+T {slow fall of HOLD_LATE keeps BOOST_BOTTOM
+grounded until M13 conducts. Below M6, so
+its gate area cannot kick HOLD_LATE} 605 325 0 0 0.2 0.2 {}
+T {well on BOOST_TOP because it rises to VDDA + VIN} 980 90 0 0 0.2 0.2 {}
+T {0.4 pF, gate boost about 0.98 VDDA} 1010 400 0 0 0.2 0.2 {}
+T {wide, holds BOOST_BOTTOM
+while GATE draws its charge} 1030 608 0 0 0.2 0.2 {}
+T {shares the BOOST_TOP well with M7,
+the only wells off VDDA} 1130 140 0 0 0.2 0.2 {}
+T {starts the boost
+while GATE is still low} 1490 315 0 0 0.2 0.2 {}
+T {lifts the capacitor onto VIN} 1210 660 0 0 0.2 0.2 {}
+T {cascode keeps VDS below 1.32 V
+while GATE is at VDDA + VIN} 2880 800 0 0 0.2 0.2 {}
+T {minimum L, because this NMOS leaks more
+when longer. Its leakage goes to VCM} 1180 1010 0 0 0.2 0.2 {}
+T {middle node to VCM in hold,
+takes the input-side leakage} 1560 960 0 0 0.2 0.2 {}
+T {three in series cut the hold leakage to
+about 50 pA at ff_hot, a quarter of one device} 1880 1010 0 0 0.2 0.2 {}
+T {dummy takes back the channel charge that the stack
+dumps at turn-off, so STACK stays above VSS at VIN = 0} 2300 1010 0 0 0.2 0.2 {}
+N 1000 200 1100 200 {}
+N 1000 310 1000 200 {}
+N 1000 370 1000 480 {}
+N 1000 480 1200 480 {}
+N 1000 530 1000 480 {}
+N 1000 560 1000 590 {}
+N 1100 200 1100 230 {}
+N 1100 200 1320 200 {}
+N 1140 560 1140 640 {}
+N 1140 640 1320 640 {}
+N 1160 560 1140 560 {}
+N 120 100 120 70 {}
+N 120 130 120 160 {}
+N 120 160 120 190 {}
+N 120 160 200 160 {}
+N 120 220 120 250 {}
+N 120 70 120 0 {}
+N 1200 480 1380 480 {}
+N 1200 530 1200 480 {}
+N 1200 590 1200 760 {}
+N 1200 760 1370 760 {}
+N 1320 230 1320 200 {}
+N 1320 260 1320 230 {}
+N 1320 290 1320 640 {}
+N 1320 640 1400 640 {}
+N 1380 480 1380 510 {}
+N 1380 480 1480 480 {}
+N 1400 640 1740 640 {}
+N 1400 720 1400 640 {}
+N 1430 760 1625 760 {}
+N 1480 100 1480 70 {}
+N 1480 130 1480 260 {}
+N 1480 260 1360 260 {}
+N 1480 260 1480 300 {}
+N 1480 300 1480 370 {}
+N 1480 300 1680 300 {}
+N 1480 430 1480 480 {}
+N 1480 480 1680 480 {}
+N 1480 70 1480 0 {}
+N 1625 870 1625 760 {}
+N 1625 930 1625 960 {}
+N 1625 960 1505 960 {}
+N 1680 300 1680 370 {}
+N 1680 300 1780 300 {}
+N 1680 430 1680 480 {}
+N 1720 400 1740 400 {}
+N 1740 400 1740 640 {}
+N 1740 640 1850 640 {}
+N 1780 300 1780 330 {}
+N 1850 640 2150 640 {}
+N 1850 720 1850 640 {}
+N 1880 760 2000 760 {}
+N 20 160 80 160 {}
+N 20 760 1200 760 {}
+N 200 160 200 190 {}
+N 200 160 280 160 {}
+N 2150 640 2450 640 {}
+N 2150 720 2150 640 {}
+N 2180 760 2300 760 {}
+N 2450 640 2800 640 {}
+N 2450 720 2450 640 {}
+N 2480 760 2570 760 {}
+N 2570 760 2570 790 {}
+N 2570 760 2650 760 {}
+N 280 100 280 160 {}
+N 280 160 280 220 {}
+N 320 100 320 70 {}
+N 320 130 320 160 {}
+N 320 160 320 190 {}
+N 320 160 400 160 {}
+N 320 220 320 250 {}
+N 320 70 320 0 {}
+N 400 160 400 190 {}
+N 400 160 480 160 {}
+N 480 100 480 160 {}
+N 480 160 480 220 {}
+N 520 100 520 70 {}
+N 520 130 520 160 {}
+N 520 160 520 190 {}
+N 520 160 620 160 {}
+N 520 250 520 310 {}
+N 520 340 520 370 {}
+N 520 70 520 0 {}
+N 620 160 620 190 {}
+N 780 400 780 430 {}
+N 80 100 80 160 {}
+N 80 160 80 220 {}
+N 840 100 840 400 {}
+N 840 400 780 400 {}
+N 840 400 840 640 {}
+N 840 640 1140 640 {}
+N 860 100 840 100 {}
+N 900 100 900 130 {}
+N 900 130 900 200 {}
+N 900 200 1000 200 {}
+N 900 70 900 0 {}
+N 2000 870 2000 760 {}
+N 2000 930 2000 960 {}
+N 2000 960 2100 960 {}
+N 2100 960 2100 760 {}
+N 2300 870 2300 760 {}
+N 2300 930 2300 960 {}
+N 2300 960 2400 960 {}
+N 2400 960 2400 760 {}
+N 2000 760 2100 760 {}
+N 2100 760 2120 760 {}
+N 2300 760 2400 760 {}
+N 2400 760 2420 760 {}
+N 1725 760 1725 790 {}
+N 1625 760 1725 760 {}
+N 1725 760 1820 760 {}
+N 2800 640 2800 790 {}
+N 2800 850 2800 880 {}
+N 2800 880 2800 910 {}
+N 2800 880 2840 880 {}
+N 2800 940 2800 970 {}
+N -60 0 120 0 {}
+N 120 0 320 0 {}
+N 320 0 520 0 {}
+N 520 0 900 0 {}
+N 900 0 1480 0 {}
+C {lab_wire.sym} 200 160 0 1 {name=l1 lab=HOLD}
+C {lab_wire.sym} 400 160 0 1 {name=l2 lab=TRACK}
+C {lab_wire.sym} 620 160 0 1 {name=l3 lab=HOLD_LATE}
+C {lab_pin.sym} 200 250 1 1 {name=l4 lab=VSS}
+C {lab_pin.sym} 400 250 1 1 {name=l5 lab=VSS}
+C {lab_pin.sym} 620 250 1 1 {name=l6 lab=VSS}
+C {lab_pin.sym} 480 340 0 0 {name=l7 lab=VDDA}
+C {lab_pin.sym} 120 250 1 1 {name=l8 lab=VSS}
+C {lab_pin.sym} 320 250 1 1 {name=l9 lab=VSS}
+C {lab_pin.sym} 520 370 1 1 {name=l10 lab=VSS}
+C {lab_pin.sym} 520 220 0 1 {name=l11 lab=VSS}
+C {lab_wire.sym} 1100 200 0 1 {name=l12 lab=BOOST_TOP}
+C {lab_pin.sym} 1100 290 1 1 {name=l13 lab=VSS}
+C {lab_pin.sym} 780 490 1 1 {name=l14 lab=VSS}
+C {lab_wire.sym} 780 400 0 0 {name=l15 lab=GATE}
+C {lab_pin.sym} 1440 100 0 0 {name=l16 lab=TRACK}
+C {lab_wire.sym} 1780 300 0 1 {name=l17 lab=PGATE}
+C {lab_pin.sym} 1780 390 1 1 {name=l18 lab=VSS}
+C {lab_pin.sym} 1440 400 0 0 {name=l19 lab=TRACK}
+C {lab_wire.sym} 1380 480 0 1 {name=l20 lab=BOOST_BOTTOM}
+C {lab_pin.sym} 1380 570 1 1 {name=l21 lab=VSS}
+C {lab_pin.sym} 960 560 0 0 {name=l22 lab=HOLD_LATE}
+C {lab_pin.sym} 1000 590 1 1 {name=l23 lab=VSS}
+C {lab_pin.sym} 1680 400 0 0 {name=l24 lab=VSS}
+C {lab_pin.sym} 1480 400 0 1 {name=l25 lab=VSS}
+C {lab_pin.sym} 1200 560 0 1 {name=l26 lab=VSS}
+C {lab_pin.sym} 1400 760 1 1 {name=l27 lab=VSS}
+C {lab_pin.sym} 1850 760 1 1 {name=l28 lab=VSS}
+C {lab_pin.sym} 2150 760 1 1 {name=l29 lab=VSS}
+C {lab_pin.sym} 2450 760 1 1 {name=l30 lab=VSS}
+C {lab_wire.sym} 1625 760 0 1 {name=l31 lab=MID}
+C {lab_wire.sym} 2000 760 0 1 {name=l32 lab=STACK1}
+C {lab_wire.sym} 2300 760 0 1 {name=l33 lab=STACK2}
+C {lab_pin.sym} 2570 850 1 1 {name=l34 lab=VSS}
+C {lab_pin.sym} 1585 900 0 0 {name=l35 lab=HOLD_LATE}
+C {lab_pin.sym} 1625 900 0 1 {name=l36 lab=VSS}
+C {lab_pin.sym} 1960 900 0 0 {name=l37 lab=HOLD_LATE}
+C {lab_pin.sym} 2000 900 0 1 {name=l38 lab=VSS}
+C {lab_pin.sym} 2260 900 0 0 {name=l39 lab=HOLD_LATE}
+C {lab_pin.sym} 2300 900 0 1 {name=l40 lab=VSS}
+C {lab_pin.sym} 1725 850 1 1 {name=l41 lab=VSS}
+C {lab_pin.sym} 2760 820 0 0 {name=l42 lab=VDDA}
+C {lab_wire.sym} 2840 880 0 1 {name=l43 lab=GATE_LOW}
+C {lab_pin.sym} 2760 940 0 0 {name=l44 lab=HOLD}
+C {lab_pin.sym} 2800 970 1 1 {name=l45 lab=VSS}
+C {lab_pin.sym} 2800 820 0 1 {name=l46 lab=VSS}
+C {lab_wire.sym} 2800 640 0 1 {name=l47 lab=GATE}
