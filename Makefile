@@ -8,7 +8,7 @@ CONFIG := signoff/eurysar.toml
 BENCH ?= comparator
 CORNER ?= tt
 
-.PHONY: all netlists cosim gds plots schematic_images convert sim flow dc_mismatch supply_sweep crossings unit test signoff clean
+.PHONY: all netlists cosim gds plots schematic_images convert sim flow spread dc_mismatch supply_sweep crossings unit test signoff clean
 
 all: netlists cosim gds
 
@@ -87,6 +87,12 @@ flow:
 # Convert the eight DC inputs with three mismatch samples at the extremes, outside CI
 dc_mismatch: all
 	signoff sim $(CONFIG) adc_dc --corner ss_cold,ff_hot --samples 3 --out build/dc_mismatch
+
+# Comparator current and offset over 30 mismatch samples at each corner, outside CI
+spread: all
+	signoff sim $(CONFIG) comparator --corner tt,ss_cold,ff_hot --samples 30 --out build/spread/current
+	signoff sim $(CONFIG) adc_model --corner tt,ss_cold,ff_hot --samples 30 --out build/spread/offset
+	tclsh benches/spread.tcl build/spread/current build/spread/offset doc/spread.md
 
 # Lowest supply that holds the comparator current at ss_cold, with and without the well loop, outside CI
 supply_sweep: all

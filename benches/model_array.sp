@@ -4,9 +4,7 @@ eurysar model block run: sampler transfer, hold droop and DAC bit weights
 
 * The default gmin of 1 pS drains the held top plates by tens of pA, more than
 * the leakage that this run measures, so it is lowered.
-* The tolerance is relaxed to 1e-3, which takes about 40% off the run. At tt it moved every
-* step, injection and droop by less than 10 uV (0.006 LSB) against the 1e-4 of the other benches.
-.option gmin=1e-15 reltol=1e-3
+.option gmin=1e-15 rshunt=1e12
 
 * supplies and reference, ramped up in 0.15 us before the first window
 * The transient starts from every node at 0 V with uic, because the held top plates and
@@ -114,13 +112,19 @@ xdn topn dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 sample vref vref vdda 0 dac
 xwirep topp 0 cparasitic C=10f
 xwiren topn 0 cparasitic C=10f
 
-* comparator input pair as gate load, 2 x 1 um as in the comparator
-* Its channel sits at the common-source level and its body at the well level that the
-* window run found in reset, because its gate current drains the held plates.
-Vcomparator comparator_source 0 pwl(0 0 {ramp} {comparator_source})
-Vwell comparator_well 0 pwl(0 0 {ramp} {comparator_well})
-xloadp comparator_source topp comparator_source comparator_well sg13_lv_pmos w=2u l=1u ng=1 m=1
-xloadn comparator_source topn comparator_source comparator_well sg13_lv_pmos w=2u l=1u ng=1 m=1
+* comparator core on both top plates, in reset with the clock low
+* The DAC moves and settles while the comparator is in reset, so the plates see the pair's
+* gates and the drawn input wiring in that state. A core held in integration instead left its
+* latch balanced, and its flips coupled into the plates.
+Iiref iref 0 pwl(0 0 {ramp} 0.5u)
+Ciref iref 0 2p
+Ven en 0 pwl(0 0 {ramp} {vdd})
+Vclock clk 0 0
+xdut topp topn clk outp outn vcm_core vref iref en nwell nwell
++ ref_gate ref_gate clamp_gate clamp_gate vdda vdda 0 comparator_core
+Coutp outp 0 5f
+Coutn outn 0 5f
+Cvcm_core vcm_core 0 50f
 
 .csparam w0 = {w0} w1 = {w1} w2 = {w2} w3 = {w3} w4 = {w4} frame = {frame} window = {window}
 .csparam bits = {bits} slot = {slot}

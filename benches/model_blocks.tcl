@@ -354,11 +354,11 @@ proc blocks::parameters {folder say} {
     $say [format "comparator offset %.3f mV from the first stage's balance, latch not included" [expr {$offset * 1e3}]]
     $say [format "comparator noise %.1f uV rms, an estimate from .noise, because devices are silent in transient" [expr {$noise * 1e6}]]
 
-    $say "array run, transient of both samplers and DACs with the comparator's gate load"
-    set text [blocks::simulate $folder model_array [dict create \
-        comparator_source [dict get $window source_level] comparator_well [dict get $window well_level]]]
+    $say "array run, transient of both samplers and DACs with the comparator core in reset on the top plates"
+    set text [blocks::simulate $folder model_array {}]
     set parameters [dict merge $parameters [blocks::array_figures $text $vref]]
     set lsb [expr {2.0 * $vref / 1024}]
+    set sum 0.0
     foreach side {p n} {
         set total 0.0
         for {set bit 0} {$bit < 10} {incr bit} {
@@ -368,7 +368,11 @@ proc blocks::parameters {folder say} {
         $say [format "side %s: DAC top-plate parasitic %.2f %% from the bit steps, top plate %.4f pF, tracking residual %.2g, sampler offset %.3f LSB" \
             $side $parasitic [expr {[dict get $parameters sampler_${side}_capacitance] * 1e12}] \
             [dict get $parameters sampler_${side}_residual] [expr {[dict get $parameters sampler_${side}_gain_0] / $lsb}]]
+        set sum [expr {$sum + $total}]
     }
+
+    # Report the differential figure, in which a drift common to both plates cancels
+    $say [format "differential DAC top-plate parasitic %.2f %%" [expr {100 * (2 * 1023.0 / 1024 / $sum - 1)}]]
     return $parameters
 }
 

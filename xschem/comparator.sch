@@ -97,7 +97,8 @@ N 220 -390 220 -350 {}
 N 120 -320 180 -320 {}
 N 220 -290 220 -270 {}
 N 220 -270 220 -250 {}
-N 220 -190 220 -110 {}
+N 220 -190 220 -150 {}
+N 220 -150 220 -110 {}
 N -260 -260 150 -260 {}
 N 150 -260 150 -220 {}
 N 150 -220 180 -220 {}
@@ -281,3 +282,4 @@ C {lab_pin.sym} 1500 -200 0 1 {name=l40 lab=VSS}
 C {lab_pin.sym} 2100 -200 0 0 {name=l41 lab=VSS}
 C {lab_pin.sym} 2580 -320 0 1 {name=l42 lab=NWELL}
 C {lab_pin.sym} 2300 -320 0 1 {name=l43 lab=NWELL}
+C {lab_pin.sym} 220 -150 0 1 {name=l90 lab=VS}

@@ -9,8 +9,14 @@ The first `adc_dc` run with the model (tt, matched devices, one run) read these 
 | Transistors | 23 | 162 | 302 | 441 | 581 | 721 | 860 | 1000 |
 | Model | 24 | 164 | 303 | 442 | 581 | 720 | 859 | 998 |
 
-`model_diff_lsb` is 2 against the limit of 1. The offsets agree, and the difference grows toward both ends, so it is a gain error. The transistors span 977 codes and the model 974, which is 2.2% and 1.9% of top-plate parasitic. The model's array run loads each top plate with a 2 x 1 um PMOS for the comparator input, with its channel at the common-source level and its body at the well level of the window run. The extracted core loads the plates with about 5 fF more, about 0.3% of the array.
+`model_diff_lsb` was 2 against the limit of 1. The offsets agree, and the difference grows toward both ends, so it is a gain error. The transistors span 977 codes and the model 974, which is 2.2% and 1.9% of top-plate parasitic.
+
+## Cause
+
+The model's array run loaded each top plate with a 2 x 1 um PMOS in place of the comparator input. The drawn core adds its input wiring and the gates of the pair in the state that they are in while the DAC settles.
 
 ## Fix
 
-None yet. The array run must see the comparator input as the converter does, for example by taking the input capacitance of the extracted core from an AC run of the window or balance deck and loading the plates with it. The run is not tuned to the transistor codes.
+The array run now places the extracted comparator core on both top plates, with its bias running and the clock held low, because the DAC moves and settles while the comparator is in reset. A first attempt held the core in integration, with the tail on and both integrating nodes forced to their halfway level. That left the latch balanced, and the plates moved with it. With the core in reset, each side's bit steps also carry a drift common to both plates (1.2% and 3.3% of parasitic read on the P and N sides alone at tt), which cancels in the differential weights. The differential parasitic is 2.2%, as the transistors show.
+
+The same `adc_dc` run at tt then read model codes 23 163 302 442 581 721 860 1000, so `model_diff_lsb` is 1 (limit 1). With the core in the array run, its relaxed reltol of 1e-3 stopped at ss_cold with a timestep too small during the supply ramp, so the run keeps the configuration's 1e-4. One adc_model run now takes about 15 to 20 CPU-seconds.
