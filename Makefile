@@ -8,7 +8,7 @@ CONFIG := signoff/eurysar.toml
 BENCH ?= comparator
 CORNER ?= tt
 
-.PHONY: all netlists cosim gds plots convert sim flow dc_mismatch supply_sweep crossings unit test signoff clean
+.PHONY: all netlists cosim gds plots tables convert sim flow dc_mismatch supply_sweep crossings unit test signoff clean
 
 all: netlists cosim gds
 
@@ -40,11 +40,42 @@ build/gds/comparator_core.gds: layout/comparator_core.tcl
 	@magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/comparator_core.tcl </dev/null >build/layout/magic.log 2>&1 || true
 	@test -s $@ || { echo "Magic wrote no GDS, see build/layout/magic.log"; exit 1; }
 
-# Datasheet pictures, outside CI
-plots: doc/plots/layout.png
+# Datasheet pictures, outside CI. Each plot reads the run folder named here,
+# and the runs that only the plots need are made when their folder is missing.
+TRANSFER_RUN ?= build/signoff/eurysar
+WELL_RUN ?= build/plots/well_settle
+COMPARATOR_RUN ?= build/plots/comparator
+
+plots: doc/plots/layout.png doc/plots/transfer.png doc/plots/well_start.png doc/plots/comparator_current.png
 
 doc/plots/layout.png: build/gds/comparator_core.gds doc/plots/layout.tcl
 	tclsh doc/plots/layout.tcl
+
+doc/plots/transfer.png: $(TRANSFER_RUN)/spec/adc_dc/tt/run.log doc/plots/transfer.tcl
+	tclsh doc/plots/transfer.tcl $(TRANSFER_RUN)
+
+doc/plots/well_start.png: $(WELL_RUN)/spec/values.csv doc/plots/well_start.tcl
+	tclsh doc/plots/well_start.tcl $(WELL_RUN)
+
+doc/plots/comparator_current.png: $(COMPARATOR_RUN)/spec/values.csv doc/plots/comparator_current.tcl
+	tclsh doc/plots/comparator_current.tcl $(COMPARATOR_RUN)
+
+# Start-up of the well at every corner, about 2 CPU-minutes a corner
+build/plots/well_settle/spec/values.csv:
+	$(MAKE) all
+	signoff sim -j 2 $(CONFIG) well_settle --corner tt,ss_cold,ff_hot --samples 0 --out build/plots/well_settle
+
+# Comparator with and without the loop, matched and five samples, about 8 CPU-minutes
+build/plots/comparator/spec/values.csv:
+	$(MAKE) all
+	signoff sim -j 2 $(CONFIG) comparator --corner tt,ss_cold,ff_hot --samples 5 --at loop=0,1 --out build/plots/comparator
+
+# Rewrite the tables of the datasheet and the README from the figures of both sign-off runs
+TABLES_RUN ?= build/signoff/eurysar
+TABLES_CORE_RUN ?= build/signoff/eurysar_core
+
+tables:
+	tclsh doc/tables.tcl -run main $(CONFIG) $(TABLES_RUN) -run core signoff/eurysar_core.toml $(TABLES_CORE_RUN) README.md doc/datasheet.md
 
 cosim: build/cosim/sar_ctrl.so
 

@@ -1,25 +1,32 @@
 # Datasheet transfer plot
 
-# Writes doc/plots/transfer.png from the adc_dc run logs of a sign-off run.
-# Usage: tclsh doc/plots/transfer.tcl RUN_FOLDER [RUN_FOLDER ...]
-# where each RUN_FOLDER holds one corner's run.log (spec/adc_dc/CORNER).
+# The data come from the adc_dc runs of a sign-off run, or of
+#   signoff sim signoff/eurysar.toml adc_dc --corner tt,ss_cold,ff_hot --samples 0 --out FOLDER
+# It reads FOLDER/spec/adc_dc/CORNER/run.log and writes doc/plots/transfer.png.
 
 source [file join [file dirname [info script]] .. .. benches linearity.tcl]
 
-set here [file dirname [file normalize [info script]]]
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+set here [file join $root doc plots]
+if {[llength $argv] != 1} {
+    puts stderr "usage: tclsh doc/plots/transfer.tcl RUN_FOLDER"
+    exit 1
+}
+set run [lindex $argv 0]
+set work [file join $root build plots]
+file mkdir $work
 
 # The sign-off corners all use VREF = 0.9 V
 set lsb_mv [expr {1800.0 / 1024}]
-set data [file join $here transfer.dat]
+set data [file join $work transfer.dat]
 set output [open $data w]
 set plots {}
 set deviations {}
 set index 0
 
 # Collect the points and each corner's INL
-foreach folder $argv {
-    set corner [file tail $folder]
-    set channel [open [file join $folder run.log]]
+foreach corner {tt ss_cold ff_hot} {
+    set channel [open [file join $run spec adc_dc $corner run.log]]
     set points [linearity::parse [read $channel]]
     close $channel
     set figures [linearity::figures $points $lsb_mv]
@@ -39,7 +46,7 @@ close $output
 set script [open "|gnuplot" w]
 puts $script "set terminal pngcairo size 640,560 font ',10' noenhanced"
 puts $script "set output '[file join $here transfer.png]'"
-puts $script "set multiplot layout 2,1"
+puts $script "set multiplot layout 2,1 title 'DC transfer (adc_dc runs in $run)'"
 puts $script "set grid"
 puts $script "set key left top"
 puts $script "set ylabel 'code'"
@@ -50,5 +57,4 @@ puts $script "set yrange \[-2:2\]"
 puts $script "plot [join $deviations ", "]"
 puts $script "unset multiplot"
 close $script
-file delete $data
-puts "transfer: wrote [file join $here transfer.png]"
+puts "transfer: wrote doc/plots/transfer.png ([file size [file join $here transfer.png]] bytes)"

@@ -1,0 +1,445 @@
+# Datasheet tables from sign-off figures
+
+package require Tcl 8.6
+package require csv
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+
+# Rows of each table, as run, specification row and label
+set tables {
+    results {
+        {main dc_inl "INL of eight DC inputs, endpoint fit"}
+        {main dc_inl_mismatch "INL of eight DC inputs"}
+        {main dc_offset "Offset before trim"}
+        {main dc_gain_error "Gain error before trim"}
+        {main power "VDDA power at 100 kS/s, typical"}
+        {main power_corners "VDDA power at 100 kS/s"}
+        {main comp_current_low "Comparator first-stage current"}
+        {core core_current "Comparator first-stage current, drawn core alone"}
+        {main comp_noise "Comparator input noise, estimate from .noise"}
+        {main well_pm "Well loop phase margin, least"}
+        {main well_settle "Well settling after enable, longest"}
+        {main well_settle_mismatch "Well settling after enable"}
+        {main well_rail "Railed well error, test pin idle and selected"}
+        {main well_rail_mismatch "Railed well error"}
+        {main test_pin "Test pin error against NWELL"}
+        {main sndr "SNDR at -0.5 dBFS"}
+        {main model_agreement "Model against transistor codes"}
+        {main sar_reset "Controller outputs unknown after reset"}
+        {main sar_setup "Controller setup slack"}
+        {main sar_hold "Controller hold slack"}
+        {main sar_route "Controller routing violations"}
+        {main logic_power "Controller power at 1.6 MHz"}
+    }
+    performance {
+        {main dc_inl "INL, eight DC inputs from -0.84 to 0.84 V, endpoint fit"}
+        {main dc_inl_mismatch "INL, eight DC inputs"}
+        {main dc_offset "Offset before trim"}
+        {main dc_gain_error "Gain error before trim"}
+        {main power "VDDA power at 100 kS/s, typical"}
+        {main power_corners "VDDA power at 100 kS/s"}
+        {main comp_current_low "Comparator first-stage current"}
+        {main comp_decision "Comparator decision time, 0.88 mV input"}
+        {main comp_noise "Comparator input noise, estimate from .noise"}
+        {main comp_tail_margin "Tail margin over saturation during integration"}
+        {main well_pm "Well loop phase margin, least over points and loops"}
+        {main well_settle "Well settling from EN to within 1 mV, ripple included"}
+        {main well_settle_mismatch "Well settling from EN to within 1 mV"}
+        {main well_rail "Railed well error, test pin idle and selected"}
+        {main well_rail_mismatch "Railed well error, test pin idle and selected"}
+        {main test_pin "Test pin error, 10 MOhm and 20 pF load"}
+        {main hold_droop "Hold droop over 6.25 us, comparator clocking"}
+        {main top_parasitic "Top-plate parasitic against 64 Cu"}
+        {main sndr "SNDR at -0.5 dBFS"}
+        {main model_agreement "Model against transistor codes"}
+    }
+    power {
+        {main idle_sampler "Both samplers"}
+        {main idle_dac "Both DACs"}
+        {main idle_core "Comparator core with the well bias"}
+        {main idle_mux "Test mux, deselected"}
+        {main idle_power "VDDA power"}
+    }
+    comparator {
+        {main comp_current_typ "First-stage current, well loop on"}
+        {main comp_current_low "First-stage current, well loop on"}
+        {main comp_open_current "First-stage current, EN low and the well at VDDA"}
+        {core core_current "First-stage current, drawn core alone, 20 mV inputs"}
+        {main comp_decision "Decision time at 0.88 mV, well loop on"}
+        {main comp_open_decision "Decision time at 0.88 mV, EN low"}
+        {main comp_tail_margin "Tail margin over saturation, well loop on"}
+        {main comp_open_tail_margin "Tail margin over saturation, EN low"}
+        {main comp_sign "Decisions of the wrong sign"}
+    }
+}
+
+# Benches and figures that the netlist column cannot tell apart
+set views {
+    adc_model model
+    adc_dc.model_diff_lsb model
+    sar_bench RTL
+    sar_reset RTL
+    sar_flow routed
+}
+set netlist_views {schematic schematic configured extracted layout extracted}
+
+# Read the corners and the specification rows of a configuration and its includes
+proc read_config {path {rows {}} {corners {}}} {
+    if {[catch {open $path r} file]} {
+        error "cannot read configuration $path"
+    }
+    set lines [split [read $file] \n]
+    close $file
+    set section ""
+    set entry {}
+    set number 0
+    lappend lines {[[end]]}
+    foreach line $lines {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+
+        # close the entry above at each header
+        if {[regexp {^\[\[?([a-z_]+)\]\]?$} $line -> name]} {
+            if {$section eq "spec"} {
+                if {![dict exists $entry name] || ![dict exists $entry figure]} {
+                    error "$path: a \[\[spec\]\] above line $number has no name or figure"
+                }
+                set row [dict get $entry name]
+                if {[dict exists $rows $row]} {
+                    error "$path: row $row is given twice"
+                }
+                dict set rows $row $entry
+            } elseif {$section eq "corner"} {
+                lappend corners [dict get $entry name]
+            }
+            set section $name
+            set entry {}
+            continue
+        }
+
+        if {![regexp {^([a-z_]+) = (.+)$} $line -> key value]} {
+            error "$path:$number: cannot read '$line'"
+        }
+        if {[regexp {^"(.*)"$} $value -> text]} {
+            set value $text
+        } elseif {[string index $value 0] eq "\["} {
+            set value [regexp -all -inline {[^][", ]+} $value]
+        } elseif {$value ni {true false} && [string index $value 0] ne "\{" && ![string is double -strict $value]} {
+            error "$path:$number: cannot read the value of $key"
+        }
+        if {$section eq "" && $key eq "include"} {
+            lassign [read_config [file join $::root $value] $rows $corners] rows corners
+        }
+        dict set entry $key $value
+    }
+    return [list $rows $corners]
+}
+
+# Read the figures that a run left, as row, corner, value, sample and netlist
+proc read_values {folder} {
+    set path [file join $folder spec values.csv]
+    if {[catch {open $path r} file]} {
+        error "no figures in $folder, $path is missing"
+    }
+    set lines [split [string trimright [read $file] \n] \n]
+    close $file
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "$path does not start with the header row,where,value,unit,netlist"
+    }
+    set values {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [csv::split [string trimright $line \r]]
+        if {[llength $fields] != 5} {
+            error "$path:$number: expected 5 fields in '$line'"
+        }
+        lassign $fields row where value unit netlist
+        if {![regexp {^(\w+)((?: \w+=\S+)*)(?: sample ([0-9]+))?(?:, \S+ of [0-9]+ samples)?$} $where -> corner conditions sample]} {
+            error "$path:$number: cannot read the point '$where'"
+        }
+        set conditions [lmap condition $conditions {split $condition =}]
+        if {![string is double -strict $value] || $value ne [string trim $value] || $value != $value || abs($value) > 1e300} {
+            error "$path:$number: '$value' is not a number"
+        }
+        if {![dict exists $::netlist_views $netlist]} {
+            error "$path:$number: unknown netlist '$netlist'"
+        }
+        dict lappend values $row [list $corner $value $sample $netlist $unit $conditions]
+    }
+    puts "tables: [expr {$number - 1}] figures of [dict size $values] rows in $path"
+    return $values
+}
+
+proc lookup {dictionary key default} {
+    if {[dict exists $dictionary $key]} {
+        return [dict get $dictionary $key]
+    }
+    return $default
+}
+
+proc number {value} {
+    if {$value == 0} {
+        return 0
+    }
+    if {abs($value) >= 1000} {
+        return [format %.0f $value]
+    }
+    return [format %.3g $value]
+}
+
+proc limit {spec} {
+    set words {}
+    if {[dict exists $spec min]} {
+        lappend words "at least [number [dict get $spec min]]"
+    }
+    if {[dict exists $spec max]} {
+        lappend words "at most [number [dict get $spec max]]"
+    }
+    set text [join $words ", "]
+    if {[lookup $spec stretch false]} {
+        return [expr {$text eq "" ? "reported" : "$text, stretch"}]
+    }
+    return $text
+}
+
+# Check that a figure's conditions are those that its row sets with at
+proc at_point {spec conditions} {
+    set at {}
+    foreach {- name values} [regexp -all -inline {(\w+) = (\[[^]]*\]|[^,\}]+)} [lookup $spec at ""]] {
+        dict set at $name [regexp -all -inline {[^][", ]+} $values]
+    }
+    if {[llength $conditions] != [dict size $at]} {
+        return 0
+    }
+    foreach condition $conditions {
+        lassign $condition name value
+        if {![dict exists $at $name]} {
+            return 0
+        }
+        set found 0
+        foreach allowed [dict get $at $name] {
+            if {$allowed eq $value || ([string is double -strict $allowed] && [string is double -strict $value] && $allowed == $value)} {
+                set found 1
+            }
+        }
+        if {!$found} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Pick the value that is furthest outside, or least inside, the row's limit
+proc worst {spec numbers} {
+    set worst ""
+    set least ""
+    foreach value $numbers {
+        set margins {}
+        if {[dict exists $spec min]} {
+            lappend margins [expr {$value - [dict get $spec min]}]
+        }
+        if {[dict exists $spec max]} {
+            lappend margins [expr {[dict get $spec max] - $value}]
+        }
+        set margin [tcl::mathfunc::min {*}$margins]
+        if {$least eq "" || $margin < $least} {
+            set least $margin
+            set worst $value
+        }
+    }
+    return $worst
+}
+
+# Write one cell: a range over samples, else the worst value at the corner
+proc cell {spec found corner} {
+    set numbers {}
+    set sampled 0
+    foreach value $found {
+        lassign $value point number sample
+        if {$point eq $corner} {
+            lappend numbers $number
+            if {$sample ne ""} {
+                set sampled 1
+            }
+        }
+    }
+    if {[llength $numbers] == 0} {
+        set corners [lookup $spec corners $::corners]
+        return [expr {$corner in $corners ? "not measured" : ""}]
+    }
+    set low [tcl::mathfunc::min {*}$numbers]
+    set high [tcl::mathfunc::max {*}$numbers]
+    if {$low == $high} {
+        return [number $low]
+    }
+    if {$sampled || !([dict exists $spec min] || [dict exists $spec max])} {
+        return "[number $low] to [number $high]"
+    }
+    return [number [worst $spec $numbers]]
+}
+
+proc view {spec found} {
+    set figure [dict get $spec figure]
+    foreach key [list $figure [lindex [split $figure .] 0]] {
+        if {[dict exists $::views $key]} {
+            return [dict get $::views $key]
+        }
+    }
+    set words {}
+    foreach value $found {
+        set word [dict get $::netlist_views [lindex $value 3]]
+        if {$word ni $words} {
+            lappend words $word
+        }
+    }
+    return [join $words ", "]
+}
+
+# Build one table, the line that names its runs first
+proc table {name} {
+    global runs corners
+    set used {}
+    set lines [list "| Figure | View | Unit | [join $corners { | }] | Limit |" "|---|---|---|[string repeat ---| [llength $corners]]---|"]
+    set missing 0
+    foreach entry [dict get $::tables $name] {
+        lassign $entry run row label
+        if {![dict exists $runs $run]} {
+            error "table $name needs the run $run, which was not given"
+        }
+        lassign [dict get $runs $run] config folder specs values
+        if {$run ni $used} {
+            lappend used $run
+        }
+        if {![dict exists $specs $row]} {
+            error "table $name lists row $row, which $config does not have"
+        }
+        set spec [dict get $specs $row]
+        set found [lookup $values $row {}]
+        foreach value $found {
+            if {[lindex $value 0] ni $corners} {
+                error "row $row in $folder has a figure at [lindex $value 0], which is not a corner of [lindex [dict get $runs main] 0]"
+            }
+            if {[lindex $value 4] ne [lookup $spec unit ""]} {
+                error "row $row in $folder is in '[lindex $value 4]', but $config gives it in '[lookup $spec unit {}]'"
+            }
+            if {![at_point $spec [lindex $value 5]]} {
+                set point [join [lmap condition [lindex $value 5] {join $condition =}]]
+                error "row $row in $folder has a figure at '$point', which $config does not set for it (a sweep with --at?)"
+            }
+        }
+
+        # name the sample count of a mismatch row from its figures, else from its configuration
+        set samples [llength [lsort -unique [lmap value $found {lindex $value 2}]]]
+        if {[dict exists $spec samples]} {
+            if {$samples <= 1} {
+                set samples [dict get $spec samples]
+            }
+            append label ", $samples mismatch samples"
+        }
+        set cells [lmap corner $corners {cell $spec $found $corner}]
+        if {"not measured" in $cells} {
+            incr missing
+        }
+        lappend lines "| $label | [view $spec $found] | [lookup $spec unit {}] | [join $cells { | }] | [limit $spec] |"
+    }
+
+    # name each run, which only signoff run leaves a report.json for
+    set sources [lmap run $used {
+        lassign [dict get $runs $run] config folder
+        set command [expr {[file exists [file join $folder report.json]] ? "signoff run" : "signoff sim"}]
+        format "`%s %s` in `%s`" $command $config $folder
+    }]
+    puts "tables: $name, [expr {[llength $lines] - 2}] rows, $missing with a corner not measured"
+    set heading "Generated by `doc/tables.tcl` from the figures of [join $sources { and }]."
+    return [join [list $heading "" {*}$lines] \n]
+}
+
+# Replace what lies between each pair of markers
+proc rewrite {path} {
+    if {[catch {open $path r} file]} {
+        error "cannot read $path"
+    }
+    set text [read $file]
+    close $file
+    set output ""
+    set count 0
+    set start {<!-- table: ([a-z_]+) -->\n}
+    set stop "<!-- end table -->"
+    while {[regexp -indices $start $text match name]} {
+        set name [string range $text {*}$name]
+        if {[string first $stop [string range $text 0 [lindex $match 0]]] >= 0} {
+            error "$path: an end marker has no table marker above it"
+        }
+        if {![dict exists $::tables $name]} {
+            error "$path: no table is called $name"
+        }
+        set end [string first $stop $text [lindex $match 1]]
+        set next [regexp -indices -start [lindex $match 1] $start $text another]
+        if {$end < 0 || ($next && [lindex $another 0] < $end)} {
+            error "$path: table $name has no end marker"
+        }
+        append output [string range $text 0 [lindex $match 1]] [table $name] \n $stop
+        set text [string range $text [expr {$end + [string length $stop]}] end]
+        incr count
+    }
+    if {[string first $stop $text] >= 0} {
+        error "$path: an end marker has no table marker above it"
+    }
+    if {$count == 0} {
+        error "$path has no table markers"
+    }
+    return [list $count "$output$text"]
+}
+
+proc main {arguments} {
+    global runs corners
+    set runs {}
+    set corners {}
+    while {[lindex $arguments 0] eq "-run"} {
+        if {[llength $arguments] < 4} {
+            error "-run takes a name, a configuration and a run folder"
+        }
+        lassign $arguments - run config folder
+        lassign [read_config $config] specs configured
+        if {$run eq "main"} {
+            set corners $configured
+        }
+        set values [read_values $folder]
+        foreach row [dict keys $values] {
+            if {![dict exists $specs $row]} {
+                error "$folder has figures of row $row, which $config does not have"
+            }
+        }
+        dict set runs $run [list $config $folder $specs $values]
+        set arguments [lrange $arguments 4 end]
+    }
+    if {[dict size $runs] == 0 || [llength $arguments] == 0} {
+        error "usage: tclsh doc/tables.tcl -run NAME CONFIGURATION FOLDER ... DOCUMENT ..."
+    }
+    if {![dict exists $runs main]} {
+        error "the run main is needed, because its corners head the columns"
+    }
+
+    # write nothing until every document has been built
+    set written {}
+    foreach path $arguments {
+        lassign [rewrite $path] count text
+        lappend written $path $count $text
+    }
+    foreach {path count text} $written {
+        set file [open $path.new w]
+        puts -nonewline $file $text
+        close $file
+        file rename -force $path.new $path
+        puts "tables: rewrote $count tables in $path"
+    }
+}
+
+if {[catch {main $argv} message]} {
+    puts stderr "tables: $message"
+    exit 1
+}

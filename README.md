@@ -30,6 +30,7 @@ Its aim is a small spread over corners rather than peak figures. The comparator'
 
 All figures come from one sign-off run (`make test` on a clean clone, 12.4 minutes on 8 cores). The comparator core is drawn, so every testbench simulates its extraction (capacitance only). The sampler, DAC and test mux stay schematics with estimated wire loads. The rows that the specification judges on the model are not built.
 
+<!-- table: results -->
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | INL of eight DC inputs, endpoint fit (LSB) | at most 2 | 0.71 | 0.86 | 0.57 |
@@ -47,6 +48,7 @@ All figures come from one sign-off run (`make test` on a clean clone, 12.4 minut
 | Test pin error against NWELL (mV) | at most 5 | 0.07 | 0.28 | 0.05 |
 | SNDR at -0.5 dBFS (dB) | at least 56 | not built | not built | not built |
 | Model against transistor codes (LSB) | at most 1 | not built | not built | not built |
+<!-- end table -->
 
 The comparator current spreads from -4.8% to +4.4% of its typical value (0.504 uA). The drawn core passes the kit's DRC with no error and matches its schematic in LVS, and its own configuration, `signoff/eurysar_core.toml`, signs it off. The datasheet is `doc/datasheet.md`, the crossings of the ranges are in `doc/crossings.md`, and `signoff/pending` lists every open item with its reason.
 
@@ -57,6 +59,8 @@ The sign-off run took 4,501 CPU-seconds for `signoff/eurysar.toml` and 148 for `
 The project needs the `signoff` command, which judges every figure against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason.
 
 It also needs ngspice with XSPICE and d_cosim, xschem, Magic, KLayout, Verilator, Tcl 8.6, GNU time and the IHP SG13G2 PDK under `$PDK_ROOT`.
+
+The datasheet's plots (`make plots`) also need gnuplot and ImageMagick, which you can install with `apt-get install gnuplot-nox imagemagick`.
 
 To convert the eight DC inputs at the typical corner and print the codes (about 5 minutes on one core):
 

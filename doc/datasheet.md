@@ -44,6 +44,7 @@ After EN rises, the controller converts but holds DVALID low for 128 cycles, unt
 
 All figures are from the sign-off run of `make test` on a clean clone (ngspice, transistors). The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, passives wcs) and ff_hot (1.32 V, 90 C, passives bcs). The view column says which netlists the testbench used: *extracted* where only the drawn core is involved, *extracted and schematic* where the core's extraction runs beside schematic blocks.
 
+<!-- table: performance -->
 | Parameter | Condition | View | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
 | INL, eight DC inputs (LSB) | endpoint fit, -0.84 to 0.84 V | extracted and schematic | 0.71 | 0.86 | 0.57 | at most 2 |
@@ -63,6 +64,7 @@ All figures are from the sign-off run of `make test` on a clean clone (ngspice, 
 | Test pin error (mV) | 10 MOhm and 20 pF load | extracted and schematic | 0.07 | 0.28 | 0.05 | at most 5 |
 | Hold droop (LSB) | 6.25 us, inputs at 25 mV and 0.875 V, comparator clocking | extracted and schematic | 0.001 | 0.005 | 0.164 | at most 0.25 |
 | Top-plate parasitic (%) | against 64 Cu | schematic | 1.78 | 1.46 | 2.19 | at most 4 |
+<!-- end table -->
 
 At tt the well regulates, and the railed-well figure comes from IREF stepped up until the clamp holds the well. At ss_cold the well rests at the clamp and at ff_hot at the supply. Only the typical power is specified. With the mismatch samples at ss_cold and ff_hot of `make dc_mismatch`, the INL stays between 0.57 and 0.86 LSB and the offset between -4 and +1 LSB (5 of 6 runs, because one ss_cold sample stopped with a timestep too small).
 
@@ -74,6 +76,7 @@ The transfer plot is made by `doc/plots/transfer.tcl` from the adc_dc run logs o
 
 After a ramped power-up with EN high, the clock stopped and TEST_SEL low (`idle` testbench):
 
+<!-- table: power -->
 | Block | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Both samplers (uA) | 0.0013 | 0.0003 | 0.022 |
@@ -81,6 +84,7 @@ After a ramped power-up with EN high, the clock stopped and TEST_SEL low (`idle`
 | Comparator core with the well bias (uA) | 2.14 | 1.85 | 2.56 |
 | Test mux (uA) | 0.0015 | 0.0001 | 0.047 |
 | VDDA power (uW) | 2.57 | 2.00 | 3.51 |
+<!-- end table -->
 
 The well bias takes almost all of it. The plan puts the replica, OTA, reference and clamp at 1.8 uW of the 3.0 uW budget, which is the price of the loop. The logic power is not available until the controller is routed.
 
@@ -103,11 +107,15 @@ The comparator noise is an estimate. ngspice has no periodic noise analysis and 
 
 The comparator testbench runs once with EN high and once with EN low, where the well rests at VDDA:
 
+<!-- table: comparator -->
 | Corner | Current, loop / VDDA (uA) | Decision time, loop / VDDA (ns) | Tail margin, loop / VDDA (mV) |
 |---|---|---|---|
 | tt | 0.504 / 0.500 | 94.0 / 95.9 | 266 / 236 |
 | ss_cold | 0.490 / 0.483 | 123.1 / 127.4 | 109 / 56 |
 | ff_hot | 0.512 / 0.512 | 68.4 / 68.4 | 412 / 412 |
+<!-- end table -->
+
+![Comparator first-stage current at each corner with and without the well loop, against the typical value and its 15% band](plots/comparator_current.png)
 
 At ff_hot the well rests at VDDA either way. At ss_cold the loop holds the well at its clamp and doubles the tail's margin over saturation. The current holds the specification's band at all three corners without the loop, so the loop buys supply headroom rather than the corner figures. At ss, -40 C, `make supply_sweep` on the schematic core found the current within 15% of typical down to 0.975 V with the well at VDDA and down to 0.90 V with the loop. Without the loop you would need about 75 mV more supply, or a bias margin, for the same spread.
 
@@ -120,6 +128,8 @@ The comparator core is 194.7 x 130.3 um (25,377 um²). The input pair is common-
 ## Well bias and test pin
 
 The well loop regulates near the typical corner, rests at VDDA at fast and hot corners and rests at the clamp, VDDA - (4/9)·VREF, at slow and cold ones. Setting TEST_SEL high routes NWELL to TEST_OUT. Note that the 10 MOhm test load draws current from the well, so a regulating well moves by up to a few tens of mV while the pin is selected (-27.7 mV at tt, -0.1 mV at ss_cold and -2.3 mV at ff_hot in the `test_mux` testbench). A railed well stays within the rail limit with the pin selected. Keep TEST_SEL static during conversions.
+
+![NWELL, VS and VHT after EN at each corner, with VREF set for the three-quarter point (well_settle testbench)](plots/well_start.png)
 
 ## Limitations of this release
 

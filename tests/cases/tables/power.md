@@ -1,0 +1,4 @@
+# Power only
+
+<!-- table: power -->
+<!-- end table -->

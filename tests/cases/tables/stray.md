@@ -1,0 +1,6 @@
+# Stray end marker
+
+<!-- end table -->
+
+<!-- table: power -->
+<!-- end table -->

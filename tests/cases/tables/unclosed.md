@@ -1,0 +1,7 @@
+# Unclosed table
+
+<!-- table: power -->
+| Block | tt |
+
+<!-- table: comparator -->
+<!-- end table -->

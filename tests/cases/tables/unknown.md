@@ -1,0 +1,4 @@
+# Unknown table
+
+<!-- table: spectrum -->
+<!-- end table -->
