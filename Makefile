@@ -45,8 +45,9 @@ build/gds/comparator_core.gds: layout/comparator_core.tcl
 TRANSFER_RUN ?= build/signoff/eurysar
 WELL_RUN ?= build/plots/well_settle
 COMPARATOR_RUN ?= build/plots/comparator
+SPECTRUM_RUN ?= build/plots/adc_model
 
-plots: doc/plots/layout.png doc/plots/transfer.png doc/plots/well_start.png doc/plots/comparator_current.png
+plots: doc/plots/layout.png doc/plots/transfer.png doc/plots/well_start.png doc/plots/comparator_current.png doc/plots/spectrum.png
 
 doc/plots/layout.png: build/gds/comparator_core.gds doc/plots/layout.tcl
 	tclsh doc/plots/layout.tcl
@@ -59,6 +60,14 @@ doc/plots/well_start.png: $(WELL_RUN)/spec/values.csv doc/plots/well_start.tcl
 
 doc/plots/comparator_current.png: $(COMPARATOR_RUN)/spec/values.csv doc/plots/comparator_current.tcl
 	tclsh doc/plots/comparator_current.tcl $(COMPARATOR_RUN)
+
+doc/plots/spectrum.png: $(SPECTRUM_RUN)/spec/values.csv doc/plots/spectrum.tcl benches/spectrum.tcl
+	tclsh doc/plots/spectrum.tcl $(SPECTRUM_RUN)
+
+# Model at tt, matched devices, about 20 CPU-seconds
+build/plots/adc_model/spec/values.csv:
+	$(MAKE) all
+	signoff sim -j 2 $(CONFIG) adc_model --corner tt --samples 0 --out build/plots/adc_model
 
 # Start-up of the well at every corner, about 2 CPU-minutes a corner
 build/plots/well_settle/spec/values.csv:
