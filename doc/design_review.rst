@@ -183,3 +183,28 @@ The first cut converted at all three corners on schematics. Closing the corners 
      - The drawn core gives LP and LN near-equal wiring (1.3 fF apart) and D1 and D2 9.8 fF each.
      - ``comp_sign`` on the extracted core.
 
+   * - C16
+     - The model took the comparator's load on the top plates from a 2 x 1 um PMOS, which left the drawn input wiring and the pair's state out, and its codes differed from the transistors by 2 LSB at tt.
+     - Serious
+     - The model's array run places the extracted core on both plates, in reset as it is while the DAC settles. The model then agrees within 1 LSB at tt and ss_cold. At ff_hot it still differs by 2 LSB, listed in the pending list.
+     - ``model_agreement`` in ``adc_dc`` at every corner. The SNDR terms (quantization, noise, mismatch, distortion) are printed in each ``adc_model`` log.
+   * - C17
+     - The controller's sequences were only exercised by the eight conversions of ``adc_dc``.
+     - Minor
+     - None needed.
+     - ``sar_bench`` checks a ramp through all 1024 codes, random inputs, inputs beyond full scale, EN dropped mid-conversion, reset mid-conversion and DVALID held low for 128 cycles after EN. ``sar_reset`` checks every output for unknowns after reset from an unknown start. The planted fault ``sar_dvalid_unsettled`` must fail ``sar_bench``.
+   * - C18
+     - COMP_CLK is CLK gated behind an AND gate with a registered enable, and OpenSTA traces a clock behind such a gate through the enable's register.
+     - Minor
+     - The SDC puts a combinational generated clock on the gate's output (synthesis maps it to a NOR2 of the inverted inputs). OpenSTA does not check a gate that only drives a port, so the enable is checked against the clock with ``set_data_check``.
+     - ``sar_flow`` at the slow and fast libraries with a 5% derate, one corner loaded at a time.
+   * - C19
+     - The controller draws more power than the analog blocks, most of it in the registers' clock pins.
+     - Minor
+     - None in this release. ``logic_power`` reports it from the routed netlist at the typical library with activity from an RTL run.
+     - ``logic_power``.
+   * - C20
+     - With mismatch, the comparator's offset (3 sigma about 8.4 mV from the first stage's balance in ``make spread``) exceeds the 0.88 mV of ``comp_sign``, so that row is judged on matched devices.
+     - Minor
+     - None needed. The converter's offset before trim is reported, and the offset enters the model's SNDR.
+     - ``comp_sign`` matched, ``dc_offset`` and ``sndr`` over mismatch samples.

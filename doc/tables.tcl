@@ -25,6 +25,7 @@ set tables {
         {main test_pin "Test pin error against NWELL"}
         {main sndr "SNDR at -0.5 dBFS"}
         {main model_agreement "Model against transistor codes"}
+        {main sar_bench "Controller testbench failures"}
         {main sar_reset "Controller outputs unknown after reset"}
         {main sar_setup "Controller setup slack"}
         {main sar_hold "Controller hold slack"}
@@ -50,7 +51,8 @@ set tables {
         {main test_pin "Test pin error, 10 MOhm and 20 pF load"}
         {main hold_droop "Hold droop over 6.25 us, comparator clocking"}
         {main top_parasitic "Top-plate parasitic against 64 Cu"}
-        {main sndr "SNDR at -0.5 dBFS"}
+        {main sndr "SNDR at -0.5 dBFS, 10 mismatch samples"}
+        {main model_dac_dnl "DAC DNL from the bit weights, largest"}
         {main model_agreement "Model against transistor codes"}
     }
     power {
@@ -59,6 +61,7 @@ set tables {
         {main idle_core "Comparator core with the well bias"}
         {main idle_mux "Test mux, deselected"}
         {main idle_power "VDDA power"}
+        {main logic_power "Controller at 1.6 MHz, from VDDD"}
     }
     comparator {
         {main comp_current_typ "First-stage current, well loop on"}
