@@ -2,7 +2,7 @@
 
 eurysar is a 10-bit, 100 kS/s fully differential SAR ADC hard macro for IHP SG13G2. It samples each input on the top plate of a split-capacitor DAC through a bootstrapped NMOS T-switch, compares the two top plates with a double-tail dynamic comparator, and resolves one bit per clock cycle under a synchronous controller. The comparator's PMOS devices share one n-well, NWELL, whose voltage is set by a replica loop so that the comparator's tail keeps its headroom over process, supply and temperature without a bias margin or a trim.
 
-In this release the comparator core (the comparator with its well bias) is drawn, and every figure that involves it comes from its extracted layout (capacitance only). The sampler, the DAC and the test mux are schematics with estimated wire loads. The dynamic figures (SNDR) are budget estimates only, because the real-number model is not built yet.
+In this release the comparator core (the comparator with its well bias) is drawn, and every figure that involves it comes from its extracted layout (capacitance only). The sampler, the DAC and the test mux are schematics with estimated wire loads. The dynamic figures come from a real-number model of the converter (`model/`), whose parameters are measured by block runs of the same corner and mismatch sample, and the controller is signed off through the stock OpenROAD flow with the sg13g2_stdcell library.
 
 ## Pins
 
@@ -20,7 +20,7 @@ In this release the comparator core (the comparator with its well bias) is drawn
 | TEST_SEL | in | Static, routes NWELL to TEST_OUT |
 | TEST_OUT | analog out | Test pin, for a 10 MOhm and 20 pF load |
 | DOUT[9:0] | out | Offset-binary result |
-| DVALID | out | High for one cycle when DOUT changes |
+| DVALID | out | High for one cycle when DOUT holds a valid result |
 
 ## Operating conditions
 
@@ -34,6 +34,13 @@ In this release the comparator core (the comparator with its well bias) is drawn
 
 ## Conversion
 
+| Cycle | Action |
+|---|---|
+| 0 to 3 | SAMPLE high, both top plates track the inputs |
+| 4 to 13 | One decision a cycle: the comparator evaluates while CLK is high, and the controller registers the decision on the falling edge and moves the DAC |
+| 14 | DOUT updated, DVALID high once the well has settled |
+| 15 | Spare, the DAC returns to the mid-code state |
+
 A conversion takes 16 clock cycles. SAMPLE is high for cycles 0 to 3, and the top plates track the inputs. SAMPLE falls on a falling clock edge half a cycle before the first decision. In cycles 4 to 13 the comparator evaluates while CLK is high, its SR latch holds the decision, and the controller registers it on the falling edge and moves the DAC, which settles while CLK is low. DOUT is updated and DVALID pulses in cycle 14, and the DAC returns to its mid-code state in cycle 15.
 
 The ideal output code is `512 + (VINP - VINN) / LSB`, rounded down and limited to 0 to 1023, so the mid transition lies at a differential input of 0 V. Offset and gain error are quoted against this line, with each code taken at the centre of its bin.
@@ -42,7 +49,7 @@ After EN rises, the controller converts but holds DVALID low for 128 cycles, unt
 
 ## Performance
 
-All figures are from the sign-off run of `make test` on a clean clone (ngspice, transistors). The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, passives wcs) and ff_hot (1.32 V, 90 C, passives bcs). The view column says which netlists the testbench used: *extracted* where only the drawn core is involved, *extracted and schematic* where the core's extraction runs beside schematic blocks.
+All figures are from the sign-off run of `make test` on a clean clone. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, passives wcs) and ff_hot (1.32 V, 90 C, passives bcs). The view column says what made each figure. *schematic* means ngspice on transistors, with the drawn core's extraction wherever the testbench holds the core and the other blocks as schematics. *model* means the real-number model, and *RTL* and *routed* the controller's testbenches and flow. A range gives the least and greatest over the mismatch samples.
 
 <!-- table: performance -->
 | Parameter | Condition | View | tt | ss_cold | ff_hot | Limit |
@@ -68,9 +75,11 @@ All figures are from the sign-off run of `make test` on a clean clone (ngspice, 
 
 At tt the well regulates, and the railed-well figure comes from IREF stepped up until the clamp holds the well. At ss_cold the well rests at the clamp and at ff_hot at the supply. Only the typical power is specified. With the mismatch samples at ss_cold and ff_hot of `make dc_mismatch`, the INL stays between 0.57 and 0.86 LSB and the offset between -4 and +1 LSB (5 of 6 runs, because one ss_cold sample stopped with a timestep too small).
 
+The model agrees with the transistor codes within 1 LSB at tt and ss_cold, and differs by 2 LSB at the lowest input at ff_hot, which is over the 1 LSB limit and stays open (`signoff/pending`).
+
 ![DC transfer and deviation from the endpoint line at each corner](plots/transfer.png)
 
-The transfer plot is made by `doc/plots/transfer.tcl` from the adc_dc run logs of the first schematic release and has not been redrawn from the extracted runs.
+The transfer plot is made by `make plots` (`doc/plots/transfer.tcl`) from the adc_dc runs named in its title.
 
 ## Power by block
 
@@ -86,26 +95,19 @@ After a ramped power-up with EN high, the clock stopped and TEST_SEL low (`idle`
 | VDDA power (uW) | 2.57 | 2.00 | 3.51 |
 <!-- end table -->
 
-The well bias takes almost all of it. The plan puts the replica, OTA, reference and clamp at 1.8 uW of the 3.0 uW budget, which is the price of the loop. The logic power is not available until the controller is routed.
+The well bias takes almost all of it. The plan puts the replica, OTA, reference and clamp at 1.8 uW of the 3.0 uW budget, which is the price of the loop. The controller's power comes from VDDD and is reported beside the analog figures. It is taken from the routed netlist at the typical library, with activity from an RTL run of ten conversions, and most of it is in the registers' clock pins.
 
-## SNDR budget
+## SNDR
 
-The real-number model is not built, so the SNDR is a budget. It adds the error powers in LSB² against a -0.5 dBFS sine (116,800 LSB²), with the comparator noise and the droop from the runs above and the DAC term from the kit's cap_cmim mismatch (1% divided by the square root of the area in um² for each instance, the 90th percentile of 2000 draws).
+The SNDR row comes from the real-number model at every corner and over ten mismatch samples at each. Every `adc_model` run first simulates the blocks at its corner and sample: the comparator core held in integration gives the offset (from the first stage's balance in a DC sweep) and the input noise, and both samplers and DACs, with the drawn core on the top plates, give each bit's weight, the top-plate parasitic, the sampler's transfer and its droop. The kit's cap_cmim mismatch enters once, through ngspice's draw, and the model draws none of its own. The model then converts a coherent -0.5 dBFS sine at 409 cycles in 4096 samples (9.99 kHz at 100 kS/s), and each run's log prints the SNDR with its terms (quantization, noise, mismatch and distortion) in LSB².
 
-| Term (LSB²) | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| Quantization | 0.0833 | 0.0833 | 0.0833 |
-| Comparator noise, estimate from .noise | 0.0167 | 0.0090 | 0.0301 |
-| Sampling kT/C, 1.6 pF a side | 0.0017 | 0.0013 | 0.0020 |
-| DAC mismatch | 0.0140 | 0.0140 | 0.0140 |
-| Hold droop, taken as uniform | 0.0000 | 0.0000 | 0.0089 |
-| SNDR (dB) | 60.0 | 60.4 | 59.3 |
+The comparator noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the core is held at the operating point that it passes halfway through the integration window and its `.noise` is integrated over that window. The window is timed on a 20 mV decision, which is shorter than at small inputs, so the estimate errs high. Latch noise is not included, and neither is the latch's share of the offset. The model draws the noise as a Gaussian for every decision.
 
-The comparator noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the `comp_noise` testbench holds a second copy of the core at the operating point that it passes halfway through the integration window and integrates its `.noise` over that window. The window is timed on a 20 mV decision, which is shorter than at small inputs, so the estimate errs high. Latch noise is not included.
+![Model output spectrum at tt, matched devices](plots/spectrum.png)
 
 ## What the well loop buys
 
-The comparator testbench runs once with EN high and once with EN low, where the well rests at VDDA:
+The comparator testbench runs once with EN high and once with EN low, where the well rests at VDDA. The rows with the loop range over five mismatch samples.
 
 <!-- table: comparator -->
 | Corner | Current, loop / VDDA (uA) | Decision time, loop / VDDA (ns) | Tail margin, loop / VDDA (mV) |
@@ -117,13 +119,23 @@ The comparator testbench runs once with EN high and once with EN low, where the 
 
 ![Comparator first-stage current at each corner with and without the well loop, against the typical value and its 15% band](plots/comparator_current.png)
 
-At ff_hot the well rests at VDDA either way. At ss_cold the loop holds the well at its clamp and doubles the tail's margin over saturation. The current holds the specification's band at all three corners without the loop, so the loop buys supply headroom rather than the corner figures. At ss, -40 C, `make supply_sweep` on the schematic core found the current within 15% of typical down to 0.975 V with the well at VDDA and down to 0.90 V with the loop. Without the loop you would need about 75 mV more supply, or a bias margin, for the same spread.
+At ff_hot the well rests at VDDA either way. At ss_cold the loop holds the well at its clamp and doubles the tail's margin over saturation. The current holds the specification's band at all three corners without the loop, so the loop buys supply headroom rather than the corner figures. At ss, -40 C, `make supply_sweep` on the schematic core found the current within 15% of typical down to 0.975 V with the well at VDDA and down to 0.90 V with the loop. Without the loop you would need about 75 mV more supply, or a bias margin, for the same spread. The loop costs the replica, OTA, reference and clamp, most of the comparator core's current in the power table.
+
+The mean and 3 sigma of the first-stage current and of the first stage's offset over 30 mismatch samples at each corner are in `doc/spread.md`, which `make spread` writes from its own runs of the comparator testbench and of the comparator block runs of `adc_model`. The offset there is the first stage's balance, without the latch.
 
 ## Layout
 
 ![Comparator core layout](plots/layout.png)
 
 The comparator core is 194.7 x 130.3 um (25,377 um²). The input pair is common-centroid with dummies and the replica's pair sits beside it in the same NWELL. The tail and the mirror diode are interleaved. The picture is made by `make plots`.
+
+## Schematics
+
+Pictures of the redrawn schematics are in `doc/schematics/` (`make schematic_images`). Each redrawn schematic netlists to the same devices and connections as the label-only drawing before it, as netgen showed (doc/notes/schematic-redraw.md).
+
+## Crossings
+
+Each block's shortest testbench ran once at the crossings of the ranges (ss at -40 C and 1.32 V, ff at 90 C and 1.08 V, and the passives against the transistors), with the results in `doc/crossings.md`. At ss, -40 C, 1.32 V the DAC's sub-array node dips to -0.106 V against the -0.1 V of the project's own row, which is listed as open.
 
 ## Well bias and test pin
 
@@ -134,6 +146,8 @@ The well loop regulates near the typical corner, rests at VDDA at fast and hot c
 ## Limitations of this release
 
 - The sampler, the DAC and the test mux are schematics with estimated wire loads.
-- SNDR is a budget, and the model agreement and the controller's flow, slack and testbenches are not available yet.
+- The model agrees with the transistors within 1 LSB at tt and ss_cold but not at ff_hot (2 LSB). It leaves out the latch's offset and the top plates' nonlinearity.
+- The comparator decides the sign of a 0.88 mV input correctly with matched devices. With mismatch its offset (about 8.4 mV 3 sigma from the first stage alone) shifts the converter's offset, which you can trim off.
 - One extracted ss_cold mismatch sample settles in 40.7 us, inside the 50 us limit but past the loop's own 40 us aim.
+- The controller's power is larger than the analog power.
 - The list of open items, with reasons, is `signoff/pending`.
