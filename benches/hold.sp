@@ -77,7 +77,7 @@ set num_threads=1
 let lsb = 0.9 / 512
 save v(topp) v(topn) v(outp) v(nwell) v(comp_clk) v(sample)
 echo "hold: two conversions of ten decisions on held top plates"
-tran 1n 59.3u 0 50n uic
+tran 1n 59.3u 0 10n uic
 
 * droop of the held difference over ten decisions, from reset to reset
 let difference = v(topp) - v(topn)

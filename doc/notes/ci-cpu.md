@@ -34,4 +34,9 @@ The enable steps force breakpoints through each decision and used a 5 ns bound. 
 |---|---|---|---|
 | sampler | 1 ns bound to 20 ns | 70 to 7.6 s | droop 0.1331 to 0.1312 LSB, junction and tracking unchanged |
 | dac | 1 ns bound to 10 ns | 42 to 9.9 s | unchanged to four digits |
-| hold | 10 ns bound to 50 ns | 42 s (56 s a run in the last CI run, loaded) | droop 0.1628 LSB against 0.164 LSB before |
+
+The hold testbench was also tried with a 50 ns bound in place of 10 ns. At ff_hot it gave a droop of 0.1628 LSB against 0.164 LSB in 42 CPU-seconds, but in the next CI run its ss_cold transient stopped with a timestep too small at 44.3 us, so it keeps the 10 ns bound.
+
+## With the model and the controller
+
+The model's 33 adc_model runs, the block runs that adc_dc now makes for `model_diff_lsb`, the controller's flow and testbenches, and two more planted faults were added after the figures above. In the first CI run with them (clean clone, 8 cores) `signoff run signoff/eurysar.toml` took 6,073 CPU-seconds and `signoff/eurysar_core.toml` 161, about 104 CPU-minutes against the budget of 60.
