@@ -35,14 +35,14 @@ proc blocks::log_errors {text} {
 # Write a block deck into the run folder and run it
 # The deck's title comes first, then the corner's header, the cells and the parameters. A
 # drawn core is extracted flat, so its inner nets lose their hierarchy separator, as they do
-# in signoff's own decks.
+# in signoff's own decks, whatever the core's instance is called.
 proc blocks::simulate {folder name parameters} {
     variable root
     set template [split [read_file [file join $root benches $name.sp]] "\n"]
     set netlist $::env(SIGNOFF_NETLIST)
     set body [join [lrange $template 1 end] "\n"]
     if {![regexp -nocase -line {^\.subckt\s+comparator\s} [read_file $netlist]]} {
-        set body [string map {xdut.x1. xdut.x1_} $body]
+        regsub -all {\m([A-Za-z]\w*)\.(x[0-9]+)\.} $body {\1.\2_} body
     }
     set lines [list [lindex $template 0] ".include \"$::env(SIGNOFF_HEADER)\"" ".include \"$netlist\""]
     dict for {key value} $parameters {
