@@ -58,7 +58,7 @@ The kit's `rhigh` symbol prints its value as an unevaluated formula under xschem
 
 ## Testbench figures
 
-Both benches ran at tt with `signoff sim signoff/eurysar.toml BENCH --corner tt --out build/h3/...`, once on the old schematics and once on the new netlists.
+Both benches ran at tt with `signoff sim signoff/eurysar.toml BENCH --corner tt`, once on the old schematics and once on the new netlists.
 
 | Figure | Before | After |
 |---|---|---|
@@ -70,3 +70,11 @@ Both benches ran at tt with `signoff sim signoff/eurysar.toml BENCH --corner tt 
 | sampler junction_fwd_v | 0.16124 | 0.16124 |
 
 `signoff run signoff/eurysar_core.toml` on the redrawn core ended in SIGNOFF PASS, with LVS "120 devices and 18 ports match" and a first-stage current of 0.488 to 0.511 uA over the three corners (177 s of CPU).
+
+## Labels that later benches read
+
+The redraw kept a label on every net that the benches of that time read, but it dropped VS, the comparator's common-source node, because only the model's window run, written at the same time, probes it. signoff names the extracted core's nets after the schematic's, so the net became `x1_net3`, and the model's window run failed with "the window run gives no source_level". VS is labelled again on the wire from the tail switch to the pair.
+
+The planted fault of the test mux is a patch against `xschem/test_mux.sch`, so it no longer applied to the redrawn file. It was made again against the redrawn schematic, with the same slip (MDU left out).
+
+The model's block decks map `xdut.x1.NET` to the extracted `xdut.x1_NET`, and at first only for an instance named `xdut`. A core placed as `xcore` in the array run therefore had its forced nodes on new, unconnected nets, which showed as a 2% difference between the two sides' bit weights. The mapping now covers any instance name.
