@@ -77,4 +77,4 @@ The redraw kept a label on every net that the benches of that time read, but it 
 
 The planted fault of the test mux is a patch against `xschem/test_mux.sch`, so it no longer applied to the redrawn file. It was made again against the redrawn schematic, with the same slip (MDU left out).
 
-The model's block decks map `xdut.x1.NET` to the extracted `xdut.x1_NET`, and at first only for an instance named `xdut`. A core placed as `xcore` in the array run therefore had its forced nodes on new, unconnected nets, which showed as a 2% difference between the two sides' bit weights. The mapping now covers any instance name.
+The model's block decks map `xdut.x1.NET` to the extracted `xdut.x1_NET`, and at first only for an instance named `xdut`. A core placed as `xcore` in the array run therefore had its forced nodes on new, unconnected nets, so the core was not held as the deck meant. The mapping now covers any instance name.
