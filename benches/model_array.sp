@@ -56,6 +56,11 @@ Rinn inn_source inn 1k
 * The N side mirrors the P side. The states are, one a slot: A and B of bits 1 to 8, bit 0
 * set over the mid-code, the mid-code (A of bit 9) and B of bit 9.
 .param bits = {w4+frame} slot = 625n
+
+* After the probe charge below, one large step: bits 7 to 0 fall together from B of bit 9, a
+* quarter of full scale. The weights built up from bit 0 carry any error of the small steps
+* 255 times into the sum of bits 7 to 0, so this step sets that sum's scale.
+.param span_at = {bits+19*slot+1.2u}
 Vp9 dp9_source 0 pwl(0 0 {ramp} {vdd} {bits+18*slot} {vdd} {bits+18*slot+bit_rise} 0)
 Rp9 dp9_source dp9 100
 Vn9 dn9_source 0 pwl(0 0 {bits+18*slot} 0 {bits+18*slot+bit_rise} {vdd})
@@ -64,41 +69,42 @@ Vp8 dp8_source 0 pwl(0 0 {bits+14*slot} 0 {bits+14*slot+bit_rise} {vdd} {bits+15
 Rp8 dp8_source dp8 100
 Vn8 dn8_source 0 pwl(0 0 {ramp} {vdd} {bits+14*slot} {vdd} {bits+14*slot+bit_rise} 0 {bits+15*slot} 0 {bits+15*slot+bit_rise} {vdd} {bits+18*slot} {vdd} {bits+18*slot+bit_rise} 0)
 Rn8 dn8_source dn8 100
-Vp7 dp7_source 0 pwl(0 0 {bits+12*slot} 0 {bits+12*slot+bit_rise} {vdd} {bits+13*slot} {vdd} {bits+13*slot+bit_rise} 0 {bits+15*slot} 0 {bits+15*slot+bit_rise} {vdd} {bits+16*slot} {vdd} {bits+16*slot+bit_rise} 0 {bits+18*slot} 0 {bits+18*slot+bit_rise} {vdd})
+Vp7 dp7_source 0 pwl(0 0 {bits+12*slot} 0 {bits+12*slot+bit_rise} {vdd} {bits+13*slot} {vdd} {bits+13*slot+bit_rise} 0 {bits+15*slot} 0 {bits+15*slot+bit_rise} {vdd} {bits+16*slot} {vdd} {bits+16*slot+bit_rise} 0 {bits+18*slot} 0 {bits+18*slot+bit_rise} {vdd} {span_at} {vdd} {span_at+bit_rise} 0)
 Rp7 dp7_source dp7 100
-Vn7 dn7_source 0 pwl(0 0 {ramp} {vdd} {bits+12*slot} {vdd} {bits+12*slot+bit_rise} 0 {bits+13*slot} 0 {bits+13*slot+bit_rise} {vdd} {bits+15*slot} {vdd} {bits+15*slot+bit_rise} 0 {bits+16*slot} 0 {bits+16*slot+bit_rise} {vdd} {bits+18*slot} {vdd} {bits+18*slot+bit_rise} 0)
+Vn7 dn7_source 0 pwl(0 0 {ramp} {vdd} {bits+12*slot} {vdd} {bits+12*slot+bit_rise} 0 {bits+13*slot} 0 {bits+13*slot+bit_rise} {vdd} {bits+15*slot} {vdd} {bits+15*slot+bit_rise} 0 {bits+16*slot} 0 {bits+16*slot+bit_rise} {vdd} {bits+18*slot} {vdd} {bits+18*slot+bit_rise} 0 {span_at} 0 {span_at+bit_rise} {vdd})
 Rn7 dn7_source dn7 100
-Vp6 dp6_source 0 pwl(0 0 {bits+10*slot} 0 {bits+10*slot+bit_rise} {vdd} {bits+11*slot} {vdd} {bits+11*slot+bit_rise} 0 {bits+13*slot} 0 {bits+13*slot+bit_rise} {vdd} {bits+14*slot} {vdd} {bits+14*slot+bit_rise} 0 {bits+15*slot} 0 {bits+15*slot+bit_rise} {vdd} {bits+16*slot} {vdd} {bits+16*slot+bit_rise} 0 {bits+18*slot} 0 {bits+18*slot+bit_rise} {vdd})
+Vp6 dp6_source 0 pwl(0 0 {bits+10*slot} 0 {bits+10*slot+bit_rise} {vdd} {bits+11*slot} {vdd} {bits+11*slot+bit_rise} 0 {bits+13*slot} 0 {bits+13*slot+bit_rise} {vdd} {bits+14*slot} {vdd} {bits+14*slot+bit_rise} 0 {bits+15*slot} 0 {bits+15*slot+bit_rise} {vdd} {bits+16*slot} {vdd} {bits+16*slot+bit_rise} 0 {bits+18*slot} 0 {bits+18*slot+bit_rise} {vdd} {span_at} {vdd} {span_at+bit_rise} 0)
 Rp6 dp6_source dp6 100
-Vn6 dn6_source 0 pwl(0 0 {ramp} {vdd} {bits+10*slot} {vdd} {bits+10*slot+bit_rise} 0 {bits+11*slot} 0 {bits+11*slot+bit_rise} {vdd} {bits+13*slot} {vdd} {bits+13*slot+bit_rise} 0 {bits+14*slot} 0 {bits+14*slot+bit_rise} {vdd} {bits+15*slot} {vdd} {bits+15*slot+bit_rise} 0 {bits+16*slot} 0 {bits+16*slot+bit_rise} {vdd} {bits+18*slot} {vdd} {bits+18*slot+bit_rise} 0)
+Vn6 dn6_source 0 pwl(0 0 {ramp} {vdd} {bits+10*slot} {vdd} {bits+10*slot+bit_rise} 0 {bits+11*slot} 0 {bits+11*slot+bit_rise} {vdd} {bits+13*slot} {vdd} {bits+13*slot+bit_rise} 0 {bits+14*slot} 0 {bits+14*slot+bit_rise} {vdd} {bits+15*slot} {vdd} {bits+15*slot+bit_rise} 0 {bits+16*slot} 0 {bits+16*slot+bit_rise} {vdd} {bits+18*slot} {vdd} {bits+18*slot+bit_rise} 0 {span_at} 0 {span_at+bit_rise} {vdd})
 Rn6 dn6_source dn6 100
-Vp5 dp5_source 0 pwl(0 0 {bits+8*slot} 0 {bits+8*slot+bit_rise} {vdd} {bits+9*slot} {vdd} {bits+9*slot+bit_rise} 0 {bits+11*slot} 0 {bits+11*slot+bit_rise} {vdd} {bits+12*slot} {vdd} {bits+12*slot+bit_rise} 0 {bits+13*slot} 0 {bits+13*slot+bit_rise} {vdd} {bits+14*slot} {vdd} {bits+14*slot+bit_rise} 0 {bits+15*slot} 0 {bits+15*slot+bit_rise} {vdd} {bits+16*slot} {vdd} {bits+16*slot+bit_rise} 0 {bits+18*slot} 0 {bits+18*slot+bit_rise} {vdd})
+Vp5 dp5_source 0 pwl(0 0 {bits+8*slot} 0 {bits+8*slot+bit_rise} {vdd} {bits+9*slot} {vdd} {bits+9*slot+bit_rise} 0 {bits+11*slot} 0 {bits+11*slot+bit_rise} {vdd} {bits+12*slot} {vdd} {bits+12*slot+bit_rise} 0 {bits+13*slot} 0 {bits+13*slot+bit_rise} {vdd} {bits+14*slot} {vdd} {bits+14*slot+bit_rise} 0 {bits+15*slot} 0 {bits+15*slot+bit_rise} {vdd} {bits+16*slot} {vdd} {bits+16*slot+bit_rise} 0 {bits+18*slot} 0 {bits+18*slot+bit_rise} {vdd} {span_at} {vdd} {span_at+bit_rise} 0)
 Rp5 dp5_source dp5 100
-Vn5 dn5_source 0 pwl(0 0 {ramp} {vdd} {bits+8*slot} {vdd} {bits+8*slot+bit_rise} 0 {bits+9*slot} 0 {bits+9*slot+bit_rise} {vdd} {bits+11*slot} {vdd} {bits+11*slot+bit_rise} 0 {bits+12*slot} 0 {bits+12*slot+bit_rise} {vdd} {bits+13*slot} {vdd} {bits+13*slot+bit_rise} 0 {bits+14*slot} 0 {bits+14*slot+bit_rise} {vdd} {bits+15*slot} {vdd} {bits+15*slot+bit_rise} 0 {bits+16*slot} 0 {bits+16*slot+bit_rise} {vdd} {bits+18*slot} {vdd} {bits+18*slot+bit_rise} 0)
+Vn5 dn5_source 0 pwl(0 0 {ramp} {vdd} {bits+8*slot} {vdd} {bits+8*slot+bit_rise} 0 {bits+9*slot} 0 {bits+9*slot+bit_rise} {vdd} {bits+11*slot} {vdd} {bits+11*slot+bit_rise} 0 {bits+12*slot} 0 {bits+12*slot+bit_rise} {vdd} {bits+13*slot} {vdd} {bits+13*slot+bit_rise} 0 {bits+14*slot} 0 {bits+14*slot+bit_rise} {vdd} {bits+15*slot} {vdd} {bits+15*slot+bit_rise} 0 {bits+16*slot} 0 {bits+16*slot+bit_rise} {vdd} {bits+18*slot} {vdd} {bits+18*slot+bit_rise} 0 {span_at} 0 {span_at+bit_rise} {vdd})
 Rn5 dn5_source dn5 100
-Vp4 dp4_source 0 pwl(0 0 {bits+6*slot} 0 {bits+6*slot+bit_rise} {vdd} {bits+7*slot} {vdd} {bits+7*slot+bit_rise} 0 {bits+9*slot} 0 {bits+9*slot+bit_rise} {vdd} {bits+10*slot} {vdd} {bits+10*slot+bit_rise} 0 {bits+11*slot} 0 {bits+11*slot+bit_rise} {vdd} {bits+12*slot} {vdd} {bits+12*slot+bit_rise} 0 {bits+13*slot} 0 {bits+13*slot+bit_rise} {vdd} {bits+14*slot} {vdd} {bits+14*slot+bit_rise} 0 {bits+15*slot} 0 {bits+15*slot+bit_rise} {vdd} {bits+16*slot} {vdd} {bits+16*slot+bit_rise} 0 {bits+18*slot} 0 {bits+18*slot+bit_rise} {vdd})
+Vp4 dp4_source 0 pwl(0 0 {bits+6*slot} 0 {bits+6*slot+bit_rise} {vdd} {bits+7*slot} {vdd} {bits+7*slot+bit_rise} 0 {bits+9*slot} 0 {bits+9*slot+bit_rise} {vdd} {bits+10*slot} {vdd} {bits+10*slot+bit_rise} 0 {bits+11*slot} 0 {bits+11*slot+bit_rise} {vdd} {bits+12*slot} {vdd} {bits+12*slot+bit_rise} 0 {bits+13*slot} 0 {bits+13*slot+bit_rise} {vdd} {bits+14*slot} {vdd} {bits+14*slot+bit_rise} 0 {bits+15*slot} 0 {bits+15*slot+bit_rise} {vdd} {bits+16*slot} {vdd} {bits+16*slot+bit_rise} 0 {bits+18*slot} 0 {bits+18*slot+bit_rise} {vdd} {span_at} {vdd} {span_at+bit_rise} 0)
 Rp4 dp4_source dp4 100
-Vn4 dn4_source 0 pwl(0 0 {ramp} {vdd} {bits+6*slot} {vdd} {bits+6*slot+bit_rise} 0 {bits+7*slot} 0 {bits+7*slot+bit_rise} {vdd} {bits+9*slot} {vdd} {bits+9*slot+bit_rise} 0 {bits+10*slot} 0 {bits+10*slot+bit_rise} {vdd} {bits+11*slot} {vdd} {bits+11*slot+bit_rise} 0 {bits+12*slot} 0 {bits+12*slot+bit_rise} {vdd} {bits+13*slot} {vdd} {bits+13*slot+bit_rise} 0 {bits+14*slot} 0 {bits+14*slot+bit_rise} {vdd} {bits+15*slot} {vdd} {bits+15*slot+bit_rise} 0 {bits+16*slot} 0 {bits+16*slot+bit_rise} {vdd} {bits+18*slot} {vdd} {bits+18*slot+bit_rise} 0)
+Vn4 dn4_source 0 pwl(0 0 {ramp} {vdd} {bits+6*slot} {vdd} {bits+6*slot+bit_rise} 0 {bits+7*slot} 0 {bits+7*slot+bit_rise} {vdd} {bits+9*slot} {vdd} {bits+9*slot+bit_rise} 0 {bits+10*slot} 0 {bits+10*slot+bit_rise} {vdd} {bits+11*slot} {vdd} {bits+11*slot+bit_rise} 0 {bits+12*slot} 0 {bits+12*slot+bit_rise} {vdd} {bits+13*slot} {vdd} {bits+13*slot+bit_rise} 0 {bits+14*slot} 0 {bits+14*slot+bit_rise} {vdd} {bits+15*slot} {vdd} {bits+15*slot+bit_rise} 0 {bits+16*slot} 0 {bits+16*slot+bit_rise} {vdd} {bits+18*slot} {vdd} {bits+18*slot+bit_rise} 0 {span_at} 0 {span_at+bit_rise} {vdd})
 Rn4 dn4_source dn4 100
-Vp3 dp3_source 0 pwl(0 0 {bits+4*slot} 0 {bits+4*slot+bit_rise} {vdd} {bits+5*slot} {vdd} {bits+5*slot+bit_rise} 0 {bits+7*slot} 0 {bits+7*slot+bit_rise} {vdd} {bits+8*slot} {vdd} {bits+8*slot+bit_rise} 0 {bits+9*slot} 0 {bits+9*slot+bit_rise} {vdd} {bits+10*slot} {vdd} {bits+10*slot+bit_rise} 0 {bits+11*slot} 0 {bits+11*slot+bit_rise} {vdd} {bits+12*slot} {vdd} {bits+12*slot+bit_rise} 0 {bits+13*slot} 0 {bits+13*slot+bit_rise} {vdd} {bits+14*slot} {vdd} {bits+14*slot+bit_rise} 0 {bits+15*slot} 0 {bits+15*slot+bit_rise} {vdd} {bits+16*slot} {vdd} {bits+16*slot+bit_rise} 0 {bits+18*slot} 0 {bits+18*slot+bit_rise} {vdd})
+Vp3 dp3_source 0 pwl(0 0 {bits+4*slot} 0 {bits+4*slot+bit_rise} {vdd} {bits+5*slot} {vdd} {bits+5*slot+bit_rise} 0 {bits+7*slot} 0 {bits+7*slot+bit_rise} {vdd} {bits+8*slot} {vdd} {bits+8*slot+bit_rise} 0 {bits+9*slot} 0 {bits+9*slot+bit_rise} {vdd} {bits+10*slot} {vdd} {bits+10*slot+bit_rise} 0 {bits+11*slot} 0 {bits+11*slot+bit_rise} {vdd} {bits+12*slot} {vdd} {bits+12*slot+bit_rise} 0 {bits+13*slot} 0 {bits+13*slot+bit_rise} {vdd} {bits+14*slot} {vdd} {bits+14*slot+bit_rise} 0 {bits+15*slot} 0 {bits+15*slot+bit_rise} {vdd} {bits+16*slot} {vdd} {bits+16*slot+bit_rise} 0 {bits+18*slot} 0 {bits+18*slot+bit_rise} {vdd} {span_at} {vdd} {span_at+bit_rise} 0)
 Rp3 dp3_source dp3 100
-Vn3 dn3_source 0 pwl(0 0 {ramp} {vdd} {bits+4*slot} {vdd} {bits+4*slot+bit_rise} 0 {bits+5*slot} 0 {bits+5*slot+bit_rise} {vdd} {bits+7*slot} {vdd} {bits+7*slot+bit_rise} 0 {bits+8*slot} 0 {bits+8*slot+bit_rise} {vdd} {bits+9*slot} {vdd} {bits+9*slot+bit_rise} 0 {bits+10*slot} 0 {bits+10*slot+bit_rise} {vdd} {bits+11*slot} {vdd} {bits+11*slot+bit_rise} 0 {bits+12*slot} 0 {bits+12*slot+bit_rise} {vdd} {bits+13*slot} {vdd} {bits+13*slot+bit_rise} 0 {bits+14*slot} 0 {bits+14*slot+bit_rise} {vdd} {bits+15*slot} {vdd} {bits+15*slot+bit_rise} 0 {bits+16*slot} 0 {bits+16*slot+bit_rise} {vdd} {bits+18*slot} {vdd} {bits+18*slot+bit_rise} 0)
+Vn3 dn3_source 0 pwl(0 0 {ramp} {vdd} {bits+4*slot} {vdd} {bits+4*slot+bit_rise} 0 {bits+5*slot} 0 {bits+5*slot+bit_rise} {vdd} {bits+7*slot} {vdd} {bits+7*slot+bit_rise} 0 {bits+8*slot} 0 {bits+8*slot+bit_rise} {vdd} {bits+9*slot} {vdd} {bits+9*slot+bit_rise} 0 {bits+10*slot} 0 {bits+10*slot+bit_rise} {vdd} {bits+11*slot} {vdd} {bits+11*slot+bit_rise} 0 {bits+12*slot} 0 {bits+12*slot+bit_rise} {vdd} {bits+13*slot} {vdd} {bits+13*slot+bit_rise} 0 {bits+14*slot} 0 {bits+14*slot+bit_rise} {vdd} {bits+15*slot} {vdd} {bits+15*slot+bit_rise} 0 {bits+16*slot} 0 {bits+16*slot+bit_rise} {vdd} {bits+18*slot} {vdd} {bits+18*slot+bit_rise} 0 {span_at} 0 {span_at+bit_rise} {vdd})
 Rn3 dn3_source dn3 100
-Vp2 dp2_source 0 pwl(0 0 {bits+2*slot} 0 {bits+2*slot+bit_rise} {vdd} {bits+3*slot} {vdd} {bits+3*slot+bit_rise} 0 {bits+5*slot} 0 {bits+5*slot+bit_rise} {vdd} {bits+6*slot} {vdd} {bits+6*slot+bit_rise} 0 {bits+7*slot} 0 {bits+7*slot+bit_rise} {vdd} {bits+8*slot} {vdd} {bits+8*slot+bit_rise} 0 {bits+9*slot} 0 {bits+9*slot+bit_rise} {vdd} {bits+10*slot} {vdd} {bits+10*slot+bit_rise} 0 {bits+11*slot} 0 {bits+11*slot+bit_rise} {vdd} {bits+12*slot} {vdd} {bits+12*slot+bit_rise} 0 {bits+13*slot} 0 {bits+13*slot+bit_rise} {vdd} {bits+14*slot} {vdd} {bits+14*slot+bit_rise} 0 {bits+15*slot} 0 {bits+15*slot+bit_rise} {vdd} {bits+16*slot} {vdd} {bits+16*slot+bit_rise} 0 {bits+18*slot} 0 {bits+18*slot+bit_rise} {vdd})
+Vp2 dp2_source 0 pwl(0 0 {bits+2*slot} 0 {bits+2*slot+bit_rise} {vdd} {bits+3*slot} {vdd} {bits+3*slot+bit_rise} 0 {bits+5*slot} 0 {bits+5*slot+bit_rise} {vdd} {bits+6*slot} {vdd} {bits+6*slot+bit_rise} 0 {bits+7*slot} 0 {bits+7*slot+bit_rise} {vdd} {bits+8*slot} {vdd} {bits+8*slot+bit_rise} 0 {bits+9*slot} 0 {bits+9*slot+bit_rise} {vdd} {bits+10*slot} {vdd} {bits+10*slot+bit_rise} 0 {bits+11*slot} 0 {bits+11*slot+bit_rise} {vdd} {bits+12*slot} {vdd} {bits+12*slot+bit_rise} 0 {bits+13*slot} 0 {bits+13*slot+bit_rise} {vdd} {bits+14*slot} {vdd} {bits+14*slot+bit_rise} 0 {bits+15*slot} 0 {bits+15*slot+bit_rise} {vdd} {bits+16*slot} {vdd} {bits+16*slot+bit_rise} 0 {bits+18*slot} 0 {bits+18*slot+bit_rise} {vdd} {span_at} {vdd} {span_at+bit_rise} 0)
 Rp2 dp2_source dp2 100
-Vn2 dn2_source 0 pwl(0 0 {ramp} {vdd} {bits+2*slot} {vdd} {bits+2*slot+bit_rise} 0 {bits+3*slot} 0 {bits+3*slot+bit_rise} {vdd} {bits+5*slot} {vdd} {bits+5*slot+bit_rise} 0 {bits+6*slot} 0 {bits+6*slot+bit_rise} {vdd} {bits+7*slot} {vdd} {bits+7*slot+bit_rise} 0 {bits+8*slot} 0 {bits+8*slot+bit_rise} {vdd} {bits+9*slot} {vdd} {bits+9*slot+bit_rise} 0 {bits+10*slot} 0 {bits+10*slot+bit_rise} {vdd} {bits+11*slot} {vdd} {bits+11*slot+bit_rise} 0 {bits+12*slot} 0 {bits+12*slot+bit_rise} {vdd} {bits+13*slot} {vdd} {bits+13*slot+bit_rise} 0 {bits+14*slot} 0 {bits+14*slot+bit_rise} {vdd} {bits+15*slot} {vdd} {bits+15*slot+bit_rise} 0 {bits+16*slot} 0 {bits+16*slot+bit_rise} {vdd} {bits+18*slot} {vdd} {bits+18*slot+bit_rise} 0)
+Vn2 dn2_source 0 pwl(0 0 {ramp} {vdd} {bits+2*slot} {vdd} {bits+2*slot+bit_rise} 0 {bits+3*slot} 0 {bits+3*slot+bit_rise} {vdd} {bits+5*slot} {vdd} {bits+5*slot+bit_rise} 0 {bits+6*slot} 0 {bits+6*slot+bit_rise} {vdd} {bits+7*slot} {vdd} {bits+7*slot+bit_rise} 0 {bits+8*slot} 0 {bits+8*slot+bit_rise} {vdd} {bits+9*slot} {vdd} {bits+9*slot+bit_rise} 0 {bits+10*slot} 0 {bits+10*slot+bit_rise} {vdd} {bits+11*slot} {vdd} {bits+11*slot+bit_rise} 0 {bits+12*slot} 0 {bits+12*slot+bit_rise} {vdd} {bits+13*slot} {vdd} {bits+13*slot+bit_rise} 0 {bits+14*slot} 0 {bits+14*slot+bit_rise} {vdd} {bits+15*slot} {vdd} {bits+15*slot+bit_rise} 0 {bits+16*slot} 0 {bits+16*slot+bit_rise} {vdd} {bits+18*slot} {vdd} {bits+18*slot+bit_rise} 0 {span_at} 0 {span_at+bit_rise} {vdd})
 Rn2 dn2_source dn2 100
-Vp1 dp1_source 0 pwl(0 0 {bits} 0 {bits+bit_rise} {vdd} {bits+1*slot} {vdd} {bits+1*slot+bit_rise} 0 {bits+3*slot} 0 {bits+3*slot+bit_rise} {vdd} {bits+4*slot} {vdd} {bits+4*slot+bit_rise} 0 {bits+5*slot} 0 {bits+5*slot+bit_rise} {vdd} {bits+6*slot} {vdd} {bits+6*slot+bit_rise} 0 {bits+7*slot} 0 {bits+7*slot+bit_rise} {vdd} {bits+8*slot} {vdd} {bits+8*slot+bit_rise} 0 {bits+9*slot} 0 {bits+9*slot+bit_rise} {vdd} {bits+10*slot} {vdd} {bits+10*slot+bit_rise} 0 {bits+11*slot} 0 {bits+11*slot+bit_rise} {vdd} {bits+12*slot} {vdd} {bits+12*slot+bit_rise} 0 {bits+13*slot} 0 {bits+13*slot+bit_rise} {vdd} {bits+14*slot} {vdd} {bits+14*slot+bit_rise} 0 {bits+15*slot} 0 {bits+15*slot+bit_rise} {vdd} {bits+16*slot} {vdd} {bits+16*slot+bit_rise} 0 {bits+18*slot} 0 {bits+18*slot+bit_rise} {vdd})
+Vp1 dp1_source 0 pwl(0 0 {bits} 0 {bits+bit_rise} {vdd} {bits+1*slot} {vdd} {bits+1*slot+bit_rise} 0 {bits+3*slot} 0 {bits+3*slot+bit_rise} {vdd} {bits+4*slot} {vdd} {bits+4*slot+bit_rise} 0 {bits+5*slot} 0 {bits+5*slot+bit_rise} {vdd} {bits+6*slot} {vdd} {bits+6*slot+bit_rise} 0 {bits+7*slot} 0 {bits+7*slot+bit_rise} {vdd} {bits+8*slot} {vdd} {bits+8*slot+bit_rise} 0 {bits+9*slot} 0 {bits+9*slot+bit_rise} {vdd} {bits+10*slot} {vdd} {bits+10*slot+bit_rise} 0 {bits+11*slot} 0 {bits+11*slot+bit_rise} {vdd} {bits+12*slot} {vdd} {bits+12*slot+bit_rise} 0 {bits+13*slot} 0 {bits+13*slot+bit_rise} {vdd} {bits+14*slot} {vdd} {bits+14*slot+bit_rise} 0 {bits+15*slot} 0 {bits+15*slot+bit_rise} {vdd} {bits+16*slot} {vdd} {bits+16*slot+bit_rise} 0 {bits+18*slot} 0 {bits+18*slot+bit_rise} {vdd} {span_at} {vdd} {span_at+bit_rise} 0)
 Rp1 dp1_source dp1 100
-Vn1 dn1_source 0 pwl(0 0 {ramp} {vdd} {bits} {vdd} {bits+bit_rise} 0 {bits+1*slot} 0 {bits+1*slot+bit_rise} {vdd} {bits+3*slot} {vdd} {bits+3*slot+bit_rise} 0 {bits+4*slot} 0 {bits+4*slot+bit_rise} {vdd} {bits+5*slot} {vdd} {bits+5*slot+bit_rise} 0 {bits+6*slot} 0 {bits+6*slot+bit_rise} {vdd} {bits+7*slot} {vdd} {bits+7*slot+bit_rise} 0 {bits+8*slot} 0 {bits+8*slot+bit_rise} {vdd} {bits+9*slot} {vdd} {bits+9*slot+bit_rise} 0 {bits+10*slot} 0 {bits+10*slot+bit_rise} {vdd} {bits+11*slot} {vdd} {bits+11*slot+bit_rise} 0 {bits+12*slot} 0 {bits+12*slot+bit_rise} {vdd} {bits+13*slot} {vdd} {bits+13*slot+bit_rise} 0 {bits+14*slot} 0 {bits+14*slot+bit_rise} {vdd} {bits+15*slot} {vdd} {bits+15*slot+bit_rise} 0 {bits+16*slot} 0 {bits+16*slot+bit_rise} {vdd} {bits+18*slot} {vdd} {bits+18*slot+bit_rise} 0)
+Vn1 dn1_source 0 pwl(0 0 {ramp} {vdd} {bits} {vdd} {bits+bit_rise} 0 {bits+1*slot} 0 {bits+1*slot+bit_rise} {vdd} {bits+3*slot} {vdd} {bits+3*slot+bit_rise} 0 {bits+4*slot} 0 {bits+4*slot+bit_rise} {vdd} {bits+5*slot} {vdd} {bits+5*slot+bit_rise} 0 {bits+6*slot} 0 {bits+6*slot+bit_rise} {vdd} {bits+7*slot} {vdd} {bits+7*slot+bit_rise} 0 {bits+8*slot} 0 {bits+8*slot+bit_rise} {vdd} {bits+9*slot} {vdd} {bits+9*slot+bit_rise} 0 {bits+10*slot} 0 {bits+10*slot+bit_rise} {vdd} {bits+11*slot} {vdd} {bits+11*slot+bit_rise} 0 {bits+12*slot} 0 {bits+12*slot+bit_rise} {vdd} {bits+13*slot} {vdd} {bits+13*slot+bit_rise} 0 {bits+14*slot} 0 {bits+14*slot+bit_rise} {vdd} {bits+15*slot} {vdd} {bits+15*slot+bit_rise} 0 {bits+16*slot} 0 {bits+16*slot+bit_rise} {vdd} {bits+18*slot} {vdd} {bits+18*slot+bit_rise} 0 {span_at} 0 {span_at+bit_rise} {vdd})
 Rn1 dn1_source dn1 100
-Vp0 dp0_source 0 pwl(0 0 {bits+1*slot} 0 {bits+1*slot+bit_rise} {vdd} {bits+2*slot} {vdd} {bits+2*slot+bit_rise} 0 {bits+3*slot} 0 {bits+3*slot+bit_rise} {vdd} {bits+4*slot} {vdd} {bits+4*slot+bit_rise} 0 {bits+5*slot} 0 {bits+5*slot+bit_rise} {vdd} {bits+6*slot} {vdd} {bits+6*slot+bit_rise} 0 {bits+7*slot} 0 {bits+7*slot+bit_rise} {vdd} {bits+8*slot} {vdd} {bits+8*slot+bit_rise} 0 {bits+9*slot} 0 {bits+9*slot+bit_rise} {vdd} {bits+10*slot} {vdd} {bits+10*slot+bit_rise} 0 {bits+11*slot} 0 {bits+11*slot+bit_rise} {vdd} {bits+12*slot} {vdd} {bits+12*slot+bit_rise} 0 {bits+13*slot} 0 {bits+13*slot+bit_rise} {vdd} {bits+14*slot} {vdd} {bits+14*slot+bit_rise} 0 {bits+15*slot} 0 {bits+15*slot+bit_rise} {vdd} {bits+17*slot} {vdd} {bits+17*slot+bit_rise} 0 {bits+18*slot} 0 {bits+18*slot+bit_rise} {vdd})
+Vp0 dp0_source 0 pwl(0 0 {bits+1*slot} 0 {bits+1*slot+bit_rise} {vdd} {bits+2*slot} {vdd} {bits+2*slot+bit_rise} 0 {bits+3*slot} 0 {bits+3*slot+bit_rise} {vdd} {bits+4*slot} {vdd} {bits+4*slot+bit_rise} 0 {bits+5*slot} 0 {bits+5*slot+bit_rise} {vdd} {bits+6*slot} {vdd} {bits+6*slot+bit_rise} 0 {bits+7*slot} 0 {bits+7*slot+bit_rise} {vdd} {bits+8*slot} {vdd} {bits+8*slot+bit_rise} 0 {bits+9*slot} 0 {bits+9*slot+bit_rise} {vdd} {bits+10*slot} {vdd} {bits+10*slot+bit_rise} 0 {bits+11*slot} 0 {bits+11*slot+bit_rise} {vdd} {bits+12*slot} {vdd} {bits+12*slot+bit_rise} 0 {bits+13*slot} 0 {bits+13*slot+bit_rise} {vdd} {bits+14*slot} {vdd} {bits+14*slot+bit_rise} 0 {bits+15*slot} 0 {bits+15*slot+bit_rise} {vdd} {bits+17*slot} {vdd} {bits+17*slot+bit_rise} 0 {bits+18*slot} 0 {bits+18*slot+bit_rise} {vdd} {span_at} {vdd} {span_at+bit_rise} 0)
 Rp0 dp0_source dp0 100
-Vn0 dn0_source 0 pwl(0 0 {ramp} {vdd} {bits+1*slot} {vdd} {bits+1*slot+bit_rise} 0 {bits+2*slot} 0 {bits+2*slot+bit_rise} {vdd} {bits+3*slot} {vdd} {bits+3*slot+bit_rise} 0 {bits+4*slot} 0 {bits+4*slot+bit_rise} {vdd} {bits+5*slot} {vdd} {bits+5*slot+bit_rise} 0 {bits+6*slot} 0 {bits+6*slot+bit_rise} {vdd} {bits+7*slot} {vdd} {bits+7*slot+bit_rise} 0 {bits+8*slot} 0 {bits+8*slot+bit_rise} {vdd} {bits+9*slot} {vdd} {bits+9*slot+bit_rise} 0 {bits+10*slot} 0 {bits+10*slot+bit_rise} {vdd} {bits+11*slot} {vdd} {bits+11*slot+bit_rise} 0 {bits+12*slot} 0 {bits+12*slot+bit_rise} {vdd} {bits+13*slot} {vdd} {bits+13*slot+bit_rise} 0 {bits+14*slot} 0 {bits+14*slot+bit_rise} {vdd} {bits+15*slot} {vdd} {bits+15*slot+bit_rise} 0 {bits+17*slot} 0 {bits+17*slot+bit_rise} {vdd} {bits+18*slot} {vdd} {bits+18*slot+bit_rise} 0)
+Vn0 dn0_source 0 pwl(0 0 {ramp} {vdd} {bits+1*slot} {vdd} {bits+1*slot+bit_rise} 0 {bits+2*slot} 0 {bits+2*slot+bit_rise} {vdd} {bits+3*slot} {vdd} {bits+3*slot+bit_rise} 0 {bits+4*slot} 0 {bits+4*slot+bit_rise} {vdd} {bits+5*slot} {vdd} {bits+5*slot+bit_rise} 0 {bits+6*slot} 0 {bits+6*slot+bit_rise} {vdd} {bits+7*slot} {vdd} {bits+7*slot+bit_rise} 0 {bits+8*slot} 0 {bits+8*slot+bit_rise} {vdd} {bits+9*slot} {vdd} {bits+9*slot+bit_rise} 0 {bits+10*slot} 0 {bits+10*slot+bit_rise} {vdd} {bits+11*slot} {vdd} {bits+11*slot+bit_rise} 0 {bits+12*slot} 0 {bits+12*slot+bit_rise} {vdd} {bits+13*slot} {vdd} {bits+13*slot+bit_rise} 0 {bits+14*slot} 0 {bits+14*slot+bit_rise} {vdd} {bits+15*slot} {vdd} {bits+15*slot+bit_rise} 0 {bits+17*slot} 0 {bits+17*slot+bit_rise} {vdd} {bits+18*slot} {vdd} {bits+18*slot+bit_rise} 0 {span_at} 0 {span_at+bit_rise} {vdd})
 Rn0 dn0_source dn0 100
 
 * charge of 5 fC into each top plate after the bit steps, for the capacitance
 .param charge_at = {bits+19*slot}
+
 Iprobep 0 topp pulse(0 10n {charge_at} 1n 1n 499n 1)
 Iproben 0 topn pulse(0 10n {charge_at} 1n 1n 499n 1)
 
@@ -128,13 +134,13 @@ Cvcm_core vcm_core 0 50f
 
 .csparam w0 = {w0} w1 = {w1} w2 = {w2} w3 = {w3} w4 = {w4} frame = {frame} window = {window}
 .csparam bits = {bits} slot = {slot}
-.csparam charge_at = {charge_at}
+.csparam charge_at = {charge_at} span_at = {span_at}
 
 .control
 set num_threads=1
 save v(inp) v(inn) v(topp) v(topn)
-echo "model_array: transient over five conversions, ten bit steps and a probe charge"
-let stop = charge_at + 0.62u
+echo "model_array: transient over five conversions, ten bit steps, a probe charge and a span step"
+let stop = span_at + 0.62u
 tran 2n $&stop 0 250n uic
 
 * window end, held level after 0.3 us and at the end of each hold
@@ -186,6 +192,16 @@ foreach side p n
   meas tran with find v(top$side) at=$&t_with > /dev/null
   let capacitance = 5e-15 / (with - before)
   echo "capacitance $side $&capacitance"
+end
+
+* lower bits' sum from the span step, over the same 615 ns as the bit steps
+let t_before = span_at - 10n
+let t_with = span_at + 615n
+foreach side p n
+  meas tran before find v(top$side) at=$&t_before > /dev/null
+  meas tran with find v(top$side) at=$&t_with > /dev/null
+  let step = with - before
+  echo "span $side 8 $&step"
 end
 .endc
 

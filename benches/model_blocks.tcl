@@ -271,22 +271,42 @@ proc blocks::sampler_side {samples vref} {
 # Weight of each bit on one side, as a share of VREF, built up from bit 0
 # Each step of bit K is the step from its state A to its state B, which is its weight less
 # the sum of the weights below it with the sign of its side. Bit 0 falls back to the mid-code
-# on the P side and rises on the N side.
-proc blocks::dac_side {steps side vref} {
+# on the P side and rises on the N side. The span is the step of bits 7 to 0 falling together,
+# the sum of their weights with the same sign: bits 0 to 7 are scaled to it, because an error
+# common to the small steps grows with each bit's weight as they are built up, and bits 8 and 9
+# are then built on the scaled sum.
+proc blocks::dac_side {steps span side vref} {
     set sign [expr {$side eq "p" ? -1.0 : 1.0}]
-    set result [dict create]
+    set weights {}
     set below 0.0
     for {set bit 0} {$bit < 10} {incr bit} {
         if {![dict exists $steps $bit]} {
             error "the DAC run has no step for bit $bit on side $side"
         }
         set step [expr {$sign * [lindex [dict get $steps $bit] 0] / $vref}]
+        if {$bit == 8} {
+            set sum [expr {$sign * $span / $vref}]
+            if {$sum <= 0} {
+                error "the span step on side $side gives a sum of $sum for bits 7 to 0"
+            }
+            set scale [expr {$sum / $below}]
+            if {abs($scale - 1.0) > 0.05} {
+                error [format "the span step on side %s is %.3g%% off the bits built up from bit 0" \
+                    $side [expr {100 * ($scale - 1.0)}]]
+            }
+            set weights [lmap weight $weights {expr {$weight * $scale}}]
+            set below $sum
+        }
         set weight [expr {$bit == 0 ? $step : $step + $below}]
         if {$weight <= 0} {
             error "bit $bit on side $side has a weight of $weight"
         }
-        dict set result weight_$bit $weight
+        lappend weights $weight
         set below [expr {$below + $weight}]
+    }
+    set result [dict create]
+    foreach weight $weights bit {0 1 2 3 4 5 6 7 8 9} {
+        dict set result weight_$bit $weight
     }
     return $result
 }
@@ -295,6 +315,7 @@ proc blocks::dac_side {steps side vref} {
 proc blocks::array_figures {text vref} {
     set samples [array_lines $text sample {input error injection droop time}]
     set steps [array_lines $text step {}]
+    set spans [array_lines $text span {}]
     set result [dict create]
     foreach side {p n} {
         foreach part {samples steps} {
@@ -305,7 +326,10 @@ proc blocks::array_figures {text vref} {
         dict for {key value} [sampler_side [dict get $samples $side] $vref] {
             dict set result sampler_${side}_$key $value
         }
-        dict for {key value} [dac_side [dict get $steps $side] $side $vref] {
+        if {![dict exists $spans $side 8]} {
+            error "the array run gives no span step for side $side"
+        }
+        dict for {key value} [dac_side [dict get $steps $side] [lindex [dict get $spans $side 8] 0] $side $vref] {
             dict set result dac_${side}_$key $value
         }
         if {![regexp "capacitance $side ($::blocks::number)" $text -> capacitance] || $capacitance <= 0} {

@@ -186,7 +186,7 @@ The first cut converted at all three corners on schematics. Closing the corners 
    * - C16
      - The model took the comparator's load on the top plates from a 2 x 1 um PMOS, which left the drawn input wiring and the pair's state out, and its codes differed from the transistors by 2 LSB at tt.
      - Serious
-     - The model's array run places the extracted core on both plates, in reset as it is while the DAC settles. The model then agrees within 1 LSB at tt and ss_cold. At ff_hot it still differs by 2 LSB, listed in the pending list.
+     - The model's array run places the extracted core on both plates, in reset as it is while the DAC settles. The model then agrees within 1 LSB at tt and ss_cold; ff_hot is row C21.
      - ``model_agreement`` in ``adc_dc`` at every corner. The SNDR terms (quantization, noise, mismatch, distortion) are printed in each ``adc_model`` log.
    * - C17
      - The controller's sequences were only exercised by the eight conversions of ``adc_dc``.
@@ -208,3 +208,8 @@ The first cut converted at all three corners on schematics. Closing the corners 
      - Minor
      - None needed. The converter's offset before trim is reported, and the offset enters the model's SNDR.
      - ``comp_sign`` matched, ``dc_offset`` and ``sndr`` over mismatch samples.
+   * - C21
+     - At ff_hot the model read 2 LSB from the transistors. Its bit weights, built up from bit 0 out of small steps, were 0.2% heavier than a fit to the converter's own residues, because an error of about 2.7 uV in each small step grows with each bit's weight.
+     - Serious
+     - The array run ends with one large step of bits 7 to 0, and the lower weights are scaled to it before bits 8 and 9 are built on them.
+     - ``model_agreement`` at every corner; the span tests of tests/test_model_blocks.tcl.

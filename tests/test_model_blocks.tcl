@@ -45,6 +45,16 @@ proc step_lines {side weights} {
     return $lines
 }
 
+# Span line value of one side: bits 7 to 0 falling together
+proc span_step {side weights} {
+    set sign [expr {$side eq "p" ? -1.0 : 1.0}]
+    set sum 0.0
+    foreach weight [lrange $weights 0 7] {
+        set sum [expr {$sum + $weight}]
+    }
+    return [expr {$sign * $sum * 0.9}]
+}
+
 proc binary_weights {} {
     set weights {}
     for {set bit 0} {$bit < 10} {incr bit} {
@@ -133,14 +143,32 @@ lset weights 9 [expr {[lindex $weights 9] * 1.002}]
 lset weights 4 [expr {[lindex $weights 4] * 0.99}]
 set text [join [concat [step_lines p $weights] [step_lines n [binary_weights]]] "\n"]
 set steps [blocks::array_lines $text step {}]
-set side [blocks::dac_side [dict get $steps p] p $vref]
+set side [blocks::dac_side [dict get $steps p] [span_step p $weights] p $vref]
 check "bit 9 weight recovered" {[near [dict get $side weight_9] [lindex $weights 9] 1e-12]}
 check "bit 4 weight recovered" {[near [dict get $side weight_4] [lindex $weights 4] 1e-12]}
 check "bit 0 weight recovered" {[near [dict get $side weight_0] [expr {2.0 ** -10}] 1e-12]}
-set side [blocks::dac_side [dict get $steps n] n $vref]
+set side [blocks::dac_side [dict get $steps n] [span_step n [binary_weights]] n $vref]
 check "N side binary" {[near [dict get $side weight_9] 0.5 1e-12] && [near [dict get $side weight_3] [expr {2.0 ** -7}] 1e-12]}
-check "P steps read as N fail" {[catch {blocks::dac_side [dict get $steps p] n $vref}]}
-check "missing bit fails" {[catch {blocks::dac_side [dict remove [dict get $steps p] 5] p $vref}]}
+check "P steps read as N fail" {[catch {blocks::dac_side [dict get $steps p] [span_step p $weights] n $vref}]}
+check "missing bit fails" {[catch {blocks::dac_side [dict remove [dict get $steps p] 5] [span_step p $weights] p $vref}]}
+
+# An error common to every small step, as a drift would add, grows with each bit's weight as
+# the bits are built up from bit 0. The span step carries it once, so the scaled weights lose it.
+set drift 2e-6
+set drifted {}
+foreach line [step_lines n [binary_weights]] {
+    lassign $line - side bit value
+    lappend drifted [format "step n %d %.12g" $bit [expr {$value + $drift}]]
+}
+set steps [blocks::array_lines [join $drifted "\n"] step {}]
+set side [blocks::dac_side [dict get $steps n] [expr {[span_step n [binary_weights]] + $drift}] n $vref]
+check "drift of the small steps scaled out of bit 7" {[near [dict get $side weight_7] [expr {2.0 ** -3}] 1e-5]}
+# Bit 8 then carries the drift of its own step and of the span, and bit 9 twice as much again.
+check "bit 9 carries four drifts" {[near [dict get $side weight_9] [expr {0.5 + 4 * $drift / $vref}] 1e-9]}
+set unscaled [expr {2.0 ** -3 + 128 * $drift / $vref}]
+check "without the span bit 7 would be 128 drifts heavy" {![near [dict get $side weight_7] $unscaled 1e-5]}
+check "span of the wrong sign fails" {[catch {blocks::dac_side [dict get $steps n] [expr {-[span_step n [binary_weights]]}] n $vref}]}
+check "span at twice the sum fails" {[catch {blocks::dac_side [dict get $steps n] [expr {2 * [span_step n [binary_weights]]}] n $vref}]}
 
 puts "array run of sample 10"
 set figures [blocks::array_figures [blocks::read_file [file join $cases array.log]] $vref]
@@ -149,6 +177,7 @@ check "capacitance read" {[near [dict get $figures sampler_p_capacitance] 1.607e
 check "sampler gain near 1" {[near [dict get $figures sampler_n_gain_1] 1.0 0.001]}
 check "array run without capacitance fails" {[catch {blocks::array_figures [regsub -all -line {^capacitance.*$} [blocks::read_file [file join $cases array.log]] ""] $vref}]}
 check "array run without the N side fails" {[catch {blocks::array_figures [regsub -all -line {^(sample|step) n .*$} [blocks::read_file [file join $cases array.log]] ""] $vref}]}
+check "array run without the span step fails" {[catch {blocks::array_figures [regsub -all -line {^span .*$} [blocks::read_file [file join $cases array.log]] ""] $vref}]}
 
 puts "comparator noise"
 set text [blocks::read_file [file join $cases balance.log]]

@@ -24,6 +24,25 @@ Each setting was added to the deck's own `.option` line and run with `signoff si
 
 Every stop fell inside a latch regeneration, so the deck keeps gear integration with the configuration's reltol of 1e-4 and the 200 ns bound.
 
+## XSPICE holds trtol at 1
+
+Every adc_dc log prints "Reducing trtol to 1 for xspice 'A' devices": ngspice lowers trtol from 7 to 1 in any deck with XSPICE devices, and only the control variable `xtrtol` overrides it. That is why trtol=14 in the table above changed nothing. The well, comparator and block benches have no XSPICE device and run with trtol 7.
+
+A 25 us window of adc_dc at tt (quiet machine, `rusage all`) took 51 s for 7,222 accepted and 2,098 rejected points. Per clock cycle the points fall about 27 in the 12.5 ns after the rising edge, 11 around the decision and 60 in the 12.5 ns after the falling edge, where the DAC moves and the comparator resets, some with steps of a few picoseconds.
+
+| Setting | 25 us window | Six adc_dc runs (`signoff sim ... adc_dc -j 6`) |
+|---|---|---|
+| none (trtol 1) | 51 s, 7,222 points | all six run, 379 to 394 s each in CI |
+| `set xtrtol=7` | 36 s, 4,476 points | tt 233 s and two tt samples about 240 s; the same codes at tt and in sample 3, but 579 against 580 at 120 mV in sample 1; ss_cold stopped at 9.4 us, ff_hot at 150.1 us and tt sample 2 at 36.9 us, each with a timestep too small |
+| `chgtol=1e-13` | 36 s, 4,257 points | tt, ff_hot and samples 1 and 3 in 237 to 268 s with the same codes and power within 0.1%; ss_cold stopped at 16.9 us and tt sample 2 at 75.7 us |
+| `chgtol=1e-12` | stopped at 18.8 us | not run |
+| `itl4=30` or `itl4=100` | the same points as none | not run |
+
+The ss_cold stop with chgtol=1e-13 was run again alone with every node saved. It stops 52.8 ns after a rising clock edge, while the integrating nodes part (0.36 V and 0.05 V) and the latch begins to regenerate, after steps of 7.8 and 13.6 ns. ngspice names no node or device ("cause unrecorded"), and raising itl4 to 100, gmin to 1 pS, abstol to 10 pA or pivtol did not carry it through. So the looser settings stop where the step is long as the latch starts to move, as the well benches did without their breakpoints, and adc_dc keeps trtol 1 and the configuration's tolerances.
+
+chgtol=1e-13 in the well benches' options gave the same figures at ss_cold for well_loop (settle 38.77 us against 38.76 us, the same phase margins and rails) in 233 CPU-seconds against 288, but was not tried over their 23 runs of CI, so it is not taken.
+
+
 ## Well benches
 
 The enable steps force breakpoints through each decision and used a 5 ns bound. Without the breakpoints, a 50 ns bound stopped at 3 to 4 us at ss_cold, and so did the trapezoidal method, tighter abstol and vntol, and a 100 nF bench capacitor on VREF. chgtol=1e-16 and trtol=1 each carried that run through with the same settling time (38.75 us against 38.76 us), at 138 and 94 CPU-seconds. With the breakpoints kept and the bound raised to 50 ns, the five ss_cold mismatch samples of well_settle gave exactly the figures of the 5 ns runs (37.55 to 40.68 us) in 90 CPU-seconds a run, against about 130. The rail transients with a 10 ns bound in place of 2 ns gave the same rails and took the same time, so they were left as they were.
