@@ -51,7 +51,7 @@ set tables {
         {main test_pin "Test pin error, 10 MOhm and 20 pF load"}
         {main hold_droop "Hold droop over 6.25 us, comparator clocking"}
         {main top_parasitic "Top-plate parasitic against 64 Cu"}
-        {main sndr "SNDR at -0.5 dBFS, 10 mismatch samples"}
+        {main sndr "SNDR at -0.5 dBFS"}
         {main model_dac_dnl "DAC DNL from the bit weights, largest"}
         {main model_agreement "Model against transistor codes"}
     }

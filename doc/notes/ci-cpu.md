@@ -38,7 +38,7 @@ A 25 us window of adc_dc at tt (quiet machine, `rusage all`) took 51 s for 7,222
 | `chgtol=1e-12` | stopped at 18.8 us | not run |
 | `itl4=30` or `itl4=100` | the same points as none | not run |
 
-The ss_cold stop with chgtol=1e-13 was run again alone with every node saved. It stops 52.8 ns after a rising clock edge, while the integrating nodes part (0.36 V and 0.05 V) and the latch begins to regenerate, after steps of 7.8 and 13.6 ns. ngspice names no node or device ("cause unrecorded"), and raising itl4 to 100, gmin to 1 pS, abstol to 10 pA or pivtol did not carry it through. So the looser settings stop where the step is long as the latch starts to move, as the well benches did without their breakpoints, and adc_dc keeps trtol 1 and the configuration's tolerances.
+The ss_cold stop with chgtol=1e-13 was run again alone with every node saved. It stops 52.8 ns after a rising clock edge, while the integrating nodes part (0.36 V and 0.05 V) and the latch begins to regenerate, after steps of 7.8 and 13.6 ns. ngspice names no node or device ("cause unrecorded"), and raising itl4 to 100, gmin to 1 pS, abstol to 10 pA or pivtol did not carry it through. Looser settings only moved the stop earlier: with `set xtrtol=1000`, which leaves the step to the 200 ns bound and Newton, it came at 5.7 us, with abstol=1e-7 at 6.9 us, with abstol=1e-9 at 9.4 us, and with maxord=1 at 16.3 us, in 71 s against 25 s. Once Newton fails on a long step into a regeneration, no shorter step from the same point converges either. `.option cshunt`, which adds a capacitor to ground at 557 nodes of the deck (1,714 equations), carried the same window through with 1e-17 F (and even with xtrtol=1000) but stopped at 5.7 and 6.9 us with 1e-16 and 1e-18 F, so whether a run stops follows the steps it happens to take, and no setting tried makes it reliable. The looser settings stop where the step is long as the latch starts to move, as the well benches did without their breakpoints, so adc_dc keeps trtol 1 and the configuration's tolerances.
 
 chgtol=1e-13 in the well benches' options gave the same figures at ss_cold for well_loop (settle 38.77 us against 38.76 us, the same phase margins and rails) in 233 CPU-seconds against 288, but was not tried over their 23 runs of CI, so it is not taken.
 
@@ -59,3 +59,9 @@ The hold testbench was also tried with a 50 ns bound in place of 10 ns. At ff_ho
 ## With the model and the controller
 
 The model's 33 adc_model runs, the block runs that adc_dc now makes for `model_diff_lsb`, the controller's flow and testbenches, and two more planted faults were added after the figures above. In the first CI run with them (clean clone, 8 cores) `signoff run signoff/eurysar.toml` took 6,073 CPU-seconds and `signoff/eurysar_core.toml` 161, about 104 CPU-minutes against the budget of 60. The next run, with the hold testbench back at 10 ns, took 5,202 and 152 CPU-seconds (about 89 CPU-minutes, 14.7 minutes on 8 cores), 15% less for the same benches apart from the hold bound.
+
+The CI run after the model's span step (/tmp/ci3, clean clone, 8 cores) took 6,115 and 165 CPU-seconds, about 105 CPU-minutes, with the six adc_dc runs at 387 to 475 s each by their folders' file times.
+
+## Why the budget is out of reach
+
+The six adc_dc runs are what the rows ask for: dc_inl and model_agreement at each of the three corners, and dc_inl_mismatch on three mismatch samples. Each must simulate about 260 clock cycles, because the controller holds DVALID low for 128 cycles after EN, and at trtol 1 a run takes 380 to 395 CPU-seconds on a loaded machine, so they alone take about 2,300 of the 3,600 CPU-seconds. The well benches (well_loop at three corners, well_settle on five and well_rail on fifteen mismatch samples) take about 1,650 more, and adc_model's 33 runs about 600. Three rounds of attempts are recorded above: the solver settings of the first table, the step bounds of the block benches, and the XSPICE and tolerance settings of this section. None brings CI within 60 CPU-minutes without a stop, so the budget stays open in signoff/pending with the figure of the last CI run.
