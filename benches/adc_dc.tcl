@@ -36,23 +36,13 @@ proc write_deck {folder} {
 }
 
 proc main {} {
-    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VREF SIGNOFF_TEMP SIGNOFF_SEED} {
-        if {![info exists ::env($name)]} {
-            error "$name is not set"
-        }
-    }
+    blocks::require_env {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VREF SIGNOFF_TEMP SIGNOFF_SEED}
     set folder [file normalize $::env(SIGNOFF_DIR)]
 
     # Convert on transistors
     write_deck $folder
     say "whole converter on transistors, eight conversions"
-    if {[catch {exec sh -c "cd '$folder' && exec ngspice -b run.sp >run.log 2>&1"} message]} {
-        error "ngspice failed on the converter ($message), see $folder/run.log"
-    }
-    set text [blocks::read_file [file join $folder run.log]]
-    if {[llength [set errors [blocks::log_errors $text]]]} {
-        error "ngspice reported '[lindex $errors 0]' in the converter run, see $folder/run.log"
-    }
+    set text [blocks::run_deck $folder run "the converter run"]
     foreach line [split $text "\n"] {
         if {[regexp {^(conversion \d+ .*|(vref_)?power_uw = \S+)\s*$} $line -> kept]} {
             puts $kept

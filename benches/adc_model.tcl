@@ -18,11 +18,7 @@ proc say {text} {
 }
 
 proc main {} {
-    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VREF SIGNOFF_TEMP SIGNOFF_SEED} {
-        if {![info exists ::env($name)]} {
-            error "$name is not set"
-        }
-    }
+    blocks::require_env {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VREF SIGNOFF_TEMP SIGNOFF_SEED}
     set folder [file normalize $::env(SIGNOFF_DIR)]
     set vref $::env(SIGNOFF_VREF)
     set lsb [expr {2.0 * $vref / 1024}]

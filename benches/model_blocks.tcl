@@ -53,17 +53,31 @@ proc blocks::simulate {folder name parameters} {
     set channel [open $deck w]
     puts $channel [join $lines "\n"]
     close $channel
+    return [run_deck $folder $name $name]
+}
 
+# Run the deck NAME.sp of the folder into NAME.log and return the log, which must name no error
+# What names the run in the messages.
+proc blocks::run_deck {folder name what} {
     set log [file join $folder $name.log]
     set status [catch {exec -ignorestderr sh -c "cd '$folder' && exec ngspice -b $name.sp >$name.log 2>&1"} message]
     set text [expr {[file exists $log] ? [read_file $log] : ""}]
     if {$status} {
-        error "ngspice failed on $name ($message), see $log"
+        error "ngspice failed on $what ($message), see $log"
     }
     if {[llength [set errors [log_errors $text]]]} {
-        error "ngspice reported '[lindex $errors 0]' in $name, see $log"
+        error "ngspice reported '[lindex $errors 0]' in $what, see $log"
     }
     return $text
+}
+
+# Fail unless every named variable of the environment is set
+proc blocks::require_env {names} {
+    foreach name $names {
+        if {![info exists ::env($name)]} {
+            error "$name is not set"
+        }
+    }
 }
 
 # Window run: integration window, the level halfway and the reset levels

@@ -4,9 +4,7 @@
 source [file join [file dirname [info script]] model_blocks.tcl]
 
 proc main {} {
-    if {![info exists ::env(SIGNOFF_DIR)]} {
-        error "SIGNOFF_DIR is not set"
-    }
+    blocks::require_env {SIGNOFF_DIR}
     set folder [file normalize $::env(SIGNOFF_DIR)]
 
     # Name a parameter file that does not exist, so that the model runs ideal
