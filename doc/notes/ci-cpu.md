@@ -60,7 +60,7 @@ The hold testbench was also tried with a 50 ns bound in place of 10 ns. At ff_ho
 
 The model's 33 adc_model runs, the block runs that adc_dc now makes for `model_diff_lsb`, the controller's flow and testbenches, and two more planted faults were added after the figures above. In the first CI run with them (clean clone, 8 cores) `signoff run signoff/eurysar.toml` took 6,073 CPU-seconds and `signoff/eurysar_core.toml` 161, about 104 CPU-minutes against the budget of 60. The next run, with the hold testbench back at 10 ns, took 5,202 and 152 CPU-seconds (about 89 CPU-minutes, 14.7 minutes on 8 cores), 15% less for the same benches apart from the hold bound.
 
-The CI run after the model's span step (/tmp/ci3, clean clone, 8 cores) took 6,115 and 165 CPU-seconds, about 105 CPU-minutes, with the six adc_dc runs at 387 to 475 s each by their folders' file times.
+The CI run after the model's span step (/tmp/ci3, clean clone, 8 cores) took 6,115 and 165 CPU-seconds, about 105 CPU-minutes, with the six adc_dc runs at 387 to 475 s each by their folders' file times. The next one (/tmp/x, commit 9e1129d, on a quieter machine) took 5,055 and 154 CPU-seconds, about 87 CPU-minutes, with the longest adc_dc run at 363 s and the longest well_loop run at 284 s.
 
 ## Why the budget is out of reach
 
