@@ -1,15 +1,25 @@
 # Crossings of the specification's ranges
 
-# Each crossing is a corner of benches/crossings.toml and an optional supply.
-# The benches are each block's shortest testbench.
+# Each crossing is a corner of benches/crossings.toml, an optional supply and its testbenches.
+# The process crossings run each block's shortest testbench. The skew corners run the
+# circuits with both device types in one path: the well loop, whose rail is a PMOS pull-up
+# against NMOS inputs, the comparator with its PMOS pair and NMOS latch, and the whole
+# converter with its inverter-style DAC switches.
 set config benches/crossings.toml
-set crossings {
-    {ss_cold 1.32 "ss, -40 C, 1.32 V"}
-    {ff_hot 1.08 "ff, 90 C, 1.08 V"}
-    {ss_cold_passives_best {} "ss, -40 C, 1.08 V, passives best case"}
-    {ff_hot_passives_worst {} "ff, 90 C, 1.32 V, passives worst case"}
+set blocks {sampler dac comparator well_rail test_mux idle}
+set skewed {comparator well_loop well_rail adc_dc}
+set crossings [list \
+    [list ss_cold 1.32 "ss, -40 C, 1.32 V" $blocks] \
+    [list ff_hot 1.08 "ff, 90 C, 1.08 V" $blocks] \
+    [list ss_cold_passives_best {} "ss, -40 C, 1.08 V, passives best case" $blocks] \
+    [list ff_hot_passives_worst {} "ff, 90 C, 1.32 V, passives worst case" $blocks]]
+foreach process {sf fs} {
+    foreach {temp name} {-40 cold 90 hot} {
+        foreach supply {1.08 1.32} {
+            lappend crossings [list ${process}_$name $supply "$process, $temp C, $supply V" $skewed]
+        }
+    }
 }
-set benches {sampler dac comparator well_rail test_mux idle}
 set cores 4
 set out build/crossings
 set record doc/crossings.md
@@ -30,8 +40,8 @@ proc table_rows {folder} {
 file mkdir $out
 set sections {}
 foreach crossing $crossings {
-    lassign $crossing corner supply title
-    set folder [file join $out $corner]
+    lassign $crossing corner supply title benches
+    set folder [file join $out $corner[expr {$supply eq "" ? "" : "_$supply"}]]
     set command [list signoff sim $config {*}$benches --corner $corner --samples 0 -j $cores --out $folder]
     if {$supply ne ""} {
         lappend command --at vdd=$supply
@@ -52,15 +62,17 @@ foreach crossing $crossings {
         lappend rows "| none | no figure | | see $folder.log |"
     }
     puts "crossings: [llength $rows] rows, signoff sim [expr {$status ? "exited non-zero" : "exited 0"}]"
-    lappend sections [list $title $corner $supply $status $rows]
+    lappend sections [list $title $corner $supply $status $rows $benches]
 }
 
 # Write the record
 set channel [open $record w]
 puts $channel "# Crossings\n"
-puts $channel "This file is written by `make crossings` (benches/crossings.tcl), which runs each block's shortest testbench once at the crossings of the specification's ranges, outside CI: [join $benches {, }]. Mismatch samples are left out. Each figure is the row's worst value on the netlists that signoff/eurysar.toml names, which is the extraction for the drawn comparator core and the schematics with estimated wire loads for the rest. Failures stay in the tables.\n"
+set commit [exec git rev-parse --short HEAD]
+set changed [expr {[exec git status --porcelain --untracked-files=no] eq "" ? "" : " with uncommitted changes"}]
+puts $channel "This file is written by `make crossings` (benches/crossings.tcl), which runs testbenches once at the crossings of the specification's ranges, outside CI. At the process crossings it runs each block's shortest testbench ([join $blocks {, }]), and at the skew corners, with passives typical, the circuits that hold both device types in one path ([join $skewed {, }]). Mismatch samples are left out. Each figure is the row's worst value on the netlists that signoff/eurysar.toml names, which is the extraction for each drawn block and the schematic for the rest. Failures stay in the tables. This record was made at commit $commit$changed.\n"
 foreach section $sections {
-    lassign $section title corner supply status rows
+    lassign $section title corner supply status rows benches
     puts $channel "## $title\n"
     set how "signoff sim $config [join $benches { }] --corner $corner --samples 0"
     if {$supply ne ""} {
