@@ -61,7 +61,7 @@ coutn outn 0 5f
 .control
 set num_threads=1
 save v(clk) v(outp) v(outn) v(inp) v(inn) v(vcmin) v(nwell) v(vdda) v(vtail) v(xdut.x1.ts) v(tail_vdsat) i(vtail)
-tran 0.2n 9.4u 0 2n
+tran 0.2n 9.45u 0 2n
 
 echo "simulated 15 cycles, checking the decisions"
 meas tran vsup find v(vdda) at=0.1u > /dev/null
@@ -81,6 +81,8 @@ let vsum = 0
 let tail_drop = v(vtail) - v(xdut.x1.ts)
 let icount = 0
 let tworst = 0
+let kick = 0
+let input_diff = v(inp) - v(inn)
 let k = 1
 let before = 0
 meas tran outp0 find v(outp) at=1.2u > /dev/null
@@ -99,6 +101,16 @@ while k < 15
     let wrong = wrong + 1
     let wanted = want[k]
     echo "comparator: cycle $&k decided $&now against $&wanted"
+  end
+  if kind[k] = 2
+    let tbefore = trise - 2n
+    let tafter = trise + 375n
+    meas tran diff_before find input_diff at=$&tbefore > /dev/null
+    meas tran diff_after find input_diff at=$&tafter > /dev/null
+    let kick_k = abs(diff_after - diff_before)
+    if kick_k > kick
+      let kick = kick_k
+    end
   end
   if now <> before
     meas tran tdec when v(outp)=$&vhalf cross=1 td=$&trise > /dev/null
@@ -144,6 +156,10 @@ if icount > 0
   echo "i1_ua = $&i1_ua"
   let tail_margin_mv = 1000 * (vsum / icount - v(tail_vdsat)[0])
   echo "tail_margin_mv = $&tail_margin_mv"
+end
+if wrong >= 0
+  let kick_mv = 1000 * kick
+  echo "kick_mv = $&kick_mv"
 end
 if tworst > 0
   let t_decide_ns = 1e9 * tworst
