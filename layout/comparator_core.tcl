@@ -116,7 +116,7 @@ set twins {
 
 # Differential nets, wired as mirror images or on neighbouring tracks of equal length
 set pairs {
-    x1_D1 x1_D2  x1_LP x1_LN  x1_Q x1_QB  OUTP OUTN  x1_X1 x1_X2  x1_Y1 x1_Y2  INP INN
+    INP INN  x1_D1 x1_D2  x1_LP x1_LN  x1_Q x1_QB  OUTP OUTN  x1_X1 x1_X2  x1_Y1 x1_Y2
 }
 
 # Parallel pieces: device, count
