@@ -102,6 +102,9 @@ while k < 15
     let wanted = want[k]
     echo "comparator: cycle $&k decided $&now against $&wanted"
   end
+* Take the kick of each small decision from 2 ns before its edge to 5 ns before the next
+* input step, where the reset has settled. The inputs float on 1 GOhm, so what a decision
+* leaves there stays on the top plates as it would in a conversion.
   if kind[k] = 2
     let tbefore = trise - 2n
     let tafter = trise + 375n

@@ -115,6 +115,9 @@ set twins {
 }
 
 # Differential nets, wired as mirror images or on neighbouring tracks of equal length
+# The input pair comes first, so that it takes the two tracks next to its gates with a clear
+# track below. A latch or clock track beside only one input kicks the held top plates apart
+# at every decision (0.38 mV at ff_hot from the SR latch output QB).
 set pairs {
     INP INN  x1_D1 x1_D2  x1_LP x1_LN  x1_Q x1_QB  OUTP OUTN  x1_X1 x1_X2  x1_Y1 x1_Y2
 }
