@@ -47,3 +47,13 @@ In the extraction Q and QB couple to each input alike (0.024 fF each to INP, 0.0
 | noise_uv | 228 | 166 | 306 | |
 
 The row `comp_kick` holds the figure to 0.1 mV.
+
+The whole converter at tt (`signoff sim signoff/eurysar.toml adc_dc --corner tt --samples 0 -j 1 --out build/sim/kick_adc_dc`, 13.6 CPU-minutes) converts as before. Two transistor codes moved by one and now equal the model's:
+
+| Input (mV) | -840 | -600 | -360 | -120 | 120 | 360 | 600 | 840 |
+|---|---|---|---|---|---|---|---|---|
+| Transistors, before | 23 | 162 | 302 | 441 | 581 | 721 | 860 | 1000 |
+| Transistors, after | 23 | 163 | 302 | 442 | 581 | 721 | 860 | 1000 |
+| Model, after | 23 | 163 | 302 | 442 | 581 | 721 | 860 | 999 |
+
+INL is 0.43 LSB (0.71 before), the VDDA power 2.84 uW as before, and `model_diff_lsb` stays 1, now from the last code. The ff_hot converter, where the kick was first seen, was not run again.
