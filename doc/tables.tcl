@@ -73,6 +73,7 @@ set tables {
         {main comp_tail_margin "Tail margin over saturation, well loop on"}
         {main comp_open_tail_margin "Tail margin over saturation, EN low"}
         {main comp_sign "Decisions of the wrong sign"}
+        {main comp_kick "Input change left by a 0.88 mV decision"}
     }
 }
 
