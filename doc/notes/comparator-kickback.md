@@ -56,4 +56,6 @@ The whole converter at tt (`signoff sim signoff/eurysar.toml adc_dc --corner tt 
 | Transistors, after | 23 | 163 | 302 | 442 | 581 | 721 | 860 | 1000 |
 | Model, after | 23 | 163 | 302 | 442 | 581 | 721 | 860 | 999 |
 
-INL is 0.43 LSB (0.71 before), the VDDA power 2.84 uW as before, and `model_diff_lsb` stays 1, now from the last code. The ff_hot converter, where the kick was first seen, was not run again.
+INL is 0.43 LSB (0.71 before), the VDDA power 2.84 uW as before, and `model_diff_lsb` stays 1, now from the last code.
+
+At ff_hot (`--corner ff_hot`, run `build/sim/kick_adc_dc_ff`, 13.8 CPU-minutes), where the kick was first seen, the transistors read the same eight codes as at tt against 22 162 302 441 581 721 860 1000 before. The gain error fell from 2.33% to 2.23%, the value at tt, so the kick was the error that grew with the input at the hot corner (model-agreement-gain.md). INL is 0.43 LSB (0.57 before), the power 3.94 uW, and `model_diff_lsb` is 1, from the last code (model 999).
