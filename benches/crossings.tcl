@@ -20,7 +20,8 @@ foreach process {sf fs} {
         }
     }
 }
-set cores 4
+set jobs 4
+set cores 2
 set out build/crossings
 set record doc/crossings.md
 
@@ -37,17 +38,59 @@ proc table_rows {folder} {
 }
 
 # Run every bench at every crossing, mismatch samples left out
-file mkdir $out
-set sections {}
-foreach crossing $crossings {
-    lassign $crossing corner supply title benches
+# Start one crossing's signoff sim, its output collected into its log
+proc start {index} {
+    global crossings out config cores running
+    lassign [lindex $crossings $index] corner supply title benches
     set folder [file join $out $corner[expr {$supply eq "" ? "" : "_$supply"}]]
     set command [list signoff sim $config {*}$benches --corner $corner --samples 0 -j $cores --out $folder]
     if {$supply ne ""} {
         lappend command --at vdd=$supply
     }
-    puts "crossings: $title, [llength $benches] testbenches"
-    set status [catch {exec {*}$command >& $folder.log}]
+    puts "crossings: starting $title, [llength $benches] testbenches"
+    set log [open $folder.log w]
+    set channel [open |[list {*}$command 2>@1] r]
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list collect $channel $log $index]
+    incr running
+}
+
+# Copy output to the log, and at its end record the exit status and start the next crossing
+proc collect {channel log index} {
+    global exit_status running next crossings jobs
+    puts -nonewline $log [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set exit_status($index) [catch {close $channel}]
+    close $log
+    incr running -1
+    puts "crossings: [lindex $crossings $index 2] done, signoff sim [expr {$exit_status($index) ? "exited non-zero" : "exited 0"}]"
+    if {$next < [llength $crossings]} {
+        start $next
+        incr next
+    }
+}
+
+# Run every bench at every crossing, mismatch samples left out, a few crossings at once
+file mkdir $out
+set running 0
+set next 0
+while {$next < min($jobs, [llength $crossings])} {
+    start $next
+    incr next
+}
+while {$running > 0} {
+    vwait running
+}
+
+# Read each crossing's table
+set sections {}
+set index 0
+foreach crossing $crossings {
+    lassign $crossing corner supply title benches
+    set folder [file join $out $corner[expr {$supply eq "" ? "" : "_$supply"}]]
     set rows {}
     foreach line [table_rows $folder] {
         set cells [lmap cell [split [string trim $line |] |] {string trim $cell}]
@@ -61,8 +104,9 @@ foreach crossing $crossings {
     if {[llength $rows] == 0} {
         lappend rows "| none | no figure | | see $folder.log |"
     }
-    puts "crossings: [llength $rows] rows, signoff sim [expr {$status ? "exited non-zero" : "exited 0"}]"
-    lappend sections [list $title $corner $supply $status $rows $benches]
+    puts "crossings: $title, [llength $rows] rows"
+    lappend sections [list $title $corner $supply $exit_status($index) $rows $benches]
+    incr index
 }
 
 # Write the record
