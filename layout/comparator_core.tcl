@@ -146,74 +146,7 @@ set scratch [file join $root build layout cells]
 file delete -force $scratch
 file mkdir $scratch [file join $root build gds]
 addpath $scratch
-
-proc um {x} {return [format %.3fum [expr {round($x * 200.0) / 200.0}]]}
-
-proc paint_box {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-# Read the rectangles of some layers from a saved cell, in um
-proc cell_rects {cell layers} {
-    global scratch
-    set file [open [file join $scratch $cell.mag]]
-    set text [read $file]
-    close $file
-    set scale 0.01
-    if {[regexp {magscale (\d+) (\d+)} $text -> num den]} {set scale [expr {0.01 * $num / $den}]}
-    set found {}
-    set layer ""
-    foreach line [split $text \n] {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-        if {[lsearch $layers $layer] >= 0 && [regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> a b c d]} {
-            lappend found [list $layer [expr {$a * $scale}] [expr {$b * $scale}] [expr {$c * $scale}] [expr {$d * $scale}]]
-        }
-    }
-    return $found
-}
-
-# Merge rectangles that share an x range into one column each
-proc columns_of {rects} {
-    set merged [dict create]
-    foreach rect $rects {
-        lassign $rect layer x1 y1 x2 y2
-        set key [format %.3f_%.3f $x1 $x2]
-        if {[dict exists $merged $key]} {
-            lassign [dict get $merged $key] a b c d
-            dict set merged $key [list $a [expr {min($b, $y1)}] $c [expr {max($d, $y2)}]]
-        } else {
-            dict set merged $key [list $x1 $y1 $x2 $y2]
-        }
-    }
-    return [lsort -real -index 0 [dict values $merged]]
-}
-
-# Draw one generator cell and save it for its geometry
-proc make_cell {cell generator params} {
-    global scratch cellinfo
-    if {[info exists cellinfo($cell)]} return
-    load $cell -force
-    box 0 0 0 0
-    sg13g2::${generator}_draw [dict merge [sg13g2::${generator}_defaults] $params]
-    select top cell
-    set cellinfo($cell) [box values]
-    save [file join $scratch $cell]
-}
-
-# Draw a substrate or well tap
-proc make_tap {cell kind} {
-    global scratch cellinfo
-    if {[info exists cellinfo($cell)]} return
-    load $cell -force
-    if {$kind eq "ntap"} {set diff nsd; set cont nsc} else {set diff psd; set cont psc}
-    paint_box $diff -0.5 -0.5 0.5 0.5
-    paint_box $cont -0.08 -0.35 0.08 0.35
-    paint_box metal1 -0.13 -0.42 0.13 0.42
-    select top cell
-    set cellinfo($cell) [box values]
-    save [file join $scratch $cell]
-}
+source [file join $root layout common.tcl]
 
 puts "comparator_core: drawing device cells"
 units microns
@@ -229,32 +162,6 @@ foreach {name count} $pieces {
     }
 }
 set device(DUM) [list pmos 1 1 1 NWELL NWELL NWELL NWELL]
-
-# Terminals of each placed item: net, x, y, direction (up or down), relative to its origin
-proc mos_cell {type w l nf} {
-    set cell [string map {. p} "${type}_w${w}_l${l}_f${nf}"]
-    set finger [expr {$w / double($nf)}]
-    make_cell $cell sg13_lv_$type [list w $finger l $l nf $nf guard 0 topc 0 botc 1 \
-        viasrc 0 viadrn 0 viagate 0 doports 0 conn_gates 0 gate_ring 0]
-    return $cell
-}
-
-proc mos_terminals {cell d g s} {
-    set terminals {}
-    set index 0
-    foreach stripe [columns_of [cell_rects $cell {ndiffc pdiffc}]] {
-        lassign $stripe x1 y1 x2 y2
-        set net [expr {$index % 2 == 0 ? $d : $s}]
-        lappend terminals [list $net [expr {($x1 + $x2) / 2}] $y2 up]
-        incr index
-    }
-    foreach contact [columns_of [cell_rects $cell {polycont}]] {
-        lassign $contact x1 y1 x2 y2
-        lappend terminals [list $g [expr {($x1 + $x2) / 2}] $y1 down]
-    }
-    return $terminals
-}
-
 
 # Rows: place the items of each row left to right. Terminals are kept as net, x, height
 # below the row top, and direction (up to the channel above, down to the channel below).
@@ -577,13 +484,6 @@ foreach net [lsort [array names net_halves]] {
 
 # Pack each half's nets onto tracks. Pairs come first, both on one track where they
 # do not overlap, else on neighbouring tracks of the same span. The rest fill in.
-proc fits {intervals x1 x2} {
-    foreach interval $intervals {
-        lassign $interval a b
-        if {$x1 < $b + 0.5 && $x2 > $a - 0.5} {return 0}
-    }
-    return 1
-}
 
 set half_count [expr {2 * $row_count}]
 for {set half 0} {$half < $half_count} {incr half} {
