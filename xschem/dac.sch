@@ -438,7 +438,7 @@ C {sg13g2_pr/cap_cmim.sym} 0 1580 0 0 {name=C63 model=cap_cmim w=4.0e-6 l=4.0e-6
 C {lab_pin.sym} 0 1550 0 1 {name=l301 lab=TOP}
 C {lab_pin.sym} 0 1610 0 1 {name=l302 lab=PLATE4}
 T {bridge, sub array and termination} -120 1680 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1780 0 0 {name=C64 model=cap_cmim w=4.15e-6 l=4.15e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1780 0 0 {name=C64 model=cap_cmim w=4.21e-6 l=4.21e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1750 0 1 {name=l303 lab=TOP}
 C {lab_pin.sym} 0 1810 0 1 {name=l304 lab=SUB}
 T {(16 Cu + sub-node parasitic) / 15, from the dac bench weights} 40 1720 0 0 0.2 0.2 {}
@@ -491,44 +491,3 @@ C {sg13g2_pr/cap_cmim.sym} 0 2540 0 0 {name=C80 model=cap_cmim w=4.0e-6 l=4.0e-6
 C {lab_pin.sym} 0 2510 0 1 {name=l335 lab=SUB}
 C {lab_pin.sym} 0 2570 0 1 {name=l336 lab=VSS}
 T {termination} 40 2480 0 0 0.2 0.2 {}
-T {wire loads} -120 2660 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 2760 0 0 {name=C81 model=cparasitic C=12f spiceprefix=X}
-C {lab_pin.sym} 0 2730 0 1 {name=l337 lab=TOP}
-C {lab_pin.sym} 0 2790 0 1 {name=l338 lab=VSS}
-T {top-plate route across the array} 40 2700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 120 2760 0 0 {name=C82 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 120 2730 0 1 {name=l339 lab=SUB}
-C {lab_pin.sym} 120 2790 0 1 {name=l340 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 240 2760 0 0 {name=C83 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 240 2730 0 1 {name=l341 lab=PLATE9}
-C {lab_pin.sym} 240 2790 0 1 {name=l342 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 360 2760 0 0 {name=C84 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 360 2730 0 1 {name=l343 lab=PLATE8}
-C {lab_pin.sym} 360 2790 0 1 {name=l344 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 480 2760 0 0 {name=C85 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 480 2730 0 1 {name=l345 lab=PLATE7}
-C {lab_pin.sym} 480 2790 0 1 {name=l346 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 600 2760 0 0 {name=C86 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 600 2730 0 1 {name=l347 lab=PLATE6}
-C {lab_pin.sym} 600 2790 0 1 {name=l348 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 720 2760 0 0 {name=C87 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 720 2730 0 1 {name=l349 lab=PLATE5}
-C {lab_pin.sym} 720 2790 0 1 {name=l350 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 840 2760 0 0 {name=C88 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 840 2730 0 1 {name=l351 lab=PLATE4}
-C {lab_pin.sym} 840 2790 0 1 {name=l352 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 960 2760 0 0 {name=C89 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 960 2730 0 1 {name=l353 lab=PLATE3}
-C {lab_pin.sym} 960 2790 0 1 {name=l354 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1080 2760 0 0 {name=C90 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1080 2730 0 1 {name=l355 lab=PLATE2}
-C {lab_pin.sym} 1080 2790 0 1 {name=l356 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1200 2760 0 0 {name=C91 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1200 2730 0 1 {name=l357 lab=PLATE1}
-C {lab_pin.sym} 1200 2790 0 1 {name=l358 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1320 2760 0 0 {name=C92 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1320 2730 0 1 {name=l359 lab=PLATE0}
-C {lab_pin.sym} 1320 2790 0 1 {name=l360 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1440 2760 0 0 {name=C93 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1440 2730 0 1 {name=l361 lab=RST_N}
-C {lab_pin.sym} 1440 2790 0 1 {name=l362 lab=VSS}
