@@ -28,19 +28,19 @@ set transistors {
     M24  nmos  0.15  0.13  PLATE4  DRIVE4 VSS     VSS
     M25  pmos  0.3   0.13  DRIVE3  D3     VDDA    VDDA
     M26  nmos  0.15  0.13  DRIVE3  D3     VSS     VSS
-    M27  pmos  0.3   0.13  PLATE3  DRIVE3 VREF    VDDA
+    M27  pmos  0.6   0.13  PLATE3  DRIVE3 VREF    VDDA
     M28  nmos  0.15  0.13  PLATE3  DRIVE3 VSS     VSS
     M29  pmos  0.3   0.13  DRIVE2  D2     VDDA    VDDA
     M30  nmos  0.15  0.13  DRIVE2  D2     VSS     VSS
-    M31  pmos  0.3   0.13  PLATE2  DRIVE2 VREF    VDDA
+    M31  pmos  0.6   0.13  PLATE2  DRIVE2 VREF    VDDA
     M32  nmos  0.15  0.13  PLATE2  DRIVE2 VSS     VSS
     M33  pmos  0.3   0.13  DRIVE1  D1     VDDA    VDDA
     M34  nmos  0.15  0.13  DRIVE1  D1     VSS     VSS
-    M35  pmos  0.3   0.13  PLATE1  DRIVE1 VREF    VDDA
+    M35  pmos  0.6   0.13  PLATE1  DRIVE1 VREF    VDDA
     M36  nmos  0.15  0.13  PLATE1  DRIVE1 VSS     VSS
     M37  pmos  0.3   0.13  DRIVE0  D0     VDDA    VDDA
     M38  nmos  0.15  0.13  DRIVE0  D0     VSS     VSS
-    M39  pmos  0.3   0.13  PLATE0  DRIVE0 VREF    VDDA
+    M39  pmos  0.6   0.13  PLATE0  DRIVE0 VREF    VDDA
     M40  nmos  0.15  0.13  PLATE0  DRIVE0 VSS     VSS
     M41  pmos  0.3   0.13  RST_N   RST    VDDA    VDDA
     M42  nmos  0.15  0.13  RST_N   RST    VSS     VSS

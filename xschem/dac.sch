@@ -153,7 +153,8 @@ C {lab_pin.sym} 1780 -200 0 0 {name=l101 lab=D3}
 C {lab_pin.sym} 1820 -200 0 1 {name=l102 lab=VSS}
 C {lab_pin.sym} 1820 -230 0 1 {name=l103 lab=DRIVE3}
 C {lab_pin.sym} 1820 -170 0 1 {name=l104 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -60 0 0 {name=M27 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -60 0 0 {name=M27 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {sub bits: PMOS doubled, so that the sub plates rise as fast as the top plate falls} 1860 -110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1780 -60 0 0 {name=l105 lab=DRIVE3}
 C {lab_pin.sym} 1820 -60 0 1 {name=l106 lab=VDDA}
 C {lab_pin.sym} 1820 -90 0 1 {name=l107 lab=VREF}
@@ -173,7 +174,7 @@ C {lab_pin.sym} 2080 -200 0 0 {name=l117 lab=D2}
 C {lab_pin.sym} 2120 -200 0 1 {name=l118 lab=VSS}
 C {lab_pin.sym} 2120 -230 0 1 {name=l119 lab=DRIVE2}
 C {lab_pin.sym} 2120 -170 0 1 {name=l120 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -60 0 0 {name=M31 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -60 0 0 {name=M31 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2080 -60 0 0 {name=l121 lab=DRIVE2}
 C {lab_pin.sym} 2120 -60 0 1 {name=l122 lab=VDDA}
 C {lab_pin.sym} 2120 -90 0 1 {name=l123 lab=VREF}
@@ -193,7 +194,7 @@ C {lab_pin.sym} 2380 -200 0 0 {name=l133 lab=D1}
 C {lab_pin.sym} 2420 -200 0 1 {name=l134 lab=VSS}
 C {lab_pin.sym} 2420 -230 0 1 {name=l135 lab=DRIVE1}
 C {lab_pin.sym} 2420 -170 0 1 {name=l136 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -60 0 0 {name=M35 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -60 0 0 {name=M35 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2380 -60 0 0 {name=l137 lab=DRIVE1}
 C {lab_pin.sym} 2420 -60 0 1 {name=l138 lab=VDDA}
 C {lab_pin.sym} 2420 -90 0 1 {name=l139 lab=VREF}
@@ -213,7 +214,7 @@ C {lab_pin.sym} 2680 -200 0 0 {name=l149 lab=D0}
 C {lab_pin.sym} 2720 -200 0 1 {name=l150 lab=VSS}
 C {lab_pin.sym} 2720 -230 0 1 {name=l151 lab=DRIVE0}
 C {lab_pin.sym} 2720 -170 0 1 {name=l152 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -60 0 0 {name=M39 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -60 0 0 {name=M39 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2680 -60 0 0 {name=l153 lab=DRIVE0}
 C {lab_pin.sym} 2720 -60 0 1 {name=l154 lab=VDDA}
 C {lab_pin.sym} 2720 -90 0 1 {name=l155 lab=VREF}
@@ -441,7 +442,7 @@ T {bridge, sub array and termination} -120 1680 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1780 0 0 {name=C64 model=cap_cmim w=4.21e-6 l=4.21e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1750 0 1 {name=l303 lab=TOP}
 C {lab_pin.sym} 0 1810 0 1 {name=l304 lab=SUB}
-T {(16 Cu + sub-node parasitic) / 15, from the dac bench weights} 40 1720 0 0 0.2 0.2 {}
+T {(16 Cu + sub-node parasitic) / 15, from the dac bench weights on the extraction} 40 1720 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1900 0 0 {name=C65 model=cap_cmim w=4.0e-6 l=4.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1870 0 1 {name=l305 lab=SUB}
 C {lab_pin.sym} 0 1930 0 1 {name=l306 lab=PLATE3}
