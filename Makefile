@@ -55,10 +55,13 @@ WELL_RUN ?= build/plots/well_settle
 COMPARATOR_RUN ?= build/plots/comparator
 SPECTRUM_RUN ?= build/plots/adc_model
 
-plots: doc/plots/layout.png doc/plots/transfer.png doc/plots/well_start.png doc/plots/comparator_current.png doc/plots/spectrum.png
+plots: doc/plots/layout.png doc/plots/layout_dac.png doc/plots/transfer.png doc/plots/well_start.png doc/plots/comparator_current.png doc/plots/spectrum.png
 
 doc/plots/layout.png: build/gds/comparator_core.gds doc/plots/layout.tcl
-	tclsh doc/plots/layout.tcl
+	tclsh doc/plots/layout.tcl comparator_core doc/plots/layout.png
+
+doc/plots/layout_dac.png: build/gds/dac.gds doc/plots/layout.tcl
+	tclsh doc/plots/layout.tcl dac doc/plots/layout_dac.png 560x560
 
 doc/plots/transfer.png: $(TRANSFER_RUN)/spec/adc_dc/tt/run.log doc/plots/transfer.tcl
 	tclsh doc/plots/transfer.tcl $(TRANSFER_RUN)
@@ -157,7 +160,7 @@ unit:
 
 # Run every configuration and print each run's CPU time, because CI holds it to a budget
 signoff: all
-	@status=0; for config in $(CONFIG) signoff/eurysar_core.toml; do \
+	@status=0; for config in $(CONFIG) signoff/eurysar_core.toml signoff/eurysar_dac.toml; do \
 	  /usr/bin/time -f "signoff run $$config: %U s user, %S s system, %e s elapsed" signoff run $$config || status=1; \
 	done; exit $$status
 

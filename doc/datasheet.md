@@ -2,7 +2,7 @@
 
 eurysar is a 10-bit, 100 kS/s fully differential SAR ADC hard macro for IHP SG13G2. It samples each input on the top plate of a split-capacitor DAC through a bootstrapped NMOS T-switch, compares the two top plates with a double-tail dynamic comparator, and resolves one bit per clock cycle under a synchronous controller. The comparator's PMOS devices share one n-well, NWELL, whose voltage is set by a replica loop so that the comparator's tail keeps its headroom over process, supply and temperature without a bias margin or a trim.
 
-In this release the comparator core (the comparator with its well bias) is drawn, and every figure that involves it comes from its extracted layout (capacitance only). The sampler, the DAC and the test mux are schematics with estimated wire loads. The dynamic figures come from a real-number model of the converter (`model/`), whose parameters are measured by block runs of the same corner and mismatch sample, and the controller is signed off through the stock OpenROAD flow with the sg13g2_stdcell library.
+In this release the comparator core (the comparator with its well bias) and the DAC are drawn, and every figure that involves them comes from their extracted layouts (capacitance only). The sampler and the test mux are schematics with estimated wire loads. The tables of this datasheet were made before the DAC was drawn. The dynamic figures come from a real-number model of the converter (`model/`), whose parameters are measured by block runs of the same corner and mismatch sample, and the controller is signed off through the stock OpenROAD flow with the sg13g2_stdcell library.
 
 ## Pins
 
@@ -144,7 +144,11 @@ The mean and 3 sigma of the first-stage current and of the first stage's offset 
 
 ![Comparator core layout](plots/layout.png)
 
-The comparator core is 194.7 x 130.3 um (25,377 um²). The input pair is common-centroid with dummies and the replica's pair sits beside it in the same NWELL. The tail and the mirror diode are interleaved. The picture is made by `make plots`.
+The comparator core is 194.7 x 130.3 um (25,377 um²). The input pair is common-centroid with dummies and the replica's pair sits beside it in the same NWELL. The tail and the mirror diode are interleaved.
+
+![DAC layout, one side](plots/layout_dac.png)
+
+One side of the DAC is 107.5 x 99.1 um (10,654 um² of drawn area). The 63 main units are common-centroid in an 8 x 8 array inside a ring of dummy units, and the sub array sits beside it with the bridge above its corner, so that the sub node stays away from the main top plate. The switches and buffers sit in two rows below both arrays. The pictures are made by `make plots`.
 
 ## Schematics
 
