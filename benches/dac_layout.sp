@@ -23,7 +23,7 @@ Rlow low_source dlow 100
 * one side, SUBREF at VSS as on the P side
 xdac top d9 dlow dlow dlow dlow dlow dlow dlow dlow dlow rst 0 vref vdda 0 dac
 
-* comparator input as a 12 fF MIM load
+* comparator input as a MIM load of about 12 fF
 xload top 0 cap_cmim w=2.6u l=2.6u m=1
 
 .control

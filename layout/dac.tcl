@@ -104,8 +104,8 @@ source [file join $root layout common.tcl]
 puts "dac: drawing device cells"
 units microns
 
-# The top-plate strap runs in a wider gap between the middle columns, so that it
-# couples to no unit's bottom plate more than to another's
+# The top-plate strap runs in a wider gap between the middle columns, to keep it
+# off the bottom plates beside it
 proc column_x {c} {
     global pitch strap_gap
     return [expr {$c * $pitch + ($c >= 5 ? $strap_gap : 0.0)}]

@@ -37,9 +37,11 @@ The weights below are from the array run of adc_model at tt with matched devices
 | Differential top-plate parasitic, adc_model log | 2.21% | 3.23% | adc_model |
 | Gain error, sum of the weights against 1023/1024 | -2.16% | -3.13% | adc_model |
 | dac_dnl_lsb | 0.047 LSB | 0.345 LSB | adc_model |
+| dac_dnl_lsb at ss_cold and ff_hot | | 0.362 and 0.317 LSB | adc_model |
 | sndr_db, 4096 samples at -0.2 dBFS | 60.72 dB | 60.33 dB | adc_model |
+| sndr_db at ss_cold and ff_hot | | 60.75 and 59.71 dB | adc_model |
 | top_parasitic_pct, dac bench with the 2 x 1 um comparator load | 1.78% | 2.81% | dac |
-| dac_top_parasitic, drawn DAC alone with a 12 fF MIM load | | 2.48% (2.33% ss_cold, 2.67% ff_hot) | dac_layout |
+| dac_top_parasitic, drawn DAC alone with a MIM load of about 12 fF | | 2.48% (2.33% ss_cold, 2.67% ff_hot) | dac_layout |
 
 The runs were `signoff sim signoff/eurysar.toml adc_model --corner tt --samples 0 -j 1` (47 CPU-seconds) for the extraction, the same command on the copied configuration for the schematic, `signoff sim signoff/eurysar.toml dac --corner tt,ss_cold,ff_hot` and `signoff run signoff/eurysar_dac.toml`. The block decks of adc_model read the extracted DAC through $SIGNOFF_NETLIST, as the cells.spice of the run shows (the `dac` subcircuit with its 117 cap_cmim units and the wiring capacitors).
 

@@ -2,7 +2,7 @@
 
 ## Failure
 
-The main array has 64 places for 63 units. The first layout filled the place next to the centre with a unit whose plates were both on TOP, so that it sat under the row's top-plate bar. On the extracted DAC the dac bench at tt gave weight_d5 15.802 and weight_d4 7.853 against 15.55 and 7.78 from weight_d9, because that unit's bottom plate coupled about 0.4 fF to each neighbouring bottom plate, and both bit 5 units and the bit 4 unit were its neighbours. The step of bit 6 then came out 0.67 LSB short of one LSB. Moving the unit to a corner made it worse for bit 5, whose line then ran under the TOP plate.
+The main array has 64 places for 63 units. The first layout filled the place next to the centre with a unit whose plates were both on TOP, so that it sat under the row's top-plate bar. On the extracted DAC the dac bench at tt gave weight_d5 15.802 and weight_d4 7.853 against 15.55 and 7.78 from weight_d9, because that unit's bottom plate coupled about 0.4 fF to each neighbouring bottom plate, and both bit 5 units and the bit 4 unit were its neighbours. From those weights, the code step at which bit 6 turns on came out 0.67 LSB short of one LSB. Moving the unit to a corner made it worse for bit 5, whose line then ran under the TOP plate.
 
 Two smaller effects were of the same size once that was gone. Units of the bottom row have their tabs beside the ring's VSS plates instead of a top plate, so they weigh about 0.1 fF less, and the units beside the top-plate strap in the top row weigh about 0.25 fF more. A Metal5 VSS shield between the rows did not help, because the lines were not the cause, and it raised the top-plate parasitic from 2.87% to 3.74% at tt, so it was removed again.
 
