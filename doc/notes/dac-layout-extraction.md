@@ -40,9 +40,16 @@ The weights below are from the array run of adc_model at tt with matched devices
 | dac_dnl_lsb at ss_cold and ff_hot | | 0.362 and 0.317 LSB | adc_model |
 | sndr_db, 4096 samples at -0.2 dBFS | 60.72 dB | 60.33 dB | adc_model |
 | sndr_db at ss_cold and ff_hot | | 60.75 and 59.71 dB | adc_model |
+| Codes of the eight DC inputs (-840 to 840 mV) | 23 162 302 441 581 721 860 1000 | 18 159 300 441 582 722 863 1005 | adc_dc |
+| inl_lsb | 0.714 LSB | 1.000 LSB | adc_dc |
+| gain_error_pct | 2.23% | 3.27% | adc_dc |
+| model_diff_lsb | 1 LSB | 1 LSB | adc_dc |
+| power_uw and vref_power_uw | 2.839 and 0.374 uW | 2.864 and 0.467 uW | adc_dc |
 | top_parasitic_pct, dac bench with the 2 x 1 um comparator load | 1.78% | 2.81% | dac |
 | dac_top_parasitic, drawn DAC alone with a MIM load of about 12 fF | | 2.48% (2.33% ss_cold, 2.67% ff_hot) | dac_layout |
 
-The runs were `signoff sim signoff/eurysar.toml adc_model --corner tt --samples 0 -j 1` (47 CPU-seconds) for the extraction, the same command on the copied configuration for the schematic, `signoff sim signoff/eurysar.toml dac --corner tt,ss_cold,ff_hot` and `signoff run signoff/eurysar_dac.toml`. The block decks of adc_model read the extracted DAC through $SIGNOFF_NETLIST, as the cells.spice of the run shows (the `dac` subcircuit with its 117 cap_cmim units and the wiring capacitors).
+The runs were `signoff sim signoff/eurysar.toml adc_model --corner tt --samples 0 -j 1` (47 CPU-seconds) and `signoff sim signoff/eurysar.toml adc_dc --corner tt --samples 0` (882 CPU-seconds) for the extraction, the same commands on the copied configuration for the schematic (adc_dc took 981 CPU-seconds there, on the same loaded machine), `signoff sim signoff/eurysar.toml dac --corner tt,ss_cold,ff_hot` and `signoff run signoff/eurysar_dac.toml`. The block decks of adc_model read the extracted DAC through $SIGNOFF_NETLIST, as the cells.spice of the run shows (the `dac` subcircuit with its 117 cap_cmim units and the wiring capacitors).
 
 The larger top-plate parasitic costs about 1% of the convertible range, and the weights' spread costs 0.4 dB of SNDR, almost all of it in the model's mismatch term (0.0138 LSB² against 0.0002 LSB²).
+
+The INL of the eight DC inputs rose from 0.71 to 1.0 LSB, within the 2 LSB row, and the model still agrees with the transistors within 1 LSB at tt. The larger VREF power comes from the bottom plates' extracted wiring.
