@@ -100,3 +100,19 @@ proc fits {intervals x1 x2} {
     }
     return 1
 }
+
+proc place {r cell x} {
+    global cellinfo row_instances
+    lassign $cellinfo($cell) x1 y1 x2 y2
+    set origin [expr {$x - $x1}]
+    lappend row_instances($r) [list $cell $origin $y2 $y1]
+    return [list $origin $y2 [expr {$x2 - $x1}]]
+}
+
+proc free_column {x} {
+    global columns column_pitch
+    foreach other $columns {
+        if {abs($other - $x) < $column_pitch - 1e-6} {return 0}
+    }
+    return 1
+}

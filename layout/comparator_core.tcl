@@ -180,14 +180,6 @@ proc bar_cell {w l} {
     return $cell
 }
 
-proc place {r cell x} {
-    global cellinfo row_instances
-    lassign $cellinfo($cell) x1 y1 x2 y2
-    set origin [expr {$x - $x1}]
-    lappend row_instances($r) [list $cell $origin $y2 $y1]
-    return [list $origin $y2 [expr {$x2 - $x1}]]
-}
-
 # Magic writes rhigh without its EXTBlock (111/0) and nSD (7/0), so each bar length
 # gets a cell with both, written here as GDS and read back read-only to keep the layers.
 proc gds_record {type data} {
@@ -415,14 +407,6 @@ foreach item [lsort -real -decreasing -index 1 $others] {
     lappend cap_xs $center [expr {$center + $x1 - 1.2}]
     lappend cap_items [list $cell $center $shelf $top $bottom -1]
     lset shelves $shelf [list [expr {$used + $footprint}] [expr {max($height, $y2 - $y1)}]]
-}
-
-proc free_column {x} {
-    global columns column_pitch
-    foreach other $columns {
-        if {abs($other - $x) < $column_pitch - 1e-6} {return 0}
-    }
-    return 1
 }
 
 # Half channels: 2r above row r, 2r+1 below it. Each net gets a track in every half

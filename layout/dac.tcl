@@ -150,14 +150,6 @@ foreach bit $sub_map {
 }
 
 # Rows of drivers. Terminals are net, x, height below the row top and direction.
-proc place {r cell x} {
-    global cellinfo row_instances
-    lassign $cellinfo($cell) x1 y1 x2 y2
-    set origin [expr {$x - $x1}]
-    lappend row_instances($r) [list $cell $origin $y2 $y1]
-    return [list $origin $y2 [expr {$x2 - $x1}]]
-}
-
 proc place_member {r member body x} {
     global device row_terms
     if {$member eq "TAP"} {
@@ -224,14 +216,6 @@ foreach key [array names landing] {
     lassign [split $key ,] net x
     lappend net_landing($net) $x
     lappend columns $x
-}
-
-proc free_column {x} {
-    global columns column_pitch
-    foreach other $columns {
-        if {abs($other - $x) < $column_pitch - 1e-6} {return 0}
-    }
-    return 1
 }
 
 for {set r 0} {$r < $row_count} {incr r} {
