@@ -52,4 +52,4 @@ The runs were `signoff sim signoff/eurysar.toml adc_model --corner tt --samples 
 
 The larger top-plate parasitic costs about 1% of the convertible range, and the weights' spread costs 0.4 dB of SNDR, almost all of it in the model's mismatch term (0.0138 LSB² against 0.0002 LSB²).
 
-The INL of the eight DC inputs rose from 0.71 to 1.0 LSB, within the 2 LSB row, and the model still agrees with the transistors within 1 LSB at tt. The larger VREF power comes from the bottom plates' extracted wiring.
+The INL of the eight DC inputs rose from 0.71 to 1.0 LSB, within the 2 LSB row, and the model still agrees with the transistors within 1 LSB at tt. At ff_hot the same run on the extraction (865 CPU-seconds) gave codes 17 to 1005, inl_lsb 0.571, gain_error_pct 3.38, model_diff_lsb 1 and power_uw 3.966, which is within the 4 uW stretch by 0.03 uW. At ss_cold (862 CPU-seconds) it gave codes 19 to 1004, inl_lsb 0.571, gain_error_pct 3.06, model_diff_lsb 1 and power_uw 2.214. The larger VREF power comes from the bottom plates' extracted wiring.
