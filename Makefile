@@ -30,15 +30,23 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(SCHEMATICS)
 build/xschem/eurysar_top.spice: build/xschem/eurysar.spice
 	@sed -n '1,/^\.ends/p' $< >$@
 
-gds: build/gds/comparator_core.gds
+gds: build/gds/comparator_core.gds build/gds/dac.gds
 
 # Draw the comparator core. Magic's exit code says nothing about the script, so the GDS is checked.
-build/gds/comparator_core.gds: layout/comparator_core.tcl
+build/gds/comparator_core.gds: layout/comparator_core.tcl layout/common.tcl
 	@echo "draw comparator_core"
 	@mkdir -p build/gds build/layout
 	@rm -f $@
 	@magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/comparator_core.tcl </dev/null >build/layout/magic.log 2>&1 || true
 	@test -s $@ || { echo "Magic wrote no GDS, see build/layout/magic.log"; exit 1; }
+
+# Draw one side of the capacitor DAC
+build/gds/dac.gds: layout/dac.tcl layout/common.tcl
+	@echo "draw dac"
+	@mkdir -p build/gds build/layout
+	@rm -f $@
+	@magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/dac.tcl </dev/null >build/layout/dac.log 2>&1 || true
+	@test -s $@ || { echo "Magic wrote no GDS, see build/layout/dac.log"; exit 1; }
 
 # Datasheet pictures, outside CI. Each plot reads the run folder named here,
 # and the runs that only the plots need are made when their folder is missing.
@@ -47,10 +55,13 @@ WELL_RUN ?= build/plots/well_settle
 COMPARATOR_RUN ?= build/plots/comparator
 SPECTRUM_RUN ?= build/plots/adc_model
 
-plots: doc/plots/layout.png doc/plots/transfer.png doc/plots/well_start.png doc/plots/comparator_current.png doc/plots/spectrum.png
+plots: doc/plots/layout.png doc/plots/layout_dac.png doc/plots/transfer.png doc/plots/well_start.png doc/plots/comparator_current.png doc/plots/spectrum.png
 
 doc/plots/layout.png: build/gds/comparator_core.gds doc/plots/layout.tcl
-	tclsh doc/plots/layout.tcl
+	tclsh doc/plots/layout.tcl comparator_core doc/plots/layout.png
+
+doc/plots/layout_dac.png: build/gds/dac.gds doc/plots/layout.tcl
+	tclsh doc/plots/layout.tcl dac doc/plots/layout_dac.png 560x560
 
 doc/plots/transfer.png: $(TRANSFER_RUN)/spec/adc_dc/tt/run.log doc/plots/transfer.tcl
 	tclsh doc/plots/transfer.tcl $(TRANSFER_RUN)
@@ -149,7 +160,7 @@ unit:
 
 # Run every configuration and print each run's CPU time, because CI holds it to a budget
 signoff: all
-	@status=0; for config in $(CONFIG) signoff/eurysar_core.toml; do \
+	@status=0; for config in $(CONFIG) signoff/eurysar_core.toml signoff/eurysar_dac.toml; do \
 	  /usr/bin/time -f "signoff run $$config: %U s user, %S s system, %e s elapsed" signoff run $$config || status=1; \
 	done; exit $$status
 
