@@ -38,7 +38,7 @@ The weights below are from the array run of adc_model at tt with matched devices
 | Gain error, sum of the weights against 1023/1024 | -2.16% | -3.13% | adc_model |
 | dac_dnl_lsb | 0.047 LSB | 0.345 LSB | adc_model |
 | dac_dnl_lsb at ss_cold and ff_hot | | 0.362 and 0.317 LSB | adc_model |
-| sndr_db, 4096 samples at -0.2 dBFS | 60.72 dB | 60.33 dB | adc_model |
+| sndr_db, 4096 samples at -0.5 dBFS | 60.72 dB | 60.33 dB | adc_model |
 | sndr_db at ss_cold and ff_hot | | 60.75 and 59.71 dB | adc_model |
 | Codes of the eight DC inputs (-840 to 840 mV) | 23 162 302 441 581 721 860 1000 | 18 159 300 441 582 722 863 1005 | adc_dc |
 | inl_lsb | 0.714 LSB | 1.000 LSB | adc_dc |
