@@ -213,3 +213,33 @@ The first cut converted at all three corners on schematics. Closing the corners 
      - Serious
      - The array run ends with one large step of bits 7 to 0, and the lower weights are scaled to it before bits 8 and 9 are built on them.
      - ``model_agreement`` at every corner; the span tests of tests/test_model_blocks.tcl.
+   * - C22
+     - On the extracted core every decision that flipped the SR latch left about 0.34 mV (0.31 to 0.38 mV over the corners) on the 1.6 pF inputs, against its own side, and the clock edge moved the threshold by about 0.38 mV during each evaluation. The schematic leaves 0.0002 mV, so the cause was the core's wiring: the input tracks ran beside QB and CLK in the channel below the shared-well row.
+     - Serious
+     - The input pair takes the two tracks next to its own gates. Q and QB now couple to each input alike and cancel, and the clock no longer couples to either input (doc/notes/comparator-kickback.md).
+     - ``comp_kick`` on the ``comparator`` testbench (``kick_mv``, at most 0.1 mV) at every corner, extracted core.
+   * - C23
+     - The model held the input at the instant SAMPLE fell, took the comparator's offset from the first stage's balance and left out the charge of each decision, so on a 64-conversion sine at tt it differed from the transistors by up to 2 LSB (0.74 LSB rms), though it agreed within 1 LSB on DC inputs.
+     - Serious
+     - The array run measures the sampler's lag on two ramps, and a new block run of the extracted core (``benches/model_kick.sp``) finds the clocked threshold after a high and a low decision and the charge that a decision leaves on the held plates. The model takes all three (doc/notes/model-kick-threshold.md, doc/notes/model-sampler-lag.md).
+     - ``model_agreement`` in ``adc_dc`` at every corner. ``make sine`` compares the transistors and the model code by code on a sine at the three corners and writes doc/sine.md.
+   * - C24
+     - The crossings held both device types at one process corner, so a PMOS pull-up against NMOS inputs, a PMOS pair with an NMOS latch and the inverter-style DAC switches were never run with one type slow and the other fast.
+     - Minor
+     - ``make crossings`` runs ``comparator``, ``well_loop``, ``well_rail`` and ``adc_dc`` at sf and fs, each at -40 C and 90 C and at 1.08 V and 1.32 V, with passives typical.
+     - doc/crossings.md. At fs, -40 C, 1.32 V the rail case that quarters IREF, with the pin selected, leaves the well 16.9 mV below VDDA, which is listed in signoff/pending.
+   * - C25
+     - At ss, -40 C, 1.32 V the DAC's sub-array node dipped to -0.106 V for about 0.3 ns when ten bits switched at once, because the weak sub-bit PMOS switches let the sub plates follow the falling top plate.
+     - Minor
+     - The sub bits' PMOS switches are twice as wide (0.6 um), and the bridge is sized on the extraction's sub-node parasitic (4.21 um, doc/notes/dac-sub-node-dip.md, doc/notes/dac-bridge-extraction.md).
+     - ``dac_sub_low`` at every corner on the extracted DAC, and the ``dac`` testbench at the crossings.
+   * - C26
+     - The DAC was a schematic with estimated wire loads (12 fF on the top plate, 4 fF on the sub node), while its extraction gives 70 fF on the top plate and 16.5 fF on the sub node, and a unit with both plates coupled to TOP made bit 6's step 0.67 LSB short.
+     - Serious
+     - The DAC is drawn by ``layout/dac.tcl``: a common-centroid 8 x 8 main array in a ring of dummies, the sub array beside it, the top plate on its own top metals and the bottom-plate lines below the plates. Every testbench simulates its extraction (doc/notes/dac-layout-extraction.md, doc/notes/layout-dac-dummy-coupling.md).
+     - ``signoff/eurysar_dac.toml``: DRC, LVS, ``dac_top_parasitic`` at three corners and the planted fault ``dac_unit_bit``. ``model_dac_dnl`` and ``dc_inl`` on the extraction.
+   * - C27
+     - The datasheet and README marked every figure of a testbench that held the extracted core beside schematic blocks as *schematic*, and named their runs by an absolute temporary folder of the machine that made them.
+     - Minor
+     - ``doc/tables.tcl`` reads which blocks each testbench held, and which of them were extracted, from the cells.spice of its run folders, and names each run by its command, its commit and its folder relative to the checkout.
+     - tests/test_tables.tcl.
