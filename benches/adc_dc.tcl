@@ -11,36 +11,12 @@ proc say {text} {
     flush stdout
 }
 
-# Write the deck as signoff would run it: the corner's header and the cells first, and the
-# project's files with $ROOT filled in. A post script is given no header, so this bench runs
-# the deck itself.
-proc write_deck {folder} {
-    set root $::blocks::root
-    set lines [split [blocks::read_file [file join $root benches adc_dc.sp]] "\n"]
-    set result [list [lindex $lines 0] ".include \"$::env(SIGNOFF_HEADER)\"" ".include \"$::env(SIGNOFF_NETLIST)\""]
-    foreach line [lrange $lines 1 end] {
-        if {[regexp -nocase {^\.include\s+\$ROOT/(\S+)\s*$} $line -> path]} {
-            set copy [file join $folder [file tail $path]]
-            set channel [open $copy w]
-            puts -nonewline $channel [string map [list {$ROOT} $root] [blocks::read_file [file join $root $path]]]
-            close $channel
-            set line ".include \"$copy\""
-        }
-        lappend result [string map [list {$ROOT} $root] $line]
-    }
-    set deck [file join $folder run.sp]
-    set channel [open $deck w]
-    puts $channel [join $result "\n"]
-    close $channel
-    return $deck
-}
-
 proc main {} {
     blocks::require_env {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VREF SIGNOFF_TEMP SIGNOFF_SEED}
     set folder [file normalize $::env(SIGNOFF_DIR)]
 
     # Convert on transistors
-    write_deck $folder
+    blocks::write_deck $folder adc_dc run
     say "whole converter on transistors, eight conversions"
     set text [blocks::run_deck $folder run "the converter run"]
     foreach line [split $text "\n"] {

@@ -71,6 +71,42 @@ proc blocks::run_deck {folder name what} {
     return $text
 }
 
+# Write the deck benches/NAME.sp into the folder as OUTPUT.sp, as signoff would run it
+# The corner's header and the cells come first. Each project file that it includes through
+# $ROOT is copied into the folder with $ROOT filled in, and so are the files that those
+# include, because a command bench is given no deck of its own.
+proc blocks::write_deck {folder name output {parameters {}}} {
+    variable root
+    set lines [split [read_file [file join $root benches $name.sp]] "\n"]
+    set result [list [lindex $lines 0] ".include \"$::env(SIGNOFF_HEADER)\"" ".include \"$::env(SIGNOFF_NETLIST)\""]
+    dict for {key value} $parameters {
+        lappend result ".param $key=$value"
+    }
+    lappend result {*}[fill_root $folder [lrange $lines 1 end]]
+    set deck [file join $folder $output.sp]
+    set channel [open $deck w]
+    puts $channel [join $result "\n"]
+    close $channel
+    return $deck
+}
+
+proc blocks::fill_root {folder lines} {
+    variable root
+    set result {}
+    foreach line $lines {
+        if {[regexp -nocase {^\.include\s+\$ROOT/(\S+)\s*$} $line -> path]} {
+            set copy [file join $folder [file tail $path]]
+            set included [fill_root $folder [split [read_file [file join $root $path]] "\n"]]
+            set channel [open $copy w]
+            puts -nonewline $channel [join $included "\n"]
+            close $channel
+            set line ".include \"$copy\""
+        }
+        lappend result [string map [list {$ROOT} $root] $line]
+    }
+    return $result
+}
+
 # Fail unless every named variable of the environment is set
 proc blocks::require_env {names} {
     foreach name $names {
