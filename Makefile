@@ -8,7 +8,7 @@ CONFIG := signoff/eurysar.toml
 BENCH ?= comparator
 CORNER ?= tt
 
-.PHONY: all netlists cosim gds plots schematic_images tables convert sim flow spread dc_mismatch supply_sweep crossings unit test signoff clean
+.PHONY: all netlists cosim gds plots schematic_images tables convert sim flow spread dc_mismatch supply_sweep crossings sine unit test signoff clean
 
 all: netlists cosim gds
 
@@ -142,6 +142,14 @@ supply_sweep: all
 # The log of every run stays in build/crossings, failures too.
 crossings: all
 	tclsh benches/crossings.tcl
+
+# Coherent sine on transistors and through the model at every corner, outside CI.
+# Each corner's transistor record takes about 30 CPU-minutes; two corners run at once.
+# SINE_CORNERS can name fewer, for example make sine SINE_CORNERS=tt
+SINE_CORNERS ?= tt ss_cold ff_hot
+
+sine: all
+	tclsh benches/sine.tcl -j 2 $(SINE_CORNERS)
 
 # Own tests of the scripts that compute figures
 unit:

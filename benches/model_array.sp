@@ -31,7 +31,9 @@ Vsample sample_source 0 pwl(0 0 {w0} 0 {w0+rise} {vdd} {w0+window} {vdd} {w0+win
 + {w1} 0 {w1+rise} {vdd} {w1+window} {vdd} {w1+window+rise} 0
 + {w2} 0 {w2+rise} {vdd} {w2+window} {vdd} {w2+window+rise} 0
 + {w3} 0 {w3+rise} {vdd} {w3+window} {vdd} {w3+window+rise} 0
-+ {w4} 0 {w4+rise} {vdd} {w4+window} {vdd} {w4+window+rise} 0)
++ {w4} 0 {w4+rise} {vdd} {w4+window} {vdd} {w4+window+rise} 0
++ {w5} 0 {w5+rise} {vdd} {w5+window} {vdd} {w5+window+rise} 0
++ {w6} 0 {w6+rise} {vdd} {w6+window} {vdd} {w6+window+rise} 0)
 Rsample sample_source sample 100
 
 * input levels, each set 30 ns before its window, after the droop of the hold before it is read
@@ -41,11 +43,15 @@ Rsample sample_source sample 100
 .param move = {frame-30n}
 Vinp inp_source 0 pwl(0 0 {ramp} {level0}
 + {w0+move} {level0} {w0+move+rise} {level1} {w1+move} {level1} {w1+move+rise} {level2}
-+ {w2+move} {level2} {w2+move+rise} {level3} {w3+move} {level3} {w3+move+rise} {level4})
++ {w2+move} {level2} {w2+move+rise} {level3} {w3+move} {level3} {w3+move+rise} {level4}
++ {w5-lead-rise} {level4} {w5-lead} {level4-slope*(window+lead)} {w5+window} {level4} {w5+window+50n} {level4+slope*50n}
++ {w6-lead-rise} {level4+slope*50n} {w6-lead} {level4+slope*(window+lead)} {w6+window} {level4} {w6+window+50n} {level4-slope*50n})
 Rinp inp_source inp 1k
 Vinn inn_source 0 pwl(0 0 {ramp} {vref-level0}
 + {w0+move} {vref-level0} {w0+move+rise} {vref-level1} {w1+move} {vref-level1} {w1+move+rise} {vref-level2}
-+ {w2+move} {vref-level2} {w2+move+rise} {vref-level3} {w3+move} {vref-level3} {w3+move+rise} {vref-level4})
++ {w2+move} {vref-level2} {w2+move+rise} {vref-level3} {w3+move} {vref-level3} {w3+move+rise} {vref-level4}
++ {w5-lead-rise} {vref-level4} {w5-lead} {vref-level4+slope*(window+lead)} {w5+window} {vref-level4} {w5+window+50n} {vref-level4-slope*50n}
++ {w6-lead-rise} {vref-level4-slope*50n} {w6-lead} {vref-level4-slope*(window+lead)} {w6+window} {vref-level4} {w6+window+50n} {vref-level4+slope*50n})
 Rinn inn_source inn 1k
 
 * bit weights after the last droop window, from small steps at the top plates' own level
@@ -61,6 +67,11 @@ Rinn inn_source inn 1k
 * quarter of full scale. The weights built up from bit 0 carry any error of the small steps
 * 255 times into the sum of bits 7 to 0, so this step sets that sum's scale.
 .param span_at = {bits+19*slot+1.2u}
+
+* Last, two windows on ramps of 0.1 V/us through the common mode, rising on the P side and
+* then falling, for the sampler's lag behind a moving input. Each ramp starts 0.1 us before
+* its window and passes the common mode as SAMPLE falls.
+.param w5 = {span_at+1u} w6 = {w5+window+1u} slope = 0.1e6 lead = 0.1u
 Vp9 dp9_source 0 pwl(0 0 {ramp} {vdd} {bits+18*slot} {vdd} {bits+18*slot+bit_rise} 0)
 Rp9 dp9_source dp9 100
 Vn9 dn9_source 0 pwl(0 0 {bits+18*slot} 0 {bits+18*slot+bit_rise} {vdd})
@@ -135,12 +146,13 @@ Cvcm_core vcm_core 0 50f
 .csparam w0 = {w0} w1 = {w1} w2 = {w2} w3 = {w3} w4 = {w4} frame = {frame} window = {window}
 .csparam bits = {bits} slot = {slot}
 .csparam charge_at = {charge_at} span_at = {span_at}
+.csparam w5 = {w5} w6 = {w6} slope = {slope} rise = {rise}
 
 .control
 set num_threads=1
 save v(inp) v(inn) v(topp) v(topn)
-echo "model_array: transient over five conversions, ten bit steps, a probe charge and a span step"
-let stop = span_at + 0.62u
+echo "model_array: transient over five conversions, ten bit steps, a probe charge, a span step and two ramps"
+let stop = w6 + window + 0.35u
 tran 2n $&stop 0 250n uic
 
 * window end, held level after 0.3 us and at the end of each hold
@@ -203,6 +215,25 @@ foreach side p n
   let step = with - before
   echo "span $side 8 $&step"
 end
+
+* lag of each side behind its own input pin, from the held levels 0.3 us after each window
+* and the pin as SAMPLE falls, so that the 1 kOhm source of this run does not count
+let t_rise = w5 + window + 0.3u
+let t_fall = w6 + window + 0.3u
+let t_rise_pin = w5 + window + rise / 2
+let t_fall_pin = w6 + window + rise / 2
+meas tran p_rise find v(topp) at=$&t_rise > /dev/null
+meas tran p_fall find v(topp) at=$&t_fall > /dev/null
+meas tran n_rise find v(topn) at=$&t_fall > /dev/null
+meas tran n_fall find v(topn) at=$&t_rise > /dev/null
+meas tran p_rise_pin find v(inp) at=$&t_rise_pin > /dev/null
+meas tran p_fall_pin find v(inp) at=$&t_fall_pin > /dev/null
+meas tran n_rise_pin find v(inn) at=$&t_fall_pin > /dev/null
+meas tran n_fall_pin find v(inn) at=$&t_rise_pin > /dev/null
+let lag_p = (p_fall - p_rise - (p_fall_pin - p_rise_pin)) / (2 * slope)
+let lag_n = (n_fall - n_rise - (n_fall_pin - n_rise_pin)) / (2 * slope)
+echo "lag p 0 $&lag_p"
+echo "lag n 0 $&lag_n"
 .endc
 
 .end

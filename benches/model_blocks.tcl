@@ -180,6 +180,58 @@ proc blocks::balance_offset {rows} {
     return [lindex $crossings 0]
 }
 
+# Kick run: the clocked threshold after each previous decision, and the differential step
+# that each decision leaves on the held inputs, by the previous decision and this one
+# Each search must start from a low decision at its lowest input and a high one at its
+# highest, or else the threshold lies outside it, and each trial's first decision must be
+# the previous decision that it stands for.
+proc blocks::kick_figures {text} {
+    variable number
+    set result [dict create]
+    set steps [dict create]
+    foreach previous {1 0} name {high low} {
+        set decisions [dict create]
+        foreach line [split $text "\n"] {
+            if {![regexp "^trial $previous\\s" $line]} continue
+            if {![regexp "^trial $previous (\\d+) level ($number) first (\[01\]) decided (\[01\]) step ($number)\\s*\$" \
+                    $line -> trial level first decided step]} {
+                error "unreadable trial line: [string trim $line]"
+            }
+            if {$first != $previous} {
+                error "trial $trial after a $name decision began with a decision of $first"
+            }
+            dict set decisions $trial [list $level $decided]
+            dict lappend steps $previous,$decided $step
+        }
+        if {![dict exists $decisions 0] || ![dict exists $decisions 1]} {
+            error "the kick run gives no search bounds after a $name decision"
+        }
+        lassign [dict get $decisions 0] low low_decision
+        lassign [dict get $decisions 1] high high_decision
+        if {$low_decision != 0 || $high_decision != 1} {
+            error "after a $name decision the clocked threshold lies outside the search from $low V to $high V"
+        }
+        if {![regexp "clocked threshold after $previous ($number) V" $text -> threshold]} {
+            error "the kick run gives no clocked threshold after a $name decision"
+        }
+        if {$threshold <= $low || $threshold >= $high} {
+            error "the clocked threshold $threshold V after a $name decision lies outside its search"
+        }
+        dict set result offset_after_$name $threshold
+    }
+    foreach previous {1 0} before {high low} {
+        foreach decided {1 0} after {high low} {
+            set values [dict get $steps $previous,$decided]
+            set total 0.0
+            foreach value $values {
+                set total [expr {$total + $value}]
+            }
+            dict set result kick_${before}_$after [expr {$total / [llength $values]}]
+        }
+    }
+    return $result
+}
+
 # Least-squares polynomial of the given order through {x y} points, lowest power first
 proc blocks::fit {points order} {
     set size [expr {$order + 1}]
@@ -366,6 +418,7 @@ proc blocks::array_figures {text vref} {
     set samples [array_lines $text sample {input error injection droop time}]
     set steps [array_lines $text step {}]
     set spans [array_lines $text span {}]
+    set lags [array_lines $text lag {}]
     set result [dict create]
     foreach side {p n} {
         foreach part {samples steps} {
@@ -382,6 +435,14 @@ proc blocks::array_figures {text vref} {
         dict for {key value} [dac_side [dict get $steps $side] [lindex [dict get $spans $side 8] 0] $side $vref] {
             dict set result dac_${side}_$key $value
         }
+        if {![dict exists $lags $side 0]} {
+            error "the array run gives no lag for side $side"
+        }
+        set lag [lindex [dict get $lags $side 0] 0]
+        if {$lag < 0 || $lag > 1e-6} {
+            error "the array run gives a lag of $lag s for side $side"
+        }
+        dict set result sampler_${side}_lag $lag
         if {![regexp "capacitance $side ($::blocks::number)" $text -> capacitance] || $capacitance <= 0} {
             error "the array run gives no top-plate capacitance for side $side"
         }
@@ -420,12 +481,11 @@ proc blocks::parameters {folder say} {
 
     $say "comparator balance run, DC sweep and .noise of the core held in integration"
     set text [blocks::simulate $folder model_balance [dict create level [dict get $window level]]]
-    set offset [blocks::balance_offset [blocks::read_rows [file join $folder balance.txt] 2]]
+    set balance [blocks::balance_offset [blocks::read_rows [file join $folder balance.txt] 2]]
     set noise [blocks::comparator_noise $text [file join $folder noise_spectrum.txt] \
         [dict get $window window] $::env(SIGNOFF_TEMP)]
-    dict set parameters comparator_offset $offset
     dict set parameters comparator_noise $noise
-    $say [format "comparator offset %.3f mV from the first stage's balance, latch not included" [expr {$offset * 1e3}]]
+    $say [format "first stage balances at %.3f mV, latch not included" [expr {$balance * 1e3}]]
     $say [format "comparator noise %.1f uV rms, an estimate from .noise, because devices are silent in transient" [expr {$noise * 1e6}]]
 
     $say "array run, transient of both samplers and DACs with the comparator core in reset on the top plates"
@@ -439,14 +499,33 @@ proc blocks::parameters {folder say} {
             set total [expr {$total + [dict get $parameters dac_${side}_weight_$bit]}]
         }
         set parasitic [expr {100 * (1023.0 / 1024 / $total - 1)}]
-        $say [format "side %s: DAC top-plate parasitic %.2f %% from the bit steps, top plate %.4f pF, tracking residual %.2g, sampler offset %.3f LSB" \
+        $say [format "side %s: DAC top-plate parasitic %.2f %% from the bit steps, top plate %.4f pF, tracking residual %.2g, lag %.1f ns, sampler offset %.3f LSB" \
             $side $parasitic [expr {[dict get $parameters sampler_${side}_capacitance] * 1e12}] \
-            [dict get $parameters sampler_${side}_residual] [expr {[dict get $parameters sampler_${side}_gain_0] / $lsb}]]
+            [dict get $parameters sampler_${side}_residual] [expr {[dict get $parameters sampler_${side}_lag] * 1e9}] \
+            [expr {[dict get $parameters sampler_${side}_gain_0] / $lsb}]]
         set sum [expr {$sum + $total}]
     }
 
     # Report the differential figure, in which a drift common to both plates cancels
     $say [format "differential DAC top-plate parasitic %.2f %%" [expr {100 * (2 * 1023.0 / 1024 / $sum - 1)}]]
+
+    # Clocked comparator on inputs held by the top plates' own capacitance
+    set hold [expr {([dict get $parameters sampler_p_capacitance] + [dict get $parameters sampler_n_capacitance]) / 2}]
+    $say [format "kick run, clocked core on %.4f pF held inputs, threshold searches after each decision" \
+        [expr {$hold * 1e12}]]
+    set text [blocks::simulate $folder model_kick [dict create hold $hold center $balance]]
+    dict for {key value} [blocks::kick_figures $text] {
+        dict set parameters comparator_$key $value
+    }
+    set offset [expr {([dict get $parameters comparator_offset_after_high] + [dict get $parameters comparator_offset_after_low]) / 2}]
+    $say [format "comparator offset %.3f mV, the clocked threshold, %.3f mV after a high decision and %.3f mV after a low one" \
+        [expr {$offset * 1e3}] [expr {[dict get $parameters comparator_offset_after_high] * 1e3}] \
+        [expr {[dict get $parameters comparator_offset_after_low] * 1e3}]]
+    foreach before {high low} {
+        $say [format "kick after a %s decision: %+.3f mV when the next is high, %+.3f mV when it is low" $before \
+            [expr {[dict get $parameters comparator_kick_${before}_high] * 1e3}] \
+            [expr {[dict get $parameters comparator_kick_${before}_low] * 1e3}]]
+    }
     return $parameters
 }
 

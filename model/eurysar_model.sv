@@ -63,6 +63,7 @@ module eurysar_model (
 
   comparator_model comparator (
       .clk (comp_clk),
+      .sample,
       .inp (top_p),
       .inn (top_n),
       .comp

@@ -14,10 +14,15 @@ module sampler_model #(
   import model_parameters::*;
 
   localparam real BOLTZMANN = 1.380649e-23;
+  localparam realtime RAMP_SPAN = 1000.0;
 
   real vref;
   real vcm;
   real residual;
+  real lag;
+  real slope;
+  real last_vin;
+  realtime last_change;
   real capacitance;
   real temperature;
   real kt_c;
@@ -34,6 +39,7 @@ module sampler_model #(
     vref = value("vref", 0.9);
     vcm = vref / 2;
     residual = value({"sampler_", SIDE, "_residual"}, 0.0);
+    lag = value({"sampler_", SIDE, "_lag"}, 0.0);
     capacitance = value({"sampler_", SIDE, "_capacitance"}, 1.6e-12);
     temperature = value("temperature_k", 0.0);
     kt_c = $sqrt(BOLTZMANN * temperature / capacitance);
@@ -44,6 +50,9 @@ module sampler_model #(
     held = vcm;
     start = vcm;
     last = 0;
+    slope = 0.0;
+    last_vin = vcm;
+    last_change = 0;
   end
 
   // Track the input while SAMPLE is high, over the mid-code bottom plates
@@ -51,10 +60,24 @@ module sampler_model #(
 
   always @(posedge sample) start = held + shift;
 
-  // Sample: settling left from the last held level, the switch's transfer and kT/C
+  // Take the input as a ramp between its last two updates, when both lie within RAMP_SPAN.
+  // A testbench moves the input at clock edges, and a step long before the window is no ramp.
+  always @(vin) begin
+    if ($realtime > last_change && $realtime - last_change < RAMP_SPAN)
+      slope = (vin - last_vin) / (($realtime - last_change) * 1.0e-9);
+    else
+      slope = 0.0;
+    last_vin = vin;
+    last_change = $realtime;
+  end
+
+  // Sample: the input as it was one lag before SAMPLE fell, the settling left from the last
+  // held level, the switch's transfer and kT/C
   always @(negedge sample) begin
     real x;
-    x = vin + residual * (start - vin) - vcm;
+    real rate;
+    rate = $realtime - last_change < RAMP_SPAN ? slope : 0.0;
+    x = vin - lag * rate + residual * (start - vin) - vcm;
     held = vcm + gain[0] + gain[1] * x + gain[2] * x * x + gain[3] * x * x * x;
     held = held + kt_c * $dist_normal(seed, 0, NORMAL_SCALE) / NORMAL_SCALE;
     last = $realtime;

@@ -39,7 +39,9 @@ proc model_codes {log parameters} {
 }
 
 proc ideal_parameters {} {
-    set parameters [dict create vref 0.9 temperature_k 0.0 seed 1 comparator_noise 0.0 comparator_offset 0.0]
+    set parameters [dict create vref 0.9 temperature_k 0.0 seed 1 comparator_noise 0.0 \
+        comparator_offset_after_high 0.0 comparator_offset_after_low 0.0 \
+        comparator_kick_high_high 0.0 comparator_kick_high_low 0.0 comparator_kick_low_high 0.0 comparator_kick_low_low 0.0]
     foreach side {p n} {
         for {set bit 0} {$bit < 10} {incr bit} {
             dict set parameters dac_${side}_weight_$bit [expr {2.0 ** ($bit - 10)}]
@@ -53,6 +55,7 @@ proc ideal_parameters {} {
         dict set parameters sampler_${side}_residual 0.0
         dict set parameters sampler_${side}_capacitance 1.6e-12
         dict set parameters sampler_${side}_droop_span 0.45
+        dict set parameters sampler_${side}_lag 0.0
     }
     return $parameters
 }
@@ -68,7 +71,7 @@ check "model with no file gives the ideal codes" {[agreement::largest_difference
 puts "  running the model with ideal parameters"
 check "model with ideal parameters gives the ideal codes" {[agreement::largest_difference $ideal [model_codes $log [ideal_parameters]]] == 0}
 puts "  running the model with a comparator offset of +10 LSB"
-set shifted [model_codes $log [dict replace [ideal_parameters] comparator_offset [expr {10 * 1.8 / 1024}]]]
+set shifted [model_codes $log [dict replace [ideal_parameters] comparator_offset_after_high [expr {10 * 1.8 / 1024}] comparator_offset_after_low [expr {10 * 1.8 / 1024}]]]
 check "positive offset lowers every code by 10" {[lindex $shifted 3] == [lindex $ideal 3] - 10 && [agreement::largest_difference $ideal $shifted] == 10}
 puts "  running the model with both MSB weights 1% low"
 set weak [dict replace [ideal_parameters] dac_p_weight_9 0.495 dac_n_weight_9 0.495]

@@ -64,7 +64,9 @@ proc binary_weights {} {
 }
 
 proc ideal_parameters {} {
-    set parameters [dict create temperature_k 0.0 comparator_noise 0.0 comparator_offset 0.0]
+    set parameters [dict create temperature_k 0.0 comparator_noise 0.0 \
+        comparator_offset_after_high 0.0 comparator_offset_after_low 0.0 \
+        comparator_kick_high_high 0.0 comparator_kick_high_low 0.0 comparator_kick_low_high 0.0 comparator_kick_low_low 0.0]
     foreach side {p n} {
         foreach weight [binary_weights] bit {0 1 2 3 4 5 6 7 8 9} {
             dict set parameters dac_${side}_weight_$bit $weight
@@ -76,6 +78,7 @@ proc ideal_parameters {} {
             dict set parameters sampler_${side}_droop_$k 0.0
         }
         dict set parameters sampler_${side}_capacitance 1.6e-12
+        dict set parameters sampler_${side}_lag 0.0
     }
     return $parameters
 }
@@ -109,6 +112,46 @@ check "no crossing fails" {[catch {blocks::balance_offset [lrange $rising 0 20]}
 check "falling sweep fails" {[catch {blocks::balance_offset [lreverse $rising]}]}
 check "garbled sweep file fails" {[catch {blocks::read_rows [file join $cases garbled_balance.txt] 2}]}
 check "missing sweep file fails" {[catch {blocks::read_rows [file join $cases no_such_file.txt] 2}]}
+
+puts "kick run"
+# Trial lines of one search about its center, by the previous decision, the threshold and
+# the step of each outcome
+proc kick_lines {previous threshold high_step low_step {center ""}} {
+    if {$center eq ""} {
+        set center [expr {$threshold + 0.5e-3}]
+    }
+    set low [expr {$center - 3e-3}]
+    set high [expr {$center + 3e-3}]
+    set lines {}
+    for {set trial 0} {$trial < 10} {incr trial} {
+        set level [expr {$trial == 0 ? $low : $trial == 1 ? $high : ($low + $high) / 2}]
+        set decided [expr {$level > $threshold}]
+        set step [expr {$decided ? $high_step : $low_step}]
+        lappend lines [format "trial %d %d level %.9g first %d decided %d step %.9g" $previous $trial $level $previous $decided $step]
+        if {$trial > 1} {
+            if {$decided} {set high $level} else {set low $level}
+        }
+    }
+    lappend lines [format "clocked threshold after %d %.9g V" $previous [expr {($low + $high) / 2}]]
+    return $lines
+}
+set text [join [concat [kick_lines 1 0.4e-3 2e-8 0.34e-3] [kick_lines 0 -1.1e-3 -0.30e-3 1e-8]] "\n"]
+set kicks [blocks::kick_figures $text]
+check "threshold after a high decision kept apart" {[near [dict get $kicks offset_after_high] 0.4e-3 0.01e-3]}
+check "negative threshold after a low decision keeps its sign" {[near [dict get $kicks offset_after_low] -1.1e-3 0.01e-3]}
+check "kick of a flip to low" {[near [dict get $kicks kick_high_low] 0.34e-3 1e-9]}
+check "kick of a flip to high keeps its own size and sign" {[near [dict get $kicks kick_low_high] -0.30e-3 1e-9]}
+check "repeated decisions keep their small kicks" {[near [dict get $kicks kick_high_high] 2e-8 1e-12] && [near [dict get $kicks kick_low_low] 1e-8 1e-12]}
+set other [blocks::kick_figures [join [concat [kick_lines 0 0.7e-3 -0.2e-3 0.0] [kick_lines 1 -0.5e-3 0.0 0.25e-3]] "\n"]]
+check "searches in the other order" {[near [dict get $other offset_after_high] -0.5e-3 0.01e-3] && [near [dict get $other offset_after_low] 0.7e-3 0.01e-3] && [near [dict get $other kick_high_low] 0.25e-3 1e-9]}
+set real [blocks::kick_figures [blocks::read_file [file join $cases kick.log]]]
+check "tt run: thresholds 0.434 and 0.480 mV" {[near [dict get $real offset_after_high] 0.4336e-3 0.001e-3] && [near [dict get $real offset_after_low] 0.4805e-3 0.001e-3]}
+check "tt run: a flip kicks 0.341 mV against its decision" {[near [dict get $real kick_high_low] 0.3409e-3 0.001e-3] && [near [dict get $real kick_low_high] -0.3408e-3 0.001e-3]}
+check "threshold above the search fails" {[catch {blocks::kick_figures [join [concat [kick_lines 1 9e-3 0 0.3e-3 0.0] [kick_lines 0 0 -0.3e-3 0]] "\n"]}]}
+check "a first decision of the wrong side fails" {[catch {blocks::kick_figures [string map {"trial 1 4 level" "trial 1 4 level" "first 1 decided 1 step 1.7E-08" "first 0 decided 1 step 1.7E-08"} [blocks::read_file [file join $cases kick.log]]]}]}
+check "missing threshold line fails" {[catch {blocks::kick_figures [regsub -line {^clocked threshold after 0 .*$} [blocks::read_file [file join $cases kick.log]] ""]}]}
+check "garbled trial line fails" {[catch {blocks::kick_figures [string map {"decided 0 step 0.000340875" "decided 0 step x"} [blocks::read_file [file join $cases kick.log]]]}]}
+check "missing search fails" {[catch {blocks::kick_figures [join [kick_lines 1 0.4e-3 0 0.3e-3] "\n"]}]}
 
 puts "fit"
 set points {}
@@ -171,13 +214,18 @@ check "span of the wrong sign fails" {[catch {blocks::dac_side [dict get $steps 
 check "span at twice the sum fails" {[catch {blocks::dac_side [dict get $steps n] [expr {2 * [span_step n [binary_weights]]}] n $vref}]}
 
 puts "array run of sample 10"
-set figures [blocks::array_figures [blocks::read_file [file join $cases array.log]] $vref]
+# The sample-10 log predates the ramps, so its lag lines are added here.
+set array_text "[blocks::read_file [file join $cases array.log]]\nlag p 0 2.399E-08\nlag n 0 2.45705E-08"
+set figures [blocks::array_figures $array_text $vref]
+check "lag of each side read" {[near [dict get $figures sampler_p_lag] 2.399e-8 1e-13] && [near [dict get $figures sampler_n_lag] 2.45705e-8 1e-13]}
+check "array run without a lag fails" {[catch {blocks::array_figures [blocks::read_file [file join $cases array.log]] $vref}]}
+check "negative lag fails" {[catch {blocks::array_figures [string map {"lag n 0 2.45705E-08" "lag n 0 -2.45705E-08"} $array_text] $vref}]}
 check "weights near binary" {[near [dict get $figures dac_p_weight_9] 0.49 0.005] && [near [dict get $figures dac_n_weight_0] 0.00096 0.00002]}
 check "capacitance read" {[near [dict get $figures sampler_p_capacitance] 1.607e-12 0.01e-12]}
 check "sampler gain near 1" {[near [dict get $figures sampler_n_gain_1] 1.0 0.001]}
-check "array run without capacitance fails" {[catch {blocks::array_figures [regsub -all -line {^capacitance.*$} [blocks::read_file [file join $cases array.log]] ""] $vref}]}
-check "array run without the N side fails" {[catch {blocks::array_figures [regsub -all -line {^(sample|step) n .*$} [blocks::read_file [file join $cases array.log]] ""] $vref}]}
-check "array run without the span step fails" {[catch {blocks::array_figures [regsub -all -line {^span .*$} [blocks::read_file [file join $cases array.log]] ""] $vref}]}
+check "array run without capacitance fails" {[catch {blocks::array_figures [regsub -all -line {^capacitance.*$} $array_text ""] $vref}]}
+check "array run without the N side fails" {[catch {blocks::array_figures [regsub -all -line {^(sample|step) n .*$} $array_text ""] $vref}]}
+check "array run without the span step fails" {[catch {blocks::array_figures [regsub -all -line {^span .*$} $array_text ""] $vref}]}
 
 puts "comparator noise"
 set text [blocks::read_file [file join $cases balance.log]]
