@@ -59,3 +59,5 @@ The array run ends with that span step, and the weights of bits 0 to 7 of each s
 | Model, ss_cold | 23 | 163 | 302 | 442 | 581 | 721 | 860 | 999 |
 
 So `model_diff_lsb` is 1, 1 and 0 (limit 1). The 1 LSB left comes from the comparator: at ff_hot on matched devices it decided low at residues of +0.22, +0.27 and +0.37 mV, so its clocked threshold lies about 0.3 mV from the balance that the model takes, and the 0.22 mV kick is not in the model either (the known gap model_latch_offset).
+
+Both are now in the model, from a block run of the clocked core on held inputs, together with the sampler's lag behind a moving input (doc/notes/model-kick-threshold.md, doc/notes/model-sampler-lag.md).
