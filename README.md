@@ -93,6 +93,7 @@ Longer runs stay outside CI:
 | `make dc_mismatch` | DC linearity with three mismatch samples at ss_cold and ff_hot |
 | `make supply_sweep` | The lowest supply that holds the comparator current at ss_cold, with and without the well loop |
 | `make crossings` | Each block's shortest testbench at the crossings of the ranges, written to `doc/crossings.md` |
+| `make sine` | A 64-conversion sine on transistors and through the model at each corner, compared code by code in `doc/sine.md` (about an hour of CPU a corner) |
 | `make plots` | The datasheet's pictures in `doc/plots/` |
 | `make schematic_images` | Pictures of the schematics in `doc/schematics/` |
 | `make tables` | The tables of this file and of the datasheet, from the last `make test` |
