@@ -10,9 +10,10 @@ set document doc/sine.md
 set corners {}
 set jobs 2
 set model_only 0
+set report_only 0
 set at {}
 set cycles 7
-set usage "usage: tclsh benches/sine.tcl \[-j JOBS\] \[--model-only\] \[--conversions N --cycles M\] \[--out FOLDER\] \[CORNER ...\]"
+set usage "usage: tclsh benches/sine.tcl \[-j JOBS\] \[--model-only | --report\] \[--conversions N --cycles M\] \[--out FOLDER\] \[CORNER ...\]"
 
 proc say {text} {
     puts "sine: $text"
@@ -26,6 +27,7 @@ for {set index 0} {$index < [llength $argv]} {incr index} {
     switch -- $word {
         -j { set jobs [lindex $argv [incr index]] }
         --model-only { set model_only 1 }
+        --report { set report_only 1 }
         --out { set out [lindex $argv [incr index]] }
         --conversions { lappend at --at conversions=[lindex $argv [incr index]] }
         --cycles {
@@ -79,7 +81,7 @@ proc half_line {corner half} {
 }
 
 # Start every corner's runs, at most JOBS corners at once, the transistors before the model
-set waiting $corners
+set waiting [expr {$report_only ? {} : $corners}]
 set running {}
 set cpu [dict create]
 while {[llength $waiting] || [llength $running]} {
@@ -209,7 +211,9 @@ foreach corner $order {
     foreach a [dict get $inputs transistors] b [dict get $inputs model] {
         set worst [expr {max($worst, abs($a - $b))}]
     }
-    if {[llength [dict get $inputs transistors]] != [llength [dict get $inputs model]] || $worst > 0.2} {
+    # Allow 1 mV, because the transistors' input is read at the pins, which the sampler's
+    # switch disturbs as it opens, and a stimulus one clock off would be tens of mV away.
+    if {[llength [dict get $inputs transistors]] != [llength [dict get $inputs model]] || $worst > 1.0} {
         lappend failures [format "%s: the two records did not sample the same input (%.3f mV apart)" $corner $worst]
         continue
     }
@@ -226,10 +230,10 @@ append text "You can run it with `make sine` (all three corners, two at once) or
 append text "## Records\n\nThe residue is the rms error of the codes beyond the best-fit sine (offset, amplitude and phase free). An ideal quantizer gives 63.1 dB SNDR on this record.\n\n"
 append text "| Corner | Record | Conversions | SNDR (dB) | SFDR (dB) | Residue (LSB rms) |\n|---|---|---|---|---|---|\n"
 append text [join $figures "\n"]
-append text "\n\n## Model against transistors\n\nEach difference is the model's code less the transistors' code at the same conversion. The aim is every code within 1 LSB and an rms difference under 0.5 LSB. The input column is the largest difference between the inputs that the two records sampled.\n\n"
+append text "\n\n## Model against transistors\n\nEach difference is the model's code less the transistors' code at the same conversion. The aim is every code within 1 LSB and an rms difference under 0.5 LSB. The input column is the largest difference between the inputs that the two records sampled, read at the converter's pins for the transistors.\n\n"
 append text "| Corner | Mean (LSB) | Rms (LSB) | Largest (LSB) | Equal | Input (mV) | Aim met |\n|---|---|---|---|---|---|---|\n"
 append text [join $differences "\n"]
-append text "\n\n## Runs\n\n| Corner | Record | Command | Commit | CPU (s) |\n|---|---|---|---|---|\n"
+append text "\n\n## Runs\n\nThis file was written by `$command` at commit [commit]. Each record was made by the command below.\n\n| Corner | Record | Command | Commit | CPU (s) |\n|---|---|---|---|---|\n"
 append text [join $runs "\n"]
 append text "\n\n## Failures\n\n"
 if {[llength $failures]} {

@@ -15,7 +15,7 @@ The converter fit of `model-agreement-gain.md` found one kick of 0.22 mV per dec
 
 ## Figures on matched devices
 
-From `signoff sim signoff/eurysar.toml adc_model --corner tt,ss_cold,ff_hot --samples 0 -j 1` (446 CPU-seconds for the three):
+From `signoff sim signoff/eurysar.toml adc_model --corner tt,ss_cold,ff_hot --samples 0 -j 1` (448 CPU-seconds for the three). With `--corner tt --samples 2` (328 CPU-seconds) the two samples read thresholds of 1.296 / 1.343 mV and 1.331 / 1.378 mV after a high / low decision against balances of 0.230 and -0.321 mV, the same flip kick of 0.341 mV, and SNDR 59.96 and 60.04 dB (limit 56).
 
 | Corner | Threshold after high (mV) | Threshold after low (mV) | Kick of a flip (mV) | Balance (mV) | Lag P / N (ns) | SNDR (dB) |
 |---|---|---|---|---|---|---|
@@ -29,6 +29,21 @@ The lag is the sampler's, from the array run (`model-sampler-lag.md`). The terms
 
 `model/comparator.sv` holds the previous decision, as the SR latch does, and decides on the plates' difference plus the charge of this conversion's decisions, less the threshold for the previous decision. Each decision then adds the kick for the previous decision and this one, and the charge is cleared when SAMPLE rises, because the samplers overwrite it. The first-stage balance run stays for the noise estimate and is printed beside the threshold.
 
+## DC agreement
+
+`signoff sim signoff/eurysar.toml adc_dc --corner tt,ss_cold,ff_hot --samples 0 -j 1` (2,946 CPU-seconds) gives `model_diff_lsb` 1, 0 and 1 (limit 1):
+
+| Input (mV) | -840 | -600 | -360 | -120 | 120 | 360 | 600 | 840 |
+|---|---|---|---|---|---|---|---|---|
+| Transistors, tt | 23 | 162 | 302 | 441 | 581 | 721 | 860 | 1000 |
+| Model, tt | 23 | 162 | 302 | 442 | 581 | 721 | 860 | 999 |
+| Transistors, ss_cold | 23 | 163 | 302 | 442 | 581 | 721 | 860 | 999 |
+| Model, ss_cold | 23 | 163 | 302 | 442 | 581 | 721 | 860 | 999 |
+| Transistors, ff_hot | 22 | 162 | 302 | 441 | 581 | 721 | 860 | 1000 |
+| Model, ff_hot | 22 | 162 | 301 | 442 | 581 | 721 | 860 | 999 |
+
+The largest difference is 1 LSB, as it was before the change, but at other inputs (-120 and 840 mV at tt, where the model read 163 for -600 mV before). Why the DC inputs keep a 1 LSB difference while the sine below agrees at every code was not looked into.
+
 ## Sine record
 
 On the 64-conversion sine at tt of `doc/sine.md` (transistor record from `signoff sim benches/sine.toml sine_transistors --corner tt --samples 0`, model from `tclsh benches/sine.tcl -j 1 --model-only tt`), the model's codes equal the transistors' at all 64 conversions. The same model was then run by hand on that run's parameters with one term at a time set to zero:
@@ -41,7 +56,7 @@ On the 64-conversion sine at tt of `doc/sine.md` (transistor record from `signof
 | First stage's balance as the offset | +0.281 | 0.530 | +1 | 46 |
 | None of the three | +0.234 | 0.696 | +1 | 33 |
 
-The last row is the model as it was before, which reads 0.2 to 0.3 LSB high on average, as the transistors did against it. Most of the difference came from the sampler's lag, and the rest from the threshold and the kick.
+A short record of 8 conversions and 3 cycles at ss_cold (`tclsh benches/sine.tcl -j 1 --conversions 8 --cycles 3 ss_cold`) agrees at all 8 codes too. The last row of the table is the model as it was before, which reads 0.2 to 0.3 LSB high on average, as the transistors did against it. Most of the difference came from the sampler's lag, and the rest from the threshold and the kick.
 
 ## Cost and traps
 
