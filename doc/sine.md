@@ -14,8 +14,8 @@ The residue is the rms error of the codes beyond the best-fit sine (offset, ampl
 | tt | Model | 64 | 61.51 | 69.52 | 0.293 |
 | ss_cold | Transistors | 8 | 62.67 | 62.90 | 0.257 |
 | ss_cold | Model | 8 | 62.67 | 62.90 | 0.257 |
-| ff_hot | Transistors | failed | | | |
-| ff_hot | Model | failed | | | |
+| ff_hot | Transistors | 8 | 61.94 | 65.92 | 0.279 |
+| ff_hot | Model | 8 | 61.94 | 65.92 | 0.279 |
 
 ## Model against transistors
 
@@ -28,7 +28,7 @@ Each difference is the model's code less the transistors' code at the same conve
 
 ## Runs
 
-This file was written by `tclsh benches/sine.tcl --report` at commit a26fa31 with local changes. Each record was made by the command below.
+This file was written by `tclsh benches/sine.tcl --report` at commit 27350e6 with local changes. Each record was made by the command below.
 
 | Corner | Record | Command | Commit | CPU (s) |
 |---|---|---|---|---|
@@ -36,10 +36,9 @@ This file was written by `tclsh benches/sine.tcl --report` at commit a26fa31 wit
 | tt | Model | `tclsh benches/sine.tcl -j 1 --model-only tt` | 61136ac | 134 |
 | ss_cold | Transistors | `tclsh benches/sine.tcl -j 1 --conversions 8 --cycles 3 ss_cold` | 61136ac | 903 |
 | ss_cold | Model | `tclsh benches/sine.tcl -j 1 --conversions 8 --cycles 3 ss_cold` | 61136ac | 192 |
-| ff_hot | Transistors | `tclsh benches/sine.tcl -j 1 --conversions 8 --cycles 3 ff_hot` | a26fa31 |  |
-| ff_hot | Model | `tclsh benches/sine.tcl -j 1 --conversions 8 --cycles 3 ff_hot` | a26fa31 |  |
+| ff_hot | Transistors | `tclsh benches/sine.tcl -j 1 --conversions 8 --cycles 3 ff_hot` | a26fa31 | 1077 |
+| ff_hot | Model | `tclsh benches/sine.tcl -j 1 --conversions 8 --cycles 3 ff_hot` | a26fa31 | 184 |
 
 ## Failures
 
-- ff_hot, transistors: sine_transistors: whole converter on transistors, 8 conversions
-- ff_hot, model: no run log, see build/sine/ff_hot/model.log
+- ff_hot: the two records did not sample the same input (1.185 mV apart)
