@@ -37,12 +37,34 @@ proc table_rows {folder} {
     return [lrange [lsearch -all -inline -regexp $lines {^\| }] 2 end]
 }
 
-# Run every bench at every crossing, mismatch samples left out
-# Start one crossing's signoff sim, its output collected into its log
+proc folder_of {crossing} {
+    lassign $crossing corner supply
+    return [file join $::out $corner[expr {$supply eq "" ? "" : "_$supply"}]]
+}
+
+# Write one small file beside a crossing's folder
+proc note {path text} {
+    set file [open $path w]
+    puts $file $text
+    close $file
+}
+
+proc slurp {path} {
+    set file [open $path]
+    set text [string trim [read $file]]
+    close $file
+    return $text
+}
+
+# Start one crossing's signoff sim, its output collected into its log. The commit of the
+# tree that it runs is kept beside its folder, so that a record can name it later.
 proc start {index} {
     global crossings out config cores running
     lassign [lindex $crossings $index] corner supply title benches
-    set folder [file join $out $corner[expr {$supply eq "" ? "" : "_$supply"}]]
+    set folder [folder_of [lindex $crossings $index]]
+    file delete -force $folder $folder.status
+    set changed [expr {[exec git status --porcelain --untracked-files=no] eq "" ? "" : " with uncommitted changes"}]
+    note $folder.commit "[exec git rev-parse --short HEAD]$changed"
     set command [list signoff sim $config {*}$benches --corner $corner --samples 0 -j $cores --out $folder]
     if {$supply ne ""} {
         lappend command --at vdd=$supply
@@ -65,21 +87,41 @@ proc collect {channel log index} {
     fconfigure $channel -blocking 1
     set exit_status($index) [catch {close $channel}]
     close $log
+    note [folder_of [lindex $crossings $index]].status $exit_status($index)
     incr running -1
     puts "crossings: [lindex $crossings $index 2] done, signoff sim [expr {$exit_status($index) ? "exited non-zero" : "exited 0"}]"
-    if {$next < [llength $crossings]} {
-        start $next
-        incr next
+    if {$next < [llength $::queue]} {
+        start_next
     }
 }
 
-# Run every bench at every crossing, mismatch samples left out, a few crossings at once
+# Run every bench at the crossings named on the command line (folder names such as
+# fs_cold_1.32), or at all of them, mismatch samples left out, a few crossings at once.
+# The record is written from every crossing's folder, each with the commit that it ran.
 file mkdir $out
+set queue {}
+set index 0
+foreach crossing $crossings {
+    if {[llength $argv] == 0 || [file tail [folder_of $crossing]] in $argv} {
+        lappend queue $index
+    }
+    incr index
+}
+foreach name $argv {
+    if {$name ni [lmap crossing $crossings {file tail [folder_of $crossing]}]} {
+        puts stderr "crossings: no crossing is called $name"
+        exit 1
+    }
+}
 set running 0
 set next 0
-while {$next < min($jobs, [llength $crossings])} {
-    start $next
+proc start_next {} {
+    global queue next
+    start [lindex $queue $next]
     incr next
+}
+while {$next < min($jobs, [llength $queue])} {
+    start_next
 }
 while {$running > 0} {
     vwait running
@@ -90,7 +132,13 @@ set sections {}
 set index 0
 foreach crossing $crossings {
     lassign $crossing corner supply title benches
-    set folder [file join $out $corner[expr {$supply eq "" ? "" : "_$supply"}]]
+    set folder [folder_of $crossing]
+    if {![file exists $folder.status] || ![file exists $folder.commit]} {
+        puts "crossings: $title has not been run"
+        lappend sections [list $title $corner $supply "" {} $benches ""]
+        incr index
+        continue
+    }
     set rows {}
     foreach line [table_rows $folder] {
         set cells [lmap cell [split [string trim $line |] |] {string trim $cell}]
@@ -105,24 +153,26 @@ foreach crossing $crossings {
         lappend rows "| none | no figure | | see $folder.log |"
     }
     puts "crossings: $title, [llength $rows] rows"
-    lappend sections [list $title $corner $supply $exit_status($index) $rows $benches]
+    lappend sections [list $title $corner $supply [slurp $folder.status] $rows $benches [slurp $folder.commit]]
     incr index
 }
 
 # Write the record
 set channel [open $record w]
 puts $channel "# Crossings\n"
-set commit [exec git rev-parse --short HEAD]
-set changed [expr {[exec git status --porcelain --untracked-files=no] eq "" ? "" : " with uncommitted changes"}]
-puts $channel "This file is written by `make crossings` (benches/crossings.tcl), which runs testbenches once at the crossings of the specification's ranges, outside CI. At the process crossings it runs each block's shortest testbench ([join $blocks {, }]), and at the skew corners, with passives typical, the circuits that hold both device types in one path ([join $skewed {, }]). Mismatch samples are left out. Each figure is the row's worst value on the netlists that signoff/eurysar.toml names, which is the extraction for each drawn block and the schematic for the rest. Failures stay in the tables. This record was made at commit $commit$changed.\n"
+puts $channel "This file is written by `make crossings` (benches/crossings.tcl), which runs testbenches once at the crossings of the specification's ranges, outside CI. At the process crossings it runs each block's shortest testbench ([join $blocks {, }]), and at the skew corners, with passives typical, the circuits that hold both device types in one path ([join $skewed {, }]). Mismatch samples are left out. Each figure is the row's worst value on the netlists that signoff/eurysar.toml names, which is the extraction for each drawn block and the schematic for the rest. Each section names the commit at which its run started. Failures stay in the tables.\n"
 foreach section $sections {
-    lassign $section title corner supply status rows benches
+    lassign $section title corner supply status rows benches commit
     puts $channel "## $title\n"
+    if {$status eq ""} {
+        puts $channel "Not run.\n"
+        continue
+    }
     set how "signoff sim $config [join $benches { }] --corner $corner --samples 0"
     if {$supply ne ""} {
         append how " --at vdd=$supply"
     }
-    puts $channel "Run by `$how`, which [expr {$status ? "exited non-zero" : "exited 0"}].\n"
+    puts $channel "Run by `$how` at commit $commit, which [expr {$status ? "exited non-zero" : "exited 0"}].\n"
     puts $channel "| Row | Figure | Limit | Status |"
     puts $channel "|---|---|---|---|"
     puts $channel [join $rows "\n"]
