@@ -142,7 +142,7 @@ dc_mismatch: all
 # Comparator current and offset over 30 mismatch samples at each corner, outside CI
 spread: all
 	signoff sim $(CONFIG) comparator --corner tt,ss_cold,ff_hot --samples 30 --out build/spread/current
-	signoff sim $(CONFIG) adc_model --corner tt,ss_cold,ff_hot --samples 30 --out build/spread/offset
+	THRESHOLD_SEARCHES=8 signoff sim $(CONFIG) adc_model --corner tt,ss_cold,ff_hot --samples 30 --out build/spread/offset
 	tclsh benches/spread.tcl build/spread/current build/spread/offset doc/spread.md
 
 # Lowest supply that holds the comparator current at ss_cold, with and without the well loop, outside CI

@@ -29,12 +29,17 @@ proc main {} {
     }
     puts $figures
 
-    # Convert the same inputs with the model
+    # Convert the same inputs with the model, on matched devices only, because the block
+    # runs of a mismatch sample do not draw the devices of the converter run
     set points [linearity::parse $text]
     if {[llength $points] != 8} {
         error "the converter run gave [llength $points] conversions, not 8"
     }
-    set parameters [blocks::parameters $folder say]
+    if {[string match "* sample *" [lindex [split [blocks::read_file $::env(SIGNOFF_HEADER)] "\n"] 0]]} {
+        say "mismatch sample, so the model is not run and model_diff_lsb is not printed"
+        return
+    }
+    set parameters [blocks::parameters $folder say 6]
     set path [file join $folder model.params]
     blocks::write_parameters $path $parameters
     set channel [open [file join $folder inputs.txt] w]

@@ -12,6 +12,17 @@ set level_dbfs -0.5
 # Hold from SAMPLE falling to the last decision, 9.5 cycles of 625 ns
 set hold 5.9375e-6
 
+# Search the clocked threshold only when asked, because a DC offset leaves SNDR alone and
+# the searches take most of the block runs' time. make spread asks for them.
+set searches 0
+if {[info exists ::env(THRESHOLD_SEARCHES)]} {
+    set searches $::env(THRESHOLD_SEARCHES)
+    if {![string is integer -strict $searches] || $searches < 0 || $searches > 12} {
+        puts "adc_model: THRESHOLD_SEARCHES is '$searches', not a count from 0 to 12"
+        exit 1
+    }
+}
+
 proc say {text} {
     puts "adc_model: $text"
     flush stdout
@@ -24,7 +35,7 @@ proc main {} {
     set lsb [expr {2.0 * $vref / 1024}]
     set amplitude [expr {$vref * 10 ** ($::level_dbfs / 20.0)}]
 
-    set parameters [blocks::parameters $folder say]
+    set parameters [blocks::parameters $folder say $::searches]
     set path [file join $folder model.params]
     blocks::write_parameters $path $parameters
     say "parameters written to $path"

@@ -467,7 +467,9 @@ proc blocks::comparator_noise {text spectrum window temperature} {
 
 # Run every block at this corner and sample, and gather the model's parameters
 # Progress goes to the command say.
-proc blocks::parameters {folder say} {
+# A run that needs no threshold, because a DC offset leaves SNDR alone, asks for no
+# searches: the kick run then makes only its bounds and the balance stands for the offset.
+proc blocks::parameters {folder say {searches 8}} {
     set vref $::env(SIGNOFF_VREF)
     set temperature [expr {$::env(SIGNOFF_TEMP) + 273.15}]
     set seed [expr {[string is integer -strict $::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : 1}]
@@ -511,16 +513,25 @@ proc blocks::parameters {folder say} {
 
     # Clocked comparator on inputs held by the top plates' own capacitance
     set hold [expr {([dict get $parameters sampler_p_capacitance] + [dict get $parameters sampler_n_capacitance]) / 2}]
-    $say [format "kick run, clocked core on %.4f pF held inputs, threshold searches after each decision" \
-        [expr {$hold * 1e12}]]
-    set text [blocks::simulate $folder model_kick [dict create hold $hold center $balance]]
+    if {$searches > 0} {
+        $say [format "kick run, clocked core on %.4f pF held inputs, %d threshold searches after each decision" \
+            [expr {$hold * 1e12}] $searches]
+    } else {
+        $say [format "kick run, clocked core on %.4f pF held inputs, bounds only" [expr {$hold * 1e12}]]
+    }
+    set text [blocks::simulate $folder model_kick [dict create hold $hold center $balance searches $searches]]
     dict for {key value} [blocks::kick_figures $text] {
         dict set parameters comparator_$key $value
     }
-    set offset [expr {([dict get $parameters comparator_offset_after_high] + [dict get $parameters comparator_offset_after_low]) / 2}]
-    $say [format "comparator offset %.3f mV, the clocked threshold, %.3f mV after a high decision and %.3f mV after a low one" \
-        [expr {$offset * 1e3}] [expr {[dict get $parameters comparator_offset_after_high] * 1e3}] \
-        [expr {[dict get $parameters comparator_offset_after_low] * 1e3}]]
+    if {$searches > 0} {
+        set offset [expr {([dict get $parameters comparator_offset_after_high] + [dict get $parameters comparator_offset_after_low]) / 2}]
+        $say [format "comparator offset %.3f mV, the clocked threshold, %.3f mV after a high decision and %.3f mV after a low one" \
+            [expr {$offset * 1e3}] [expr {[dict get $parameters comparator_offset_after_high] * 1e3}] \
+            [expr {[dict get $parameters comparator_offset_after_low] * 1e3}]]
+    } else {
+        $say [format "comparator threshold not searched, the first stage's balance of %.3f mV stands for it" \
+            [expr {$balance * 1e3}]]
+    }
     foreach before {high low} {
         $say [format "kick after a %s decision: %+.3f mV when the next is high, %+.3f mV when it is low" $before \
             [expr {[dict get $parameters comparator_kick_${before}_high] * 1e3}] \

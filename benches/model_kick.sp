@@ -38,14 +38,15 @@ xdut inp inn clk outp outn vcm vref iref en nwell nwell ref_gate ref_gate clamp_
 Coutp outp 0 5f
 Coutn outn 0 5f
 
-.csparam vcm={vref/2} center={center}
+.csparam vcm={vref/2} center={center} searches={searches}
 
 .control
 set num_threads=1
 save v(inp) v(inn) v(outp) v(outn)
 
 * Search for the clocked threshold after each previous decision, within 3 mV of the first
-* stage's balance (center). Each decision is read just before the clock falls, where the
+* stage's balance (center), by bisection after the two bounds. With no searches the bounds
+* alone give the kick of each decision. Each decision is read just before the clock falls, where the
 * controller registers it, and each step on the inputs from 2 ns before its edge to 2 ns
 * before the next one.
 foreach previous 1 0
@@ -59,7 +60,7 @@ foreach previous 1 0
   let low = center - 3e-3
   let high = center + 3e-3
   let trial = 0
-  while trial < 10
+  while trial < 2 + searches
     if trial = 0
       let level = low
     else

@@ -116,14 +116,14 @@ check "missing sweep file fails" {[catch {blocks::read_rows [file join $cases no
 puts "kick run"
 # Trial lines of one search about its center, by the previous decision, the threshold and
 # the step of each outcome
-proc kick_lines {previous threshold high_step low_step {center ""}} {
+proc kick_lines {previous threshold high_step low_step {center ""} {trials 10}} {
     if {$center eq ""} {
         set center [expr {$threshold + 0.5e-3}]
     }
     set low [expr {$center - 3e-3}]
     set high [expr {$center + 3e-3}]
     set lines {}
-    for {set trial 0} {$trial < 10} {incr trial} {
+    for {set trial 0} {$trial < $trials} {incr trial} {
         set level [expr {$trial == 0 ? $low : $trial == 1 ? $high : ($low + $high) / 2}]
         set decided [expr {$level > $threshold}]
         set step [expr {$decided ? $high_step : $low_step}]
@@ -151,6 +151,10 @@ check "threshold above the search fails" {[catch {blocks::kick_figures [join [co
 check "a first decision of the wrong side fails" {[catch {blocks::kick_figures [string map {"trial 1 4 level" "trial 1 4 level" "first 1 decided 1 step 1.7E-08" "first 0 decided 1 step 1.7E-08"} [blocks::read_file [file join $cases kick.log]]]}]}
 check "missing threshold line fails" {[catch {blocks::kick_figures [regsub -line {^clocked threshold after 0 .*$} [blocks::read_file [file join $cases kick.log]] ""]}]}
 check "garbled trial line fails" {[catch {blocks::kick_figures [string map {"decided 0 step 0.000340875" "decided 0 step x"} [blocks::read_file [file join $cases kick.log]]]}]}
+set bounds [blocks::kick_figures [join [concat [kick_lines 1 0.4e-3 2e-8 0.34e-3 -0.1e-3 2] [kick_lines 0 0.4e-3 -0.30e-3 1e-8 -0.1e-3 2]] "\n"]]
+check "bounds alone leave the center as the threshold" {[near [dict get $bounds offset_after_high] -0.1e-3 1e-9] && [near [dict get $bounds offset_after_low] -0.1e-3 1e-9]}
+check "bounds alone give every kick" {[near [dict get $bounds kick_high_low] 0.34e-3 1e-9] && [near [dict get $bounds kick_low_high] -0.30e-3 1e-9] && [near [dict get $bounds kick_high_high] 2e-8 1e-12] && [near [dict get $bounds kick_low_low] 1e-8 1e-12]}
+check "bounds on one side of the threshold fail" {[catch {blocks::kick_figures [join [concat [kick_lines 1 4e-3 0 0.3e-3 0.0 2] [kick_lines 0 0.4e-3 -0.3e-3 0 0.0 2]] "\n"]}]}
 check "missing search fails" {[catch {blocks::kick_figures [join [kick_lines 1 0.4e-3 0 0.3e-3] "\n"]}]}
 
 puts "fit"
