@@ -46,8 +46,8 @@ for {set index 0} {$index < [llength $argv]} {incr index} {
 if {![llength $corners]} {
     set corners {tt ss_cold ff_hot}
 }
-if {![string is integer -strict $jobs] || $jobs < 1 || $jobs > 2} {
-    puts stderr "sine: at most 2 corners run at once"
+if {![string is integer -strict $jobs] || $jobs < 1 || $jobs > 3} {
+    puts stderr "sine: from 1 to 3 corners run at once"
     exit 2
 }
 
