@@ -21,7 +21,7 @@ foreach process {sf fs} {
     }
 }
 set jobs 4
-set cores 2
+set cores 1
 set out build/crossings
 set record doc/crossings.md
 
