@@ -7,7 +7,7 @@ source [file join [file dirname [info script]] record.tcl]
 namespace eval sine {
     variable period_ns 625.0
     variable level_dbfs -0.5
-    variable start 2e-6
+    variable start 20e-6
     # first DVALID of the deck's clock, reset and enable, 146.5 cycles after power-up
     variable first_ns 91562.6
 }
