@@ -5,8 +5,8 @@ eurysar whole converter, coherent sine
 * Sine of the bench's conversions and cycles at its level in dBFS
 * The sine starts from zero at the stimulus's start, 20 us after power-up, once the supplies
 * and the well have come up, because a sine through the power-up stopped the tt run with a
-* timestep too small. The
-* first DVALID rises at 91.56 us, so the run stops 0.9 us after the last one.
+* timestep too small. The first DVALID rises at 91.56 us, so the run stops 0.9 us
+* after the last one.
 .param frequency={cycles/(conversions*16*period)} amplitude={vref*pwr(10, level_dbfs/20)}
 .param tstop={92.5u+(conversions-1)*16*period}
 vcm_p cm_p 0 pwl(0 0 0.5u 0.45)
