@@ -6,7 +6,7 @@ The first `make sine` run at tt on the extracted DAC stopped with "Timestep too 
 
 ## Cause
 
-The DC testbench `adc_dc` runs the same converter through the same power-up with its inputs at rest and completes at every corner. The stop came only with the input moving through the power-up, at a point where the step control already runs close to its limit (doc/notes/adc_dc-timestep.md).
+The DC testbench `adc_dc` runs the same converter through the same power-up with its inputs at rest and completes at every corner. The stop came with the input moving through the power-up, and its exact cause in the step control was not traced.
 
 ## Fix
 
