@@ -93,9 +93,10 @@ build/plots/comparator/spec/values.csv:
 # Rewrite the tables of the datasheet and the README from the figures of both sign-off runs
 TABLES_RUN ?= build/signoff/eurysar
 TABLES_CORE_RUN ?= build/signoff/eurysar_core
+TABLES_DAC_RUN ?= build/signoff/eurysar_dac
 
 tables:
-	tclsh doc/tables.tcl -run main $(CONFIG) $(TABLES_RUN) -run core signoff/eurysar_core.toml $(TABLES_CORE_RUN) README.md doc/datasheet.md
+	tclsh doc/tables.tcl -run main $(CONFIG) $(TABLES_RUN) -run core signoff/eurysar_core.toml $(TABLES_CORE_RUN) -run dac signoff/eurysar_dac.toml $(TABLES_DAC_RUN) README.md doc/datasheet.md
 
 # Schematic pictures, outside CI. They need rsvg-convert (librsvg2-bin) and ImageMagick.
 schematic_images:

@@ -16,6 +16,8 @@ set tables {
         {main power_corners "VDDA power at 100 kS/s"}
         {main comp_current_low "Comparator first-stage current"}
         {core core_current "Comparator first-stage current, drawn core alone"}
+        {main comp_kick "Comparator input change left by a 0.88 mV decision"}
+        {dac dac_top_parasitic "DAC top-plate parasitic, drawn DAC alone"}
         {main comp_noise "Comparator input noise, estimate from .noise"}
         {main well_pm "Well loop phase margin, least"}
         {main well_settle "Well settling after enable, longest"}
@@ -51,6 +53,7 @@ set tables {
         {main test_pin "Test pin error, 10 MOhm and 20 pF load"}
         {main hold_droop "Hold droop over 6.25 us, comparator clocking"}
         {main top_parasitic "Top-plate parasitic against 64 Cu"}
+        {dac dac_top_parasitic "Top-plate parasitic, drawn DAC alone with a 12 fF load"}
         {main sndr "SNDR at -0.5 dBFS"}
         {main model_dac_dnl "DAC DNL from the bit weights, largest"}
         {main model_agreement "Model against transistor codes"}
