@@ -96,12 +96,17 @@ proc collect {channel log index} {
 }
 
 # Run every bench at the crossings named on the command line (folder names such as
-# fs_cold_1.32), or at all of them, mismatch samples left out, a few crossings at once.
+# fs_cold_1.32), or at all of them, or at none with --report, mismatch samples left out, a few crossings at once.
 # The record is written from every crossing's folder, each with the commit that it ran.
 file mkdir $out
+set report_only [expr {[lindex $argv 0] eq "--report"}]
+if {$report_only} {
+    set argv [lrange $argv 1 end]
+}
 set queue {}
 set index 0
 foreach crossing $crossings {
+    if {$report_only} break
     if {[llength $argv] == 0 || [file tail [folder_of $crossing]] in $argv} {
         lappend queue $index
     }
@@ -152,8 +157,18 @@ foreach crossing $crossings {
     if {[llength $rows] == 0} {
         lappend rows "| none | no figure | | see $folder.log |"
     }
+
+    # Keep the runs that stopped or timed out, which leave their rows not measured
+    set stops {}
+    foreach line [split [exec cat $folder.log] "\n"] {
+        if {[regexp {^(\w+) [^:]*: (the command of bench .*|ngspice .*)$} $line -> bench why] && [string match "*had not finished*" $why]} {
+            lappend stops "$bench: [lindex [split $why ";"] 0]"
+        } elseif {[regexp {^(\w+) [^:]*: the command of bench \w+ exited with \d+: (.*)$} $line -> bench why]} {
+            lappend stops "$bench: [string map [list "[pwd]/" ""] [lindex [split $why ";"] 0]]"
+        }
+    }
     puts "crossings: $title, [llength $rows] rows"
-    lappend sections [list $title $corner $supply [slurp $folder.status] $rows $benches [slurp $folder.commit]]
+    lappend sections [list $title $corner $supply [slurp $folder.status] $rows $benches [slurp $folder.commit] $stops]
     incr index
 }
 
@@ -162,7 +177,7 @@ set channel [open $record w]
 puts $channel "# Crossings\n"
 puts $channel "This file is written by `make crossings` (benches/crossings.tcl), which runs testbenches once at the crossings of the specification's ranges, outside CI. At the process crossings it runs each block's shortest testbench ([join $blocks {, }]), and at the skew corners, with passives typical, the circuits that hold both device types in one path ([join $skewed {, }]). Mismatch samples are left out. Each figure is the row's worst value on the netlists that signoff/eurysar.toml names, which is the extraction for each drawn block and the schematic for the rest. Each section names the commit at which its run started. Failures stay in the tables.\n"
 foreach section $sections {
-    lassign $section title corner supply status rows benches commit
+    lassign $section title corner supply status rows benches commit stops
     puts $channel "## $title\n"
     if {$status eq ""} {
         puts $channel "Not run.\n"
@@ -177,6 +192,13 @@ foreach section $sections {
     puts $channel "|---|---|---|---|"
     puts $channel [join $rows "\n"]
     puts $channel ""
+    if {[llength $stops]} {
+        puts $channel "Runs that gave no figures:\n"
+        foreach stop $stops {
+            puts $channel "- $stop"
+        }
+        puts $channel ""
+    }
 }
 close $channel
 puts "crossings: wrote $record"

@@ -1,113 +1,337 @@
 # Crossings
 
-This file is written by `make crossings` (benches/crossings.tcl), which runs each block's shortest testbench once at the crossings of the specification's ranges, outside CI: sampler, dac, comparator, well_rail, test_mux, idle. Mismatch samples are left out. Each figure is the row's worst value on the netlists that signoff/eurysar.toml names, which is the extraction for the drawn comparator core and the schematics with estimated wire loads for the rest. Failures stay in the tables.
+This file is written by `make crossings` (benches/crossings.tcl), which runs testbenches once at the crossings of the specification's ranges, outside CI. At the process crossings it runs each block's shortest testbench (sampler, dac, comparator, well_rail, test_mux, idle), and at the skew corners, with passives typical, the circuits that hold both device types in one path (comparator, well_loop, well_rail, adc_dc). Mismatch samples are left out. Each figure is the row's worst value on the netlists that signoff/eurysar.toml names, which is the extraction for each drawn block and the schematic for the rest. Each section names the commit at which its run started. Failures stay in the tables.
 
 ## ss, -40 C, 1.32 V
 
-Run by `signoff sim benches/crossings.toml sampler dac comparator well_rail test_mux idle --corner ss_cold --samples 0 --at vdd=1.32`, which exited non-zero.
+Run by `signoff sim benches/crossings.toml sampler dac comparator well_rail test_mux idle --corner ss_cold --samples 0 --at vdd=1.32` at commit 1f5f3c0, which exited 0.
 
 | Row | Figure | Limit | Status |
 |---|---|---|---|
 | Test pin selected, loaded by 10 MOhm and 20 pF: settled error against the internal n-well (transistors) | 0.066538 mV | at most 5 | met on the schematic |
-| Differential hold droop over 6.25 us, inputs at 25 mV and 0.875 V (schematic) | 0.0029013 LSB | at most 0.25 | met on the schematic |
-| Largest forward bias of any sampler junction over a full input swing (schematic) | 0.18862 V | at most 0.3 | met on the schematic |
-| Top-plate error at the end of sampling after a full-scale step (schematic) | 2.4386e-07 LSB | at most 0.25 | met on the schematic |
-| Lowest sub-array node voltage with all sub bits switched, both DAC sides (schematic) | -0.10584 V | at least -0.1 | missed on the schematic |
-| Highest sub-array node voltage with all sub bits switched, both DAC sides (schematic) | 0.93029 V | at most 1 | met on the schematic |
-| Top-plate error 312 ns after the MSB switches (schematic) | 5.1428e-05 LSB | at most 0.1 | met on the schematic |
-| Top-plate parasitic against the 64 Cu array, with the comparator input as load, so that a -0.5 dBFS sine fits (schematic) | 1.7481 % | at most 4 | met on the schematic |
-| Decision time at 0.88 mV input, within the half clock cycle before the controller registers it (extracted core) | 119.95 ns | at most 312 | met |
+| Differential hold droop over 6.25 us, inputs at 25 mV and 0.875 V (schematic sampler, extracted DAC) | 0.0017067 LSB | at most 0.25 | met on the schematic |
+| Largest forward bias of any sampler junction over a full input swing (schematic sampler, extracted DAC) | 0.18537 V | at most 0.3 | met on the schematic |
+| Top-plate error at the end of sampling after a full-scale step (schematic sampler, extracted DAC) | 2.3646e-07 LSB | at most 0.25 | met on the schematic |
+| Lowest sub-array node voltage with all sub bits switched, both DAC sides (extracted DAC) | -0.062194 V | at least -0.1 | met on the schematic |
+| Highest sub-array node voltage with all sub bits switched, both DAC sides (extracted DAC) | 0.93765 V | at most 1 | met on the schematic |
+| Top-plate error 312 ns after the MSB switches (extracted DAC) | 3.6409e-06 LSB | at most 0.1 | met on the schematic |
+| Top-plate parasitic against the 64 Cu array, with the comparator input as load, so that a -0.5 dBFS sine fits (schematic sampler, extracted DAC) | 2.6261 % | at most 4 | met on the schematic |
+| Decision time at 0.88 mV input, within the half clock cycle before the controller registers it (extracted core) | 119.51 ns | at most 312 | met |
 | Decisions of the wrong sign at +-0.88 mV and larger inputs, matched devices (extracted core) | 0  | at most 0 | met |
 | Lowest NWELL against VDDA - 0.40 V while TEST_SEL toggles both ways (schematic mux, extracted core) | 238.56 mV | at least -10 | met on the schematic |
-| Tail drain-source voltage over the integration, less its largest saturation voltage at the schematic (0.146 V), well loop on (extracted core) | 276.84 mV | at least 0 | met |
-| Tail margin as comp_tail_margin with EN low and the well at VDDA, reported (extracted core) | 261.57 mV | at least 0 | met (stretch) |
+| Tail drain-source voltage over the integration, less its largest saturation voltage at the schematic (0.146 V), well loop on (extracted core) | 276.68 mV | at least 0 | met |
+| Differential change that a decision at +-0.88 mV leaves on the 1.6 pF inputs, from before the clock edge to the end of the reset that follows (extracted core) | 0.0002073 mV | at most 0.1 | met |
+| Tail margin as comp_tail_margin with EN low and the well at VDDA, reported (extracted core) | 261.4 mV | at least 0 | met (stretch) |
 | First-stage current with EN low and the well at VDDA, reported against comp_current_typ (extracted core) | 0.49991 uA | at least 0 | met (stretch) |
-| Decision time at 0.88 mV with EN low and the well at VDDA, reported (extracted core) | 120.72 ns | at most 312 | met (stretch) |
-| VDDA current of both samplers after a ramped power-up, clock stopped (schematic) | 0.0014415 uA | at most 0.1 | met on the schematic |
-| VDDA current of both DACs after a ramped power-up, clock stopped (schematic) | 2.2793e-05 uA | at most 0.1 | met on the schematic |
+| Decision time at 0.88 mV with EN low and the well at VDDA, reported (extracted core) | 120.28 ns | at most 312 | met (stretch) |
+| VDDA current of both samplers after a ramped power-up, clock stopped (schematic) | 0.0014439 uA | at most 0.1 | met on the schematic |
+| VDDA current of both DACs after a ramped power-up, clock stopped (extracted DAC) | 2.0606e-05 uA | at most 0.1 | met on the schematic |
 | VDDA current of the comparator core with its well bias after a ramped power-up, clock stopped (extracted core) | 1.9552 uA | at most 3 | met on the schematic |
 | VDDA current of the deselected test mux after a ramped power-up with EN following (schematic) | 0.00025467 uA | at most 0.1 | met on the schematic |
-| VDDA power of the analog blocks after a ramped power-up, clock stopped, reported (schematic, extracted core) | 2.5831 uW | no limit | measured on the schematic (stretch) |
-| well_rail | no figure printed | | see build/crossings/ss_cold.log |
+| VDDA power of the analog blocks after a ramped power-up, clock stopped, reported (schematic sampler and mux, extracted DAC and core) | 2.5831 uW | no limit | measured on the schematic (stretch) |
+| well_rail | no figure printed | | see build/crossings/ss_cold_1.32.log |
 
 ## ff, 90 C, 1.08 V
 
-Run by `signoff sim benches/crossings.toml sampler dac comparator well_rail test_mux idle --corner ff_hot --samples 0 --at vdd=1.08`, which exited 0.
+Run by `signoff sim benches/crossings.toml sampler dac comparator well_rail test_mux idle --corner ff_hot --samples 0 --at vdd=1.08` at commit 1f5f3c0, which exited 0.
 
 | Row | Figure | Limit | Status |
 |---|---|---|---|
 | Test pin selected, loaded by 10 MOhm and 20 pF: settled error against the internal n-well (transistors) | 0.066616 mV | at most 5 | met on the schematic |
-| Differential hold droop over 6.25 us, inputs at 25 mV and 0.875 V (schematic) | 0.12419 LSB | at most 0.25 | met on the schematic |
-| Largest forward bias of any sampler junction over a full input swing (schematic) | 0.13964 V | at most 0.3 | met on the schematic |
-| Top-plate error at the end of sampling after a full-scale step (schematic) | 0.001974 LSB | at most 0.25 | met on the schematic |
-| Lowest sub-array node voltage with all sub bits switched, both DAC sides (schematic) | -0.033869 V | at least -0.1 | met on the schematic |
-| Highest sub-array node voltage with all sub bits switched, both DAC sides (schematic) | 0.9301 V | at most 1 | met on the schematic |
-| Top-plate error 312 ns after the MSB switches (schematic) | 0.0065237 LSB | at most 0.1 | met on the schematic |
-| Top-plate parasitic against the 64 Cu array, with the comparator input as load, so that a -0.5 dBFS sine fits (schematic) | 1.83 % | at most 4 | met on the schematic |
-| Decision time at 0.88 mV input, within the half clock cycle before the controller registers it (extracted core) | 67.75 ns | at most 312 | met |
+| Differential hold droop over 6.25 us, inputs at 25 mV and 0.875 V (schematic sampler, extracted DAC) | 0.11736 LSB | at most 0.25 | met on the schematic |
+| Largest forward bias of any sampler junction over a full input swing (schematic sampler, extracted DAC) | 0.14024 V | at most 0.3 | met on the schematic |
+| Top-plate error at the end of sampling after a full-scale step (schematic sampler, extracted DAC) | 0.0019751 LSB | at most 0.25 | met on the schematic |
+| Lowest sub-array node voltage with all sub bits switched, both DAC sides (extracted DAC) | -0.033077 V | at least -0.1 | met on the schematic |
+| Highest sub-array node voltage with all sub bits switched, both DAC sides (extracted DAC) | 0.92824 V | at most 1 | met on the schematic |
+| Top-plate error 312 ns after the MSB switches (extracted DAC) | 0.0043354 LSB | at most 0.1 | met on the schematic |
+| Top-plate parasitic against the 64 Cu array, with the comparator input as load, so that a -0.5 dBFS sine fits (schematic sampler, extracted DAC) | 3.0424 % | at most 4 | met on the schematic |
+| Decision time at 0.88 mV input, within the half clock cycle before the controller registers it (extracted core) | 67.316 ns | at most 312 | met |
 | Decisions of the wrong sign at +-0.88 mV and larger inputs, matched devices (extracted core) | 0  | at most 0 | met |
 | Lowest NWELL against VDDA - 0.40 V while TEST_SEL toggles both ways (schematic mux, extracted core) | 122.82 mV | at least -10 | met on the schematic |
-| Tail drain-source voltage over the integration, less its largest saturation voltage at the schematic (0.146 V), well loop on (extracted core) | 221.71 mV | at least 0 | met |
-| Tail margin as comp_tail_margin with EN low and the well at VDDA, reported (extracted core) | 211.08 mV | at least 0 | met (stretch) |
-| First-stage current with EN low and the well at VDDA, reported against comp_current_typ (extracted core) | 0.50083 uA | at least 0 | met (stretch) |
-| Decision time at 0.88 mV with EN low and the well at VDDA, reported (extracted core) | 70.961 ns | at most 312 | met (stretch) |
+| Tail drain-source voltage over the integration, less its largest saturation voltage at the schematic (0.146 V), well loop on (extracted core) | 221.62 mV | at least 0 | met |
+| Differential change that a decision at +-0.88 mV leaves on the 1.6 pF inputs, from before the clock edge to the end of the reset that follows (extracted core) | 0.0001988 mV | at most 0.1 | met |
+| Tail margin as comp_tail_margin with EN low and the well at VDDA, reported (extracted core) | 211.03 mV | at least 0 | met (stretch) |
+| First-stage current with EN low and the well at VDDA, reported against comp_current_typ (extracted core) | 0.50104 uA | at least 0 | met (stretch) |
+| Decision time at 0.88 mV with EN low and the well at VDDA, reported (extracted core) | 70.486 ns | at most 312 | met (stretch) |
 | VDDA current of both samplers after a ramped power-up, clock stopped (schematic) | 0.015815 uA | at most 0.1 | met on the schematic |
-| VDDA current of both DACs after a ramped power-up, clock stopped (schematic) | 0.026354 uA | at most 0.1 | met on the schematic |
+| VDDA current of both DACs after a ramped power-up, clock stopped (extracted DAC) | 0.026335 uA | at most 0.1 | met on the schematic |
 | VDDA current of the comparator core with its well bias after a ramped power-up, clock stopped (extracted core) | 2.469 uA | at most 3 | met on the schematic |
 | VDDA current of the deselected test mux after a ramped power-up with EN following (schematic) | 0.04487 uA | at most 0.1 | met on the schematic |
-| VDDA power of the analog blocks after a ramped power-up, clock stopped, reported (schematic, extracted core) | 2.7605 uW | no limit | measured on the schematic (stretch) |
+| VDDA power of the analog blocks after a ramped power-up, clock stopped, reported (schematic sampler and mux, extracted DAC and core) | 2.7605 uW | no limit | measured on the schematic (stretch) |
 
 ## ss, -40 C, 1.08 V, passives best case
 
-Run by `signoff sim benches/crossings.toml sampler dac comparator well_rail test_mux idle --corner ss_cold_passives_best --samples 0`, which exited 0.
+Run by `signoff sim benches/crossings.toml sampler dac comparator well_rail test_mux idle --corner ss_cold_passives_best --samples 0` at commit 1f5f3c0, which exited 0.
 
 | Row | Figure | Limit | Status |
 |---|---|---|---|
 | Test pin selected, loaded by 10 MOhm and 20 pF: settled error against the internal n-well (transistors) | 0.2816 mV | at most 5 | met on the schematic |
-| Differential hold droop over 6.25 us, inputs at 25 mV and 0.875 V (schematic) | 0.0026169 LSB | at most 0.25 | met on the schematic |
-| Largest forward bias of any sampler junction over a full input swing (schematic) | 0.19285 V | at most 0.3 | met on the schematic |
-| Top-plate error at the end of sampling after a full-scale step (schematic) | 3.3543e-06 LSB | at most 0.25 | met on the schematic |
-| Lowest sub-array node voltage with all sub bits switched, both DAC sides (schematic) | -0.02898 V | at least -0.1 | met on the schematic |
-| Highest sub-array node voltage with all sub bits switched, both DAC sides (schematic) | 0.93064 V | at most 1 | met on the schematic |
-| Top-plate error 312 ns after the MSB switches (schematic) | 6.053e-05 LSB | at most 0.1 | met on the schematic |
-| Top-plate parasitic against the 64 Cu array, with the comparator input as load, so that a -0.5 dBFS sine fits (schematic) | 1.5773 % | at most 4 | met on the schematic |
-| Decision time at 0.88 mV input, within the half clock cycle before the controller registers it (extracted core) | 110.1 ns | at most 312 | met |
+| Differential hold droop over 6.25 us, inputs at 25 mV and 0.875 V (schematic sampler, extracted DAC) | 0.0027307 LSB | at most 0.25 | met on the schematic |
+| Largest forward bias of any sampler junction over a full input swing (schematic sampler, extracted DAC) | 0.19611 V | at most 0.3 | met on the schematic |
+| Top-plate error at the end of sampling after a full-scale step (schematic sampler, extracted DAC) | 3.3399e-06 LSB | at most 0.25 | met on the schematic |
+| Lowest sub-array node voltage with all sub bits switched, both DAC sides (extracted DAC) | -0.047662 V | at least -0.1 | met on the schematic |
+| Highest sub-array node voltage with all sub bits switched, both DAC sides (extracted DAC) | 0.94209 V | at most 1 | met on the schematic |
+| Top-plate error 312 ns after the MSB switches (extracted DAC) | 2.3893e-05 LSB | at most 0.1 | met on the schematic |
+| Top-plate parasitic against the 64 Cu array, with the comparator input as load, so that a -0.5 dBFS sine fits (schematic sampler, extracted DAC) | 2.7955 % | at most 4 | met on the schematic |
+| Decision time at 0.88 mV input, within the half clock cycle before the controller registers it (extracted core) | 109.77 ns | at most 312 | met |
 | Decisions of the wrong sign at +-0.88 mV and larger inputs, matched devices (extracted core) | 0  | at most 0 | met |
-| Lowest NWELL against VDDA - 0.40 V while TEST_SEL toggles both ways (schematic mux, extracted core) | 0.3231 mV | at least -10 | met on the schematic |
-| Tail drain-source voltage over the integration, less its largest saturation voltage at the schematic (0.146 V), well loop on (extracted core) | 113.02 mV | at least 0 | met |
-| Tail margin as comp_tail_margin with EN low and the well at VDDA, reported (extracted core) | 59.769 mV | at least 0 | met (stretch) |
-| First-stage current with EN low and the well at VDDA, reported against comp_current_typ (extracted core) | 0.4827 uA | at least 0 | met (stretch) |
-| Decision time at 0.88 mV with EN low and the well at VDDA, reported (extracted core) | 114.24 ns | at most 312 | met (stretch) |
-| VDDA current of both samplers after a ramped power-up, clock stopped (schematic) | 0.00024885 uA | at most 0.1 | met on the schematic |
-| VDDA current of both DACs after a ramped power-up, clock stopped (schematic) | 8.4961e-06 uA | at most 0.1 | met on the schematic |
+| Lowest NWELL against VDDA - 0.40 V while TEST_SEL toggles both ways (schematic mux, extracted core) | 0.3033 mV | at least -10 | met on the schematic |
+| Tail drain-source voltage over the integration, less its largest saturation voltage at the schematic (0.146 V), well loop on (extracted core) | 112.76 mV | at least 0 | met |
+| Differential change that a decision at +-0.88 mV leaves on the 1.6 pF inputs, from before the clock edge to the end of the reset that follows (extracted core) | 0.0002344 mV | at most 0.1 | met |
+| Tail margin as comp_tail_margin with EN low and the well at VDDA, reported (extracted core) | 59.752 mV | at least 0 | met (stretch) |
+| First-stage current with EN low and the well at VDDA, reported against comp_current_typ (extracted core) | 0.48295 uA | at least 0 | met (stretch) |
+| Decision time at 0.88 mV with EN low and the well at VDDA, reported (extracted core) | 113.86 ns | at most 312 | met (stretch) |
+| VDDA current of both samplers after a ramped power-up, clock stopped (schematic) | 0.00024867 uA | at most 0.1 | met on the schematic |
+| VDDA current of both DACs after a ramped power-up, clock stopped (extracted DAC) | 7.5129e-06 uA | at most 0.1 | met on the schematic |
 | VDDA current of the comparator core with its well bias after a ramped power-up, clock stopped (extracted core) | 1.9327 uA | at most 3 | met on the schematic |
-| VDDA current of the deselected test mux after a ramped power-up with EN following (schematic) | 9.5994e-05 uA | at most 0.1 | met on the schematic |
-| VDDA power of the analog blocks after a ramped power-up, clock stopped, reported (schematic, extracted core) | 2.0877 uW | no limit | measured on the schematic (stretch) |
+| VDDA current of the deselected test mux after a ramped power-up with EN following (schematic) | 9.5993e-05 uA | at most 0.1 | met on the schematic |
+| VDDA power of the analog blocks after a ramped power-up, clock stopped, reported (schematic sampler and mux, extracted DAC and core) | 2.0877 uW | no limit | measured on the schematic (stretch) |
 
 ## ff, 90 C, 1.32 V, passives worst case
 
-Run by `signoff sim benches/crossings.toml sampler dac comparator well_rail test_mux idle --corner ff_hot_passives_worst --samples 0`, which exited 0.
+Run by `signoff sim benches/crossings.toml sampler dac comparator well_rail test_mux idle --corner ff_hot_passives_worst --samples 0` at commit 1f5f3c0, which exited 0.
 
 | Row | Figure | Limit | Status |
 |---|---|---|---|
 | Test pin selected, loaded by 10 MOhm and 20 pF: settled error against the internal n-well (transistors) | 0.051291 mV | at most 5 | met on the schematic |
-| Differential hold droop over 6.25 us, inputs at 25 mV and 0.875 V (schematic) | 0.11122 LSB | at most 0.25 | met on the schematic |
-| Largest forward bias of any sampler junction over a full input swing (schematic) | 0.15459 V | at most 0.3 | met on the schematic |
-| Top-plate error at the end of sampling after a full-scale step (schematic) | 0.0020985 LSB | at most 0.25 | met on the schematic |
-| Lowest sub-array node voltage with all sub bits switched, both DAC sides (schematic) | -0.03957 V | at least -0.1 | met on the schematic |
-| Highest sub-array node voltage with all sub bits switched, both DAC sides (schematic) | 0.92958 V | at most 1 | met on the schematic |
-| Top-plate error 312 ns after the MSB switches (schematic) | 0.005338 LSB | at most 0.1 | met on the schematic |
-| Top-plate parasitic against the 64 Cu array, with the comparator input as load, so that a -0.5 dBFS sine fits (schematic) | 1.9691 % | at most 4 | met on the schematic |
-| Decision time at 0.88 mV input, within the half clock cycle before the controller registers it (extracted core) | 75.124 ns | at most 312 | met |
+| Differential hold droop over 6.25 us, inputs at 25 mV and 0.875 V (schematic sampler, extracted DAC) | 0.10763 LSB | at most 0.25 | met on the schematic |
+| Largest forward bias of any sampler junction over a full input swing (schematic sampler, extracted DAC) | 0.15458 V | at most 0.3 | met on the schematic |
+| Top-plate error at the end of sampling after a full-scale step (schematic sampler, extracted DAC) | 0.0020977 LSB | at most 0.25 | met on the schematic |
+| Lowest sub-array node voltage with all sub bits switched, both DAC sides (extracted DAC) | -0.043186 V | at least -0.1 | met on the schematic |
+| Highest sub-array node voltage with all sub bits switched, both DAC sides (extracted DAC) | 0.92848 V | at most 1 | met on the schematic |
+| Top-plate error 312 ns after the MSB switches (extracted DAC) | 0.0039839 LSB | at most 0.1 | met on the schematic |
+| Top-plate parasitic against the 64 Cu array, with the comparator input as load, so that a -0.5 dBFS sine fits (schematic sampler, extracted DAC) | 2.8428 % | at most 4 | met on the schematic |
+| Decision time at 0.88 mV input, within the half clock cycle before the controller registers it (extracted core) | 74.632 ns | at most 312 | met |
 | Decisions of the wrong sign at +-0.88 mV and larger inputs, matched devices (extracted core) | 0  | at most 0 | met |
 | Lowest NWELL against VDDA - 0.40 V while TEST_SEL toggles both ways (schematic mux, extracted core) | 396.71 mV | at least -10 | met on the schematic |
-| Tail drain-source voltage over the integration, less its largest saturation voltage at the schematic (0.146 V), well loop on (extracted core) | 409.12 mV | at least 0 | met |
-| Tail margin as comp_tail_margin with EN low and the well at VDDA, reported (extracted core) | 408.41 mV | at least 0 | met (stretch) |
-| First-stage current with EN low and the well at VDDA, reported against comp_current_typ (extracted core) | 0.51156 uA | at least 0 | met (stretch) |
-| Decision time at 0.88 mV with EN low and the well at VDDA, reported (extracted core) | 75.126 ns | at most 312 | met (stretch) |
+| Tail drain-source voltage over the integration, less its largest saturation voltage at the schematic (0.146 V), well loop on (extracted core) | 408.95 mV | at least 0 | met |
+| Differential change that a decision at +-0.88 mV leaves on the 1.6 pF inputs, from before the clock edge to the end of the reset that follows (extracted core) | 0.0002581 mV | at most 0.1 | met |
+| Tail margin as comp_tail_margin with EN low and the well at VDDA, reported (extracted core) | 408.2 mV | at least 0 | met (stretch) |
+| First-stage current with EN low and the well at VDDA, reported against comp_current_typ (extracted core) | 0.51129 uA | at least 0 | met (stretch) |
+| Decision time at 0.88 mV with EN low and the well at VDDA, reported (extracted core) | 74.629 ns | at most 312 | met (stretch) |
 | VDDA current of both samplers after a ramped power-up, clock stopped (schematic) | 0.021581 uA | at most 0.1 | met on the schematic |
-| VDDA current of both DACs after a ramped power-up, clock stopped (schematic) | 0.030944 uA | at most 0.1 | met on the schematic |
+| VDDA current of both DACs after a ramped power-up, clock stopped (extracted DAC) | 0.030894 uA | at most 0.1 | met on the schematic |
 | VDDA current of the comparator core with its well bias after a ramped power-up, clock stopped (extracted core) | 2.4422 uA | at most 3 | met on the schematic |
 | VDDA current of the deselected test mux after a ramped power-up with EN following (schematic) | 0.046943 uA | at most 0.1 | met on the schematic |
-| VDDA power of the analog blocks after a ramped power-up, clock stopped, reported (schematic, extracted core) | 3.3551 uW | no limit | measured on the schematic (stretch) |
+| VDDA power of the analog blocks after a ramped power-up, clock stopped, reported (schematic sampler and mux, extracted DAC and core) | 3.355 uW | no limit | measured on the schematic (stretch) |
+
+## sf, -40 C, 1.08 V
+
+Run by `signoff sim benches/crossings.toml comparator well_loop well_rail adc_dc --corner sf_cold --samples 0 --at vdd=1.08` at commit 1f5f3c0, which exited 0.
+
+| Row | Figure | Limit | Status |
+|---|---|---|---|
+| Whole converter at typical: eight DC inputs within 2 LSB of the endpoint-fit line (transistors) | 0 LSB | at most 2 | met on the schematic |
+| Eight DC inputs across the range within 2 LSB of the endpoint-fit line, every corner (transistors) | 0 LSB | at most 2 | met on the schematic |
+| Offset error before trim, reported (transistors) | 0 LSB | no limit | measured on the schematic (stretch) |
+| Gain error before trim, reported (transistors) | 3.2715 % | no limit | measured on the schematic (stretch) |
+| Phase margin, least over the well loop at points inside its span and over the reference and clamp loops (extracted core) | 66.234 deg | at least 55 | met on the schematic |
+| Time from enable until the well stays within 1 mV, clock running, longest over points inside the span (extracted core) | 31.26 us | at most 50 | met on the schematic |
+| Railed well: distance from the supply, or from the clamp level VDDA - 0.40 V, the larger, test pin idle and selected (extracted core) | 2.5364 mV | at most 10 | met on the schematic |
+| Model codes against transistor codes on the eight DC inputs, largest difference (model and transistors) | 1 LSB | at most 1 | met on the schematic |
+| Analog supply power at typical, 100 kS/s (transistors) | 2.456 uW | at most 8 | met on the schematic |
+| Analog supply power stretch (transistors) | 2.456 uW | at most 4 | met on the schematic (stretch) |
+| Decision time at 0.88 mV input, within the half clock cycle before the controller registers it (extracted core) | 106.28 ns | at most 312 | met |
+| Decisions of the wrong sign at +-0.88 mV and larger inputs, matched devices (extracted core) | 0  | at most 0 | met |
+| Analog supply power at 100 kS/s at every corner, reported (transistors) | 2.456 uW | no limit | measured on the schematic (stretch) |
+| Tail drain-source voltage over the integration, less its largest saturation voltage at the schematic (0.146 V), well loop on (extracted core) | 173.18 mV | at least 0 | met |
+| Differential change that a decision at +-0.88 mV leaves on the 1.6 pF inputs, from before the clock edge to the end of the reset that follows (extracted core) | 0.0002303 mV | at most 0.1 | met |
+| Tail margin as comp_tail_margin with EN low and the well at VDDA, reported (extracted core) | 121.47 mV | at least 0 | met (stretch) |
+| First-stage current with EN low and the well at VDDA, reported against comp_current_typ (extracted core) | 0.49198 uA | at least 0 | met (stretch) |
+| Decision time at 0.88 mV with EN low and the well at VDDA, reported (extracted core) | 109.95 ns | at most 312 | met (stretch) |
+
+## sf, -40 C, 1.32 V
+
+Run by `signoff sim benches/crossings.toml comparator well_loop well_rail adc_dc --corner sf_cold --samples 0 --at vdd=1.32` at commit 1f5f3c0, which exited 0.
+
+| Row | Figure | Limit | Status |
+|---|---|---|---|
+| Whole converter at typical: eight DC inputs within 2 LSB of the endpoint-fit line (transistors) | 0.8571 LSB | at most 2 | met on the schematic |
+| Eight DC inputs across the range within 2 LSB of the endpoint-fit line, every corner (transistors) | 0.8571 LSB | at most 2 | met on the schematic |
+| Offset error before trim, reported (transistors) | -0.5 LSB | no limit | measured on the schematic (stretch) |
+| Gain error before trim, reported (transistors) | 3.1669 % | no limit | measured on the schematic (stretch) |
+| Phase margin, least over the well loop at points inside its span and over the reference and clamp loops (extracted core) | 65.563 deg | at least 55 | met on the schematic |
+| Time from enable until the well stays within 1 mV, clock running, longest over points inside the span (extracted core) | 33.16 us | at most 50 | met on the schematic |
+| Railed well: distance from the supply, or from the clamp level VDDA - 0.40 V, the larger, test pin idle and selected (extracted core) | 6.7215 mV | at most 10 | met on the schematic |
+| Model codes against transistor codes on the eight DC inputs, largest difference (model and transistors) | 0 LSB | at most 1 | met on the schematic |
+| Analog supply power at typical, 100 kS/s (transistors) | 3.2652 uW | at most 8 | met on the schematic |
+| Analog supply power stretch (transistors) | 3.2652 uW | at most 4 | met on the schematic (stretch) |
+| Decision time at 0.88 mV input, within the half clock cycle before the controller registers it (extracted core) | 105.47 ns | at most 312 | met |
+| Decisions of the wrong sign at +-0.88 mV and larger inputs, matched devices (extracted core) | 0  | at most 0 | met |
+| Analog supply power at 100 kS/s at every corner, reported (transistors) | 3.2652 uW | no limit | measured on the schematic (stretch) |
+| Tail drain-source voltage over the integration, less its largest saturation voltage at the schematic (0.146 V), well loop on (extracted core) | 328.07 mV | at least 0 | met |
+| Differential change that a decision at +-0.88 mV leaves on the 1.6 pF inputs, from before the clock edge to the end of the reset that follows (extracted core) | 0.0002551 mV | at most 0.1 | met |
+| Tail margin as comp_tail_margin with EN low and the well at VDDA, reported (extracted core) | 327.76 mV | at least 0 | met (stretch) |
+| First-stage current with EN low and the well at VDDA, reported against comp_current_typ (extracted core) | 0.50689 uA | at least 0 | met (stretch) |
+| Decision time at 0.88 mV with EN low and the well at VDDA, reported (extracted core) | 105.37 ns | at most 312 | met (stretch) |
+
+## sf, 90 C, 1.08 V
+
+Run by `signoff sim benches/crossings.toml comparator well_loop well_rail adc_dc --corner sf_hot --samples 0 --at vdd=1.08` at commit 1f5f3c0, which exited 0.
+
+| Row | Figure | Limit | Status |
+|---|---|---|---|
+| Whole converter at typical: eight DC inputs within 2 LSB of the endpoint-fit line (transistors) | 0 LSB | at most 2 | met on the schematic |
+| Eight DC inputs across the range within 2 LSB of the endpoint-fit line, every corner (transistors) | 0 LSB | at most 2 | met on the schematic |
+| Offset error before trim, reported (transistors) | 0 LSB | no limit | measured on the schematic (stretch) |
+| Gain error before trim, reported (transistors) | 3.2715 % | no limit | measured on the schematic (stretch) |
+| Phase margin, least over the well loop at points inside its span and over the reference and clamp loops (extracted core) | 70.576 deg | at least 55 | met on the schematic |
+| Time from enable until the well stays within 1 mV, clock running, longest over points inside the span (extracted core) | 33.77 us | at most 50 | met on the schematic |
+| Railed well: distance from the supply, or from the clamp level VDDA - 0.40 V, the larger, test pin idle and selected (extracted core) | 3.096 mV | at most 10 | met on the schematic |
+| Model codes against transistor codes on the eight DC inputs, largest difference (model and transistors) | 1 LSB | at most 1 | met on the schematic |
+| Analog supply power at typical, 100 kS/s (transistors) | 2.6838 uW | at most 8 | met on the schematic |
+| Analog supply power stretch (transistors) | 2.6838 uW | at most 4 | met on the schematic (stretch) |
+| Decision time at 0.88 mV input, within the half clock cycle before the controller registers it (extracted core) | 86.458 ns | at most 312 | met |
+| Decisions of the wrong sign at +-0.88 mV and larger inputs, matched devices (extracted core) | 0  | at most 0 | met |
+| Analog supply power at 100 kS/s at every corner, reported (transistors) | 2.6838 uW | no limit | measured on the schematic (stretch) |
+| Tail drain-source voltage over the integration, less its largest saturation voltage at the schematic (0.146 V), well loop on (extracted core) | 215.71 mV | at least 0 | met |
+| Differential change that a decision at +-0.88 mV leaves on the 1.6 pF inputs, from before the clock edge to the end of the reset that follows (extracted core) | 0.0002259 mV | at most 0.1 | met |
+| Tail margin as comp_tail_margin with EN low and the well at VDDA, reported (extracted core) | 186.06 mV | at least 0 | met (stretch) |
+| First-stage current with EN low and the well at VDDA, reported against comp_current_typ (extracted core) | 0.49867 uA | at least 0 | met (stretch) |
+| Decision time at 0.88 mV with EN low and the well at VDDA, reported (extracted core) | 91.564 ns | at most 312 | met (stretch) |
+
+## sf, 90 C, 1.32 V
+
+Run by `signoff sim benches/crossings.toml comparator well_loop well_rail adc_dc --corner sf_hot --samples 0 --at vdd=1.32` at commit 1f5f3c0, which exited non-zero.
+
+| Row | Figure | Limit | Status |
+|---|---|---|---|
+| Whole converter at typical: eight DC inputs within 2 LSB of the endpoint-fit line (transistors) | 0.8571 LSB | at most 2 | met on the schematic |
+| Eight DC inputs across the range within 2 LSB of the endpoint-fit line, every corner (transistors) | 0.8571 LSB | at most 2 | met on the schematic |
+| Offset error before trim, reported (transistors) | -0.5 LSB | no limit | measured on the schematic (stretch) |
+| Gain error before trim, reported (transistors) | 3.1669 % | no limit | measured on the schematic (stretch) |
+| Phase margin, least over the well loop at points inside its span and over the reference and clamp loops (extracted core) | 81.087 deg | at least 55 | met on the schematic |
+| Time from enable until the well stays within 1 mV, clock running, longest over points inside the span (extracted core) | 35.66 us | at most 50 | met on the schematic |
+| Railed well: distance from the supply, or from the clamp level VDDA - 0.40 V, the larger, test pin idle and selected (extracted core) | 10.148 mV | at most 10 | missed on the schematic |
+| Model codes against transistor codes on the eight DC inputs, largest difference (model and transistors) | 0 LSB | at most 1 | met on the schematic |
+| Analog supply power at typical, 100 kS/s (transistors) | 3.4958 uW | at most 8 | met on the schematic |
+| Analog supply power stretch (transistors) | 3.4958 uW | at most 4 | met on the schematic (stretch) |
+| Decision time at 0.88 mV input, within the half clock cycle before the controller registers it (extracted core) | 88.396 ns | at most 312 | met |
+| Decisions of the wrong sign at +-0.88 mV and larger inputs, matched devices (extracted core) | 0  | at most 0 | met |
+| Analog supply power at 100 kS/s at every corner, reported (transistors) | 3.4958 uW | no limit | measured on the schematic (stretch) |
+| Tail drain-source voltage over the integration, less its largest saturation voltage at the schematic (0.146 V), well loop on (extracted core) | 389.11 mV | at least 0 | met |
+| Differential change that a decision at +-0.88 mV leaves on the 1.6 pF inputs, from before the clock edge to the end of the reset that follows (extracted core) | 0.0002685 mV | at most 0.1 | met |
+| Tail margin as comp_tail_margin with EN low and the well at VDDA, reported (extracted core) | 388.61 mV | at least 0 | met (stretch) |
+| First-stage current with EN low and the well at VDDA, reported against comp_current_typ (extracted core) | 0.50883 uA | at least 0 | met (stretch) |
+| Decision time at 0.88 mV with EN low and the well at VDDA, reported (extracted core) | 88.308 ns | at most 312 | met (stretch) |
+
+## fs, -40 C, 1.08 V
+
+Run by `signoff sim benches/crossings.toml comparator well_loop well_rail adc_dc --corner fs_cold --samples 0 --at vdd=1.08` at commit dc4b813, which exited non-zero.
+
+| Row | Figure | Limit | Status |
+|---|---|---|---|
+| Whole converter at typical: eight DC inputs within 2 LSB of the endpoint-fit line (transistors) |  LSB | at most 2 | not measured |
+| Eight DC inputs across the range within 2 LSB of the endpoint-fit line, every corner (transistors) |  LSB | at most 2 | not measured |
+| Offset error before trim, reported (transistors) |  LSB | no limit | not measured (stretch) |
+| Gain error before trim, reported (transistors) |  % | no limit | not measured (stretch) |
+| Phase margin, least over the well loop at points inside its span and over the reference and clamp loops (extracted core) |  deg | at least 55 | not measured |
+| Time from enable until the well stays within 1 mV, clock running, longest over points inside the span (extracted core) |  us | at most 50 | not measured |
+| Railed well: distance from the supply, or from the clamp level VDDA - 0.40 V, the larger, test pin idle and selected (extracted core) |  mV | at most 10 | not measured |
+| Model codes against transistor codes on the eight DC inputs, largest difference (model and transistors) |  LSB | at most 1 | not measured |
+| Analog supply power at typical, 100 kS/s (transistors) |  uW | at most 8 | not measured |
+| Analog supply power stretch (transistors) |  uW | at most 4 | not measured (stretch) |
+| Decision time at 0.88 mV input, within the half clock cycle before the controller registers it (extracted core) | 99.441 ns | at most 312 | met |
+| Decisions of the wrong sign at +-0.88 mV and larger inputs, matched devices (extracted core) | 0  | at most 0 | met |
+| Analog supply power at 100 kS/s at every corner, reported (transistors) |  uW | no limit | not measured (stretch) |
+| Tail drain-source voltage over the integration, less its largest saturation voltage at the schematic (0.146 V), well loop on (extracted core) | 136.93 mV | at least 0 | met |
+| Differential change that a decision at +-0.88 mV leaves on the 1.6 pF inputs, from before the clock edge to the end of the reset that follows (extracted core) | 0.0002304 mV | at most 0.1 | met |
+| Tail margin as comp_tail_margin with EN low and the well at VDDA, reported (extracted core) | 84.261 mV | at least 0 | met (stretch) |
+| First-stage current with EN low and the well at VDDA, reported against comp_current_typ (extracted core) | 0.48613 uA | at least 0 | met (stretch) |
+| Decision time at 0.88 mV with EN low and the well at VDDA, reported (extracted core) | 103.13 ns | at most 312 | met (stretch) |
+
+Runs that gave no figures:
+
+- adc_dc: adc_dc: ngspice failed on the converter run (child process exited abnormally), see build/crossings/fs_cold_1.08/spec/adc_dc/fs_cold_vdd_1.08/run.log
+- well_loop: ngspice had not finished after 20 minutes (patience = 3 triples every time-out)
+
+## fs, -40 C, 1.32 V
+
+Run by `signoff sim benches/crossings.toml comparator well_loop well_rail adc_dc --corner fs_cold --samples 0 --at vdd=1.32` at commit dc4b813, which exited non-zero.
+
+| Row | Figure | Limit | Status |
+|---|---|---|---|
+| Whole converter at typical: eight DC inputs within 2 LSB of the endpoint-fit line (transistors) |  LSB | at most 2 | not measured |
+| Eight DC inputs across the range within 2 LSB of the endpoint-fit line, every corner (transistors) |  LSB | at most 2 | not measured |
+| Offset error before trim, reported (transistors) |  LSB | no limit | not measured (stretch) |
+| Gain error before trim, reported (transistors) |  % | no limit | not measured (stretch) |
+| Phase margin, least over the well loop at points inside its span and over the reference and clamp loops (extracted core) |  deg | at least 55 | not measured |
+| Time from enable until the well stays within 1 mV, clock running, longest over points inside the span (extracted core) |  us | at most 50 | not measured |
+| Railed well: distance from the supply, or from the clamp level VDDA - 0.40 V, the larger, test pin idle and selected (extracted core) |  mV | at most 10 | not measured |
+| Model codes against transistor codes on the eight DC inputs, largest difference (model and transistors) |  LSB | at most 1 | not measured |
+| Analog supply power at typical, 100 kS/s (transistors) |  uW | at most 8 | not measured |
+| Analog supply power stretch (transistors) |  uW | at most 4 | not measured (stretch) |
+| Decision time at 0.88 mV input, within the half clock cycle before the controller registers it (extracted core) | 98.23 ns | at most 312 | met |
+| Decisions of the wrong sign at +-0.88 mV and larger inputs, matched devices (extracted core) | 0  | at most 0 | met |
+| Analog supply power at 100 kS/s at every corner, reported (transistors) |  uW | no limit | not measured (stretch) |
+| Tail drain-source voltage over the integration, less its largest saturation voltage at the schematic (0.146 V), well loop on (extracted core) | 293.45 mV | at least 0 | met |
+| Differential change that a decision at +-0.88 mV leaves on the 1.6 pF inputs, from before the clock edge to the end of the reset that follows (extracted core) | 0.0002235 mV | at most 0.1 | met |
+| Tail margin as comp_tail_margin with EN low and the well at VDDA, reported (extracted core) | 289.99 mV | at least 0 | met (stretch) |
+| First-stage current with EN low and the well at VDDA, reported against comp_current_typ (extracted core) | 0.50264 uA | at least 0 | met (stretch) |
+| Decision time at 0.88 mV with EN low and the well at VDDA, reported (extracted core) | 98.298 ns | at most 312 | met (stretch) |
+
+Runs that gave no figures:
+
+- adc_dc: the command of bench adc_dc had not finished after 30 minutes (patience = 3 triples every time-out)
+- well_loop: ngspice had not finished after 20 minutes (patience = 3 triples every time-out)
+
+## fs, 90 C, 1.08 V
+
+Run by `signoff sim benches/crossings.toml comparator well_loop well_rail adc_dc --corner fs_hot --samples 0 --at vdd=1.08` at commit dc4b813, which exited non-zero.
+
+| Row | Figure | Limit | Status |
+|---|---|---|---|
+| Whole converter at typical: eight DC inputs within 2 LSB of the endpoint-fit line (transistors) |  LSB | at most 2 | not measured |
+| Eight DC inputs across the range within 2 LSB of the endpoint-fit line, every corner (transistors) |  LSB | at most 2 | not measured |
+| Offset error before trim, reported (transistors) |  LSB | no limit | not measured (stretch) |
+| Gain error before trim, reported (transistors) |  % | no limit | not measured (stretch) |
+| Phase margin, least over the well loop at points inside its span and over the reference and clamp loops (extracted core) |  deg | at least 55 | not measured |
+| Time from enable until the well stays within 1 mV, clock running, longest over points inside the span (extracted core) |  us | at most 50 | not measured |
+| Railed well: distance from the supply, or from the clamp level VDDA - 0.40 V, the larger, test pin idle and selected (extracted core) |  mV | at most 10 | not measured |
+| Model codes against transistor codes on the eight DC inputs, largest difference (model and transistors) |  LSB | at most 1 | not measured |
+| Analog supply power at typical, 100 kS/s (transistors) |  uW | at most 8 | not measured |
+| Analog supply power stretch (transistors) |  uW | at most 4 | not measured (stretch) |
+| Decision time at 0.88 mV input, within the half clock cycle before the controller registers it (extracted core) | 80.059 ns | at most 312 | met |
+| Decisions of the wrong sign at +-0.88 mV and larger inputs, matched devices (extracted core) | 0  | at most 0 | met |
+| Analog supply power at 100 kS/s at every corner, reported (transistors) |  uW | no limit | not measured (stretch) |
+| Tail drain-source voltage over the integration, less its largest saturation voltage at the schematic (0.146 V), well loop on (extracted core) | 204.76 mV | at least 0 | met |
+| Differential change that a decision at +-0.88 mV leaves on the 1.6 pF inputs, from before the clock edge to the end of the reset that follows (extracted core) | 0.0002355 mV | at most 0.1 | met |
+| Tail margin as comp_tail_margin with EN low and the well at VDDA, reported (extracted core) | 154.62 mV | at least 0 | met (stretch) |
+| First-stage current with EN low and the well at VDDA, reported against comp_current_typ (extracted core) | 0.49457 uA | at least 0 | met (stretch) |
+| Decision time at 0.88 mV with EN low and the well at VDDA, reported (extracted core) | 84.546 ns | at most 312 | met (stretch) |
+
+Runs that gave no figures:
+
+- adc_dc: the command of bench adc_dc had not finished after 30 minutes (patience = 3 triples every time-out)
+- well_loop: ngspice had not finished after 20 minutes (patience = 3 triples every time-out)
+
+## fs, 90 C, 1.32 V
+
+Run by `signoff sim benches/crossings.toml comparator well_loop well_rail adc_dc --corner fs_hot --samples 0 --at vdd=1.32` at commit dc4b813, which exited non-zero.
+
+| Row | Figure | Limit | Status |
+|---|---|---|---|
+| Whole converter at typical: eight DC inputs within 2 LSB of the endpoint-fit line (transistors) |  LSB | at most 2 | not measured |
+| Eight DC inputs across the range within 2 LSB of the endpoint-fit line, every corner (transistors) |  LSB | at most 2 | not measured |
+| Offset error before trim, reported (transistors) |  LSB | no limit | not measured (stretch) |
+| Gain error before trim, reported (transistors) |  % | no limit | not measured (stretch) |
+| Phase margin, least over the well loop at points inside its span and over the reference and clamp loops (extracted core) |  deg | at least 55 | not measured |
+| Time from enable until the well stays within 1 mV, clock running, longest over points inside the span (extracted core) |  us | at most 50 | not measured |
+| Railed well: distance from the supply, or from the clamp level VDDA - 0.40 V, the larger, test pin idle and selected (extracted core) |  mV | at most 10 | not measured |
+| Model codes against transistor codes on the eight DC inputs, largest difference (model and transistors) |  LSB | at most 1 | not measured |
+| Analog supply power at typical, 100 kS/s (transistors) |  uW | at most 8 | not measured |
+| Analog supply power stretch (transistors) |  uW | at most 4 | not measured (stretch) |
+| Decision time at 0.88 mV input, within the half clock cycle before the controller registers it (extracted core) | 81.444 ns | at most 312 | met |
+| Decisions of the wrong sign at +-0.88 mV and larger inputs, matched devices (extracted core) | 0  | at most 0 | met |
+| Analog supply power at 100 kS/s at every corner, reported (transistors) |  uW | no limit | not measured (stretch) |
+| Tail drain-source voltage over the integration, less its largest saturation voltage at the schematic (0.146 V), well loop on (extracted core) | 357.34 mV | at least 0 | met |
+| Differential change that a decision at +-0.88 mV leaves on the 1.6 pF inputs, from before the clock edge to the end of the reset that follows (extracted core) | 0.0002269 mV | at most 0.1 | met |
+| Tail margin as comp_tail_margin with EN low and the well at VDDA, reported (extracted core) | 356.99 mV | at least 0 | met (stretch) |
+| First-stage current with EN low and the well at VDDA, reported against comp_current_typ (extracted core) | 0.50584 uA | at least 0 | met (stretch) |
+| Decision time at 0.88 mV with EN low and the well at VDDA, reported (extracted core) | 81.397 ns | at most 312 | met (stretch) |
+
+Runs that gave no figures:
+
+- adc_dc: the command of bench adc_dc had not finished after 30 minutes (patience = 3 triples every time-out)
+- well_loop: ngspice had not finished after 20 minutes (patience = 3 triples every time-out)
 
