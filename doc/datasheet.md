@@ -156,7 +156,7 @@ Pictures of the redrawn schematics are in `doc/schematics/` (`make schematic_ima
 
 ## Crossings
 
-Each block's shortest testbench ran once at the crossings of the ranges (ss at -40 C and 1.32 V, ff at 90 C and 1.08 V, and the passives against the transistors), with the results in `doc/crossings.md`. At ss, -40 C, 1.32 V the DAC's sub-array node dips to -0.106 V against the -0.1 V of the project's own row, which is listed as open.
+Each block's shortest testbench ran once at the crossings of the ranges (ss at -40 C and 1.32 V, ff at 90 C and 1.08 V, and the passives against the transistors), and the comparator, the well loop and the whole converter ran at the skew corners (sf and fs, each at -40 C and 90 C and at 1.08 V and 1.32 V). The results are in `doc/crossings.md`, with the commit of each run. Every process crossing meets its rows on the drawn DAC and core. At ss, -40 C, 1.32 V the well regulates in every rail case of `well_rail`, so that testbench prints no rail figure there. At the skew corners four rail cases with the test pin selected leave the well 10.15 to 16.88 mV from VDDA against the 10 mV row (doc/notes/well_loop-skew-rail.md). The fs crossings must be run again, because their well loop and converter runs timed out on a machine that carried other jobs. All of these are listed in `signoff/pending`.
 
 ## Well bias and test pin
 
@@ -170,5 +170,7 @@ The well loop regulates near the typical corner, rests at VDDA at fast and hot c
 - The model agrees with the transistors within 1 LSB, not exactly. It leaves out the top plates' nonlinearity, and its block runs draw their own mismatch, so it is compared with the transistors on matched devices only. `doc/sine.md` compares the two code by code on a sine.
 - The comparator decides the sign of a 0.88 mV input correctly with matched devices. With mismatch its offset (about 8.4 mV 3 sigma from the first stage alone) shifts the converter's offset, which you can trim off.
 - One extracted ss_cold mismatch sample settles in 40.7 us, inside the 50 us limit but past the loop's own 40 us aim.
+- With the test pin selected at 1.32 V and a skew corner, a railed well can sit up to 17 mV below VDDA (doc/notes/well_loop-skew-rail.md).
+- The sine records of `doc/sine.md` were made before the DAC was drawn, and have not been made again on this design.
 - The controller's power is larger than the analog power.
 - The list of open items, with reasons, is `signoff/pending`.
