@@ -519,7 +519,10 @@ proc blocks::parameters {folder say {searches 8}} {
     } else {
         $say [format "kick run, clocked core on %.4f pF held inputs, bounds only" [expr {$hold * 1e12}]]
     }
-    set text [blocks::simulate $folder model_kick [dict create hold $hold center $balance searches $searches]]
+    # Bound a search within 3 mV of the balance, and the kick alone within 20 mV, because with
+    # mismatch the latch can put the clocked threshold more than 3 mV from the first stage's balance.
+    set span [expr {$searches > 0 ? 3e-3 : 20e-3}]
+    set text [blocks::simulate $folder model_kick [dict create hold $hold center $balance searches $searches span $span]]
     dict for {key value} [blocks::kick_figures $text] {
         dict set parameters comparator_$key $value
     }

@@ -38,13 +38,13 @@ xdut inp inn clk outp outn vcm vref iref en nwell nwell ref_gate ref_gate clamp_
 Coutp outp 0 5f
 Coutn outn 0 5f
 
-.csparam vcm={vref/2} center={center} searches={searches}
+.csparam vcm={vref/2} center={center} searches={searches} span={span}
 
 .control
 set num_threads=1
 save v(inp) v(inn) v(outp) v(outn)
 
-* Search for the clocked threshold after each previous decision, within 3 mV of the first
+* Search for the clocked threshold after each previous decision, within span of the first
 * stage's balance (center), by bisection after the two bounds. With no searches the bounds
 * alone give the kick of each decision. Each decision is read just before the clock falls, where the
 * controller registers it, and each step on the inputs from 2 ns before its edge to 2 ns
@@ -57,8 +57,8 @@ foreach previous 1 0
   end
   reset
   echo "model_kick: threshold search after a $previous decision"
-  let low = center - 3e-3
-  let high = center + 3e-3
+  let low = center - span
+  let high = center + span
   let trial = 0
   while trial < 2 + searches
     if trial = 0
