@@ -65,3 +65,18 @@ The CI run after the model's span step (/tmp/ci3, clean clone, 8 cores) took 6,1
 ## Why the budget is out of reach
 
 The six adc_dc runs are what the rows ask for: dc_inl and model_agreement at each of the three corners, and dc_inl_mismatch on three mismatch samples. Each must simulate about 260 clock cycles, because the controller holds DVALID low for 128 cycles after EN, and at trtol 1 a run takes 380 to 395 CPU-seconds on a loaded machine, so they alone take about 2,300 of the 3,600 CPU-seconds. The well benches (well_loop at three corners, well_settle on five and well_rail on fifteen mismatch samples) take about 1,650 more, and adc_model's 33 runs about 600. Three rounds of attempts are recorded above: the solver settings of the first table, the step bounds of the block benches, and the XSPICE and tolerance settings of this section. None brings CI within 60 CPU-minutes without a stop, so the budget stays open in signoff/pending with the figure of the last CI run.
+
+## The drawn DAC, the kick run and a slower machine
+
+The CI run at commit a594bbb (clean clone, nothing else running) took 17,548, 340 and 46 CPU-seconds for the three configurations, about 299 CPU-minutes, and 47.7 minutes on 8 cores. The machine of that run was slower than the one of the earlier runs for the same decks: the comparator testbench took 32 CPU-seconds a run against 12, and well_loop, whose deck did not change, up to 14.5 minutes against 4.7 to 5.5. The time-outs of well_loop and adc_dc were therefore raised to 45 and 65 minutes, three times their runs in this CI run.
+
+Beside the machine, three changes add CPU to every model run, and the extraction changes two testbenches by more than 20%:
+
+| Testbench | Change | Figures |
+|---|---|---|
+| adc_model | The array run holds the extracted DAC, and ends with two ramp windows for the sampler's lag | 47 CPU-seconds a run at tt on the extraction against about 25 on the schematic, on one loaded machine (doc/notes/dac-layout-extraction.md) |
+| adc_model | The kick run of the clocked core, four transients of the bounds alone | about 26 CPU-seconds a run; with eight threshold searches a side it took 148 CPU-seconds a run against 85 with the bounds alone, both at tt on this machine |
+| adc_dc | The model's block runs with six threshold searches, on matched devices only | the mismatch samples now skip the model, because their block runs do not draw the converter's devices |
+| adc_dc | The converter on the extracted DAC | 882 CPU-seconds at tt against 981 on the schematic, on one loaded machine, so the extraction did not slow it |
+
+The SNDR runs do not search the threshold, because a DC offset leaves SNDR alone, which took the kick run from about 90 to about 26 CPU-seconds a run. Folding the four bound transients into one would save about 15 more CPU-seconds a run, and has not been tried. The 60 CPU-minute budget stays out of reach, and on this machine CI takes longer than 30 minutes on 8 cores.
