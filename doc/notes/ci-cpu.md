@@ -79,4 +79,4 @@ Beside the machine, three changes add CPU to every model run, and the extraction
 | adc_dc | The model's block runs with six threshold searches, on matched devices only | the mismatch samples now skip the model, because their block runs do not draw the converter's devices |
 | adc_dc | The converter on the extracted DAC | 882 CPU-seconds at tt against 981 on the schematic, on one loaded machine, so the extraction did not slow it |
 
-The SNDR runs do not search the threshold, because a DC offset leaves SNDR alone, which took the kick run from about 90 to about 26 CPU-seconds a run. Folding the four bound transients into one would save about 15 more CPU-seconds a run, and has not been tried. The 60 CPU-minute budget stays out of reach, and on this machine CI takes longer than 30 minutes on 8 cores.
+The SNDR runs do not search the threshold, because a DC offset leaves SNDR alone, which saves about 60 CPU-seconds a run. Folding the four bound transients into one would save about 15 more CPU-seconds a run, and has not been tried. The 60 CPU-minute budget stays out of reach, and on this machine CI takes longer than 30 minutes on 8 cores.
