@@ -49,11 +49,14 @@ save v(inp) v(inn) v(outp) v(outn)
 * alone give the kick of each decision. Each decision is read just before the clock falls, where the
 * controller registers it, and each step on the inputs from 2 ns before its edge to 2 ns
 * before the next one.
+* The preset lies 20 mV beyond the search, so that even its lowest trial level starts from
+* the previous decision that it stands for.
+let preset_level = span + 20e-3
 foreach previous 1 0
   if $previous
-    alterparam preset = 20e-3
+    alterparam preset = $&preset_level
   else
-    alterparam preset = -20e-3
+    alterparam preset = -$&preset_level
   end
   reset
   echo "model_kick: threshold search after a $previous decision"
