@@ -173,6 +173,6 @@ The well loop regulates near the typical corner, rests at VDDA at fast and hot c
 - The comparator decides the sign of a 0.88 mV input correctly with matched devices. With mismatch its offset (about 8.4 mV 3 sigma from the first stage alone) shifts the converter's offset, which you can trim off.
 - One extracted ss_cold mismatch sample settles in 40.7 us, inside the 50 us limit but past the loop's own 40 us aim.
 - With the test pin selected at 1.32 V and a skew corner, a railed well can sit up to 17 mV below VDDA (doc/notes/well_loop-skew-rail.md).
-- The sine records of `doc/sine.md` were made before the DAC was drawn, and have not been made again on this design.
+- `doc/sine.md` holds short records of 8 conversions on this design. The model's codes equal the transistors' at tt and ss_cold, and the ff_hot comparison was refused by its input check. The 64-conversion records have not been made on this design.
 - The controller's power is larger than the analog power.
 - The list of open items, with reasons, is `signoff/pending`.

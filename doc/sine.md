@@ -10,12 +10,12 @@ The residue is the rms error of the codes beyond the best-fit sine (offset, ampl
 
 | Corner | Record | Conversions | SNDR (dB) | SFDR (dB) | Residue (LSB rms) |
 |---|---|---|---|---|---|
-| tt | Transistors | 64 | 61.51 | 69.52 | 0.293 |
-| tt | Model | 64 | 61.51 | 69.52 | 0.293 |
-| ss_cold | Transistors | 8 | 62.67 | 62.90 | 0.257 |
-| ss_cold | Model | 8 | 62.67 | 62.90 | 0.257 |
-| ff_hot | Transistors | 8 | 61.94 | 65.92 | 0.279 |
-| ff_hot | Model | 8 | 61.94 | 65.92 | 0.279 |
+| tt | Transistors | 8 | 63.72 | 63.72 | 0.230 |
+| tt | Model | 8 | 63.72 | 63.72 | 0.230 |
+| ss_cold | Transistors | 8 | 61.80 | 65.49 | 0.286 |
+| ss_cold | Model | 8 | 61.80 | 65.49 | 0.286 |
+| ff_hot | Transistors | 8 | 66.34 | 66.34 | 0.170 |
+| ff_hot | Model | 8 | 66.34 | 66.34 | 0.170 |
 
 ## Model against transistors
 
@@ -23,22 +23,22 @@ Each difference is the model's code less the transistors' code at the same conve
 
 | Corner | Mean (LSB) | Rms (LSB) | Largest (LSB) | Equal | Input (mV) | Aim met |
 |---|---|---|---|---|---|---|
-| tt | +0.000 | 0.000 | +0 | 64 of 64 | 0.130 | yes |
-| ss_cold | +0.000 | 0.000 | +0 | 8 of 8 | 0.364 | yes |
+| tt | +0.000 | 0.000 | +0 | 8 of 8 | 0.129 | yes |
+| ss_cold | +0.000 | 0.000 | +0 | 8 of 8 | 0.344 | yes |
 
 ## Runs
 
-This file was written by `tclsh benches/sine.tcl --report` at commit 27350e6 with local changes. Each record was made by the command below.
+This file was written by `tclsh benches/sine.tcl -j 3 --conversions 8 --cycles 3` at commit c5010d5. Each record was made by the command below.
 
 | Corner | Record | Command | Commit | CPU (s) |
 |---|---|---|---|---|
-| tt | Transistors | `signoff sim benches/sine.toml sine_transistors --corner tt --samples 0 --out build/sine/tt/transistors` | e226970 | 3516 |
-| tt | Model | `tclsh benches/sine.tcl -j 1 --model-only tt` | 61136ac | 134 |
-| ss_cold | Transistors | `tclsh benches/sine.tcl -j 1 --conversions 8 --cycles 3 ss_cold` | 61136ac | 903 |
-| ss_cold | Model | `tclsh benches/sine.tcl -j 1 --conversions 8 --cycles 3 ss_cold` | 61136ac | 192 |
-| ff_hot | Transistors | `tclsh benches/sine.tcl -j 1 --conversions 8 --cycles 3 ff_hot` | a26fa31 | 1077 |
-| ff_hot | Model | `tclsh benches/sine.tcl -j 1 --conversions 8 --cycles 3 ff_hot` | a26fa31 | 184 |
+| tt | Transistors | `tclsh benches/sine.tcl -j 3 --conversions 8 --cycles 3` | 5cc9382 | 915 |
+| tt | Model | `tclsh benches/sine.tcl -j 3 --conversions 8 --cycles 3` | 5cc9382 | 177 |
+| ss_cold | Transistors | `tclsh benches/sine.tcl -j 3 --conversions 8 --cycles 3` | 5cc9382 | 897 |
+| ss_cold | Model | `tclsh benches/sine.tcl -j 3 --conversions 8 --cycles 3` | 5cc9382 | 196 |
+| ff_hot | Transistors | `tclsh benches/sine.tcl -j 3 --conversions 8 --cycles 3` | 5cc9382 | 894 |
+| ff_hot | Model | `tclsh benches/sine.tcl -j 3 --conversions 8 --cycles 3` | 5cc9382 | 176 |
 
 ## Failures
 
-- ff_hot: the two records did not sample the same input (1.185 mV apart)
+- ff_hot: the two records did not sample the same input (1.138 mV apart)
