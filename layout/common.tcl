@@ -116,3 +116,31 @@ proc free_column {x} {
     }
     return 1
 }
+
+# Drop a terminal at x, whose contact ends at height at, to its net's track at ty in the
+# channel above the row (up) or below it (down)
+proc stub {x at top bottom ty dir} {
+    if {$dir eq "up"} {
+        paint_box metal1 [expr {$x - 0.13}] [expr {$at - 0.02}] [expr {$x + 0.13}] [expr {$top + 0.6}]
+        paint_box via1 [expr {$x - 0.1}] [expr {$top + 0.3}] [expr {$x + 0.1}] [expr {$top + 0.5}]
+        paint_box metal2 [expr {$x - 0.1}] [expr {$top + 0.25}] [expr {$x + 0.1}] [expr {$ty + 0.15}]
+    } else {
+        paint_box metal1 [expr {$x - 0.13}] [expr {$bottom - 0.6}] [expr {$x + 0.13}] [expr {$at + 0.02}]
+        paint_box via1 [expr {$x - 0.1}] [expr {$bottom - 0.5}] [expr {$x + 0.1}] [expr {$bottom - 0.3}]
+        paint_box metal2 [expr {$x - 0.1}] [expr {$ty - 0.15}] [expr {$x + 0.1}] [expr {$bottom - 0.25}]
+    }
+    paint_box via2 [expr {$x - 0.1}] [expr {$ty - 0.1}] [expr {$x + 0.1}] [expr {$ty + 0.1}]
+}
+
+# Label each net on the middle of its longest track, and make the ports ports
+proc label_nets {nets ports} {
+    global net_tracks
+    foreach net $nets {
+        set best [lindex [lsort -real -decreasing -index 1 [lmap track $net_tracks($net) {list $track [expr {[lindex $track 1] - [lindex $track 0]}]}]] 0 0]
+        lassign $best x1 x2 ty
+        set xm [expr {($x1 + $x2) / 2}]
+        box [um $xm] [um $ty] [um $xm] [um $ty]
+        label $net c metal3
+        if {$net in $ports} {port make}
+    }
+}

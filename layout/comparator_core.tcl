@@ -583,17 +583,7 @@ for {set r 0} {$r < $row_count} {incr r} {
         foreach track $half_tracks($half) {
             if {[lindex $track 0] eq $net} {set ty [expr {$half_top($half) - [lindex $track 3] * $track_pitch}]}
         }
-        set at [expr {$top + $dy}]
-        if {$dir eq "up"} {
-            paint_box metal1 [expr {$x - 0.13}] [expr {$at - 0.02}] [expr {$x + 0.13}] [expr {$top + 0.6}]
-            paint_box via1 [expr {$x - 0.1}] [expr {$top + 0.3}] [expr {$x + 0.1}] [expr {$top + 0.5}]
-            paint_box metal2 [expr {$x - 0.1}] [expr {$top + 0.25}] [expr {$x + 0.1}] [expr {$ty + 0.15}]
-        } else {
-            paint_box metal1 [expr {$x - 0.13}] [expr {$bottom - 0.6}] [expr {$x + 0.13}] [expr {$at + 0.02}]
-            paint_box via1 [expr {$x - 0.1}] [expr {$bottom - 0.5}] [expr {$x + 0.1}] [expr {$bottom - 0.3}]
-            paint_box metal2 [expr {$x - 0.1}] [expr {$ty - 0.15}] [expr {$x + 0.1}] [expr {$bottom - 0.25}]
-        }
-        paint_box via2 [expr {$x - 0.1}] [expr {$ty - 0.1}] [expr {$x + 0.1}] [expr {$ty + 0.1}]
+        stub $x [expr {$top + $dy}] $top $bottom $ty $dir
     }
 }
 
@@ -648,14 +638,7 @@ foreach item $cap_items {
 }
 
 # Labels on the ports and on the nets that benches probe
-foreach net [concat $ports $probed] {
-    set best [lindex [lsort -real -decreasing -index 1 [lmap track $net_tracks($net) {list $track [expr {[lindex $track 1] - [lindex $track 0]}]}]] 0 0]
-    lassign $best x1 x2 ty
-    set xm [expr {($x1 + $x2) / 2}]
-    box [um $xm] [um $ty] [um $xm] [um $ty]
-    label $net c metal3
-    if {[lsearch $ports $net] >= 0} {port make}
-}
+label_nets [concat $ports $probed] $ports
 
 select top cell
 set bounds [box values]

@@ -401,17 +401,7 @@ for {set r 0} {$r < $row_count} {incr r} {
         foreach track $net_tracks($net) {
             if {[lindex $track 3] == $half} {set ty [lindex $track 2]}
         }
-        set at [expr {$top + $dy}]
-        if {$dir eq "up"} {
-            paint_box metal1 [expr {$x - 0.13}] [expr {$at - 0.02}] [expr {$x + 0.13}] [expr {$top + 0.6}]
-            paint_box via1 [expr {$x - 0.1}] [expr {$top + 0.3}] [expr {$x + 0.1}] [expr {$top + 0.5}]
-            paint_box metal2 [expr {$x - 0.1}] [expr {$top + 0.25}] [expr {$x + 0.1}] [expr {$ty + 0.15}]
-        } else {
-            paint_box metal1 [expr {$x - 0.13}] [expr {$bottom - 0.6}] [expr {$x + 0.13}] [expr {$at + 0.02}]
-            paint_box via1 [expr {$x - 0.1}] [expr {$bottom - 0.5}] [expr {$x + 0.1}] [expr {$bottom - 0.3}]
-            paint_box metal2 [expr {$x - 0.1}] [expr {$ty - 0.15}] [expr {$x + 0.1}] [expr {$bottom - 0.25}]
-        }
-        paint_box via2 [expr {$x - 0.1}] [expr {$ty - 0.1}] [expr {$x + 0.1}] [expr {$ty + 0.1}]
+        stub $x [expr {$top + $dy}] $top $bottom $ty $dir
     }
 }
 
@@ -445,14 +435,7 @@ foreach net [array names net_tracks] {
 set ports {D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 RST SUBREF VREF VDDA VSS}
 set probed {SUB RST_N DRIVE9 DRIVE8 DRIVE7 DRIVE6 DRIVE5 DRIVE4 DRIVE3 DRIVE2 DRIVE1 DRIVE0
             PLATE9 PLATE8 PLATE7 PLATE6 PLATE5 PLATE4 PLATE3 PLATE2 PLATE1 PLATE0}
-foreach net [concat $ports $probed] {
-    set best [lindex [lsort -real -decreasing -index 1 [lmap track $net_tracks($net) {list $track [expr {[lindex $track 1] - [lindex $track 0]}]}]] 0 0]
-    lassign $best x1 x2 ty
-    set xm [expr {($x1 + $x2) / 2}]
-    box [um $xm] [um $ty] [um $xm] [um $ty]
-    label $net c metal3
-    if {$net in $ports} {port make}
-}
+label_nets [concat $ports $probed] $ports
 box [um [expr {($top_strap + $bridge_x) / 2}]] [um $top_bar] [um [expr {($top_strap + $bridge_x) / 2}]] [um $top_bar]
 label TOP c metal7
 port make
