@@ -19,7 +19,7 @@ vinn_source vinn_bench cm_n sin(0 {-amplitude/2} {frequency} {start})
 .control
 set num_threads=1
 save v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(dvalid)
-+ v(vinp) v(vinn) v(vdda)
++ v(vinp_bench) v(vinn_bench) v(vdda)
 echo "sine: frequency $&frequency Hz, amplitude $&amplitude V, start $&start s"
 * Bound the step at 200 ns, as in the DC deck
 tran 10n $&tstop 0 200n uic
@@ -28,12 +28,13 @@ tran 10n $&tstop 0 200n uic
 let end_time = time[length(time)-1]
 echo "transient end $&end_time s of $&tstop s"
 
-* Read the code after each DVALID, and the input that it sampled 11 cycles before
+* Read the code after each DVALID, and the source's input at the edge that sampled it 11
+* cycles before: the source and not the pins, which the sampler's switch kicks as it opens
 let supply = v(vdda)[length(v(vdda))-1]
 let half = supply/2
 let code = (v(dout9)*512 + v(dout8)*256 + v(dout7)*128 + v(dout6)*64 + v(dout5)*32
 + + v(dout4)*16 + v(dout3)*8 + v(dout2)*4 + v(dout1)*2 + v(dout0)) / supply
-let input_diff = v(vinp) - v(vinn)
+let input_diff = v(vinp_bench) - v(vinn_bench)
 let index = 1
 while index <= conversions
   meas tran valid_at when v(dvalid)=$&half rise=$&index

@@ -211,8 +211,9 @@ foreach corner $order {
     foreach a [dict get $inputs transistors] b [dict get $inputs model] {
         set worst [expr {max($worst, abs($a - $b))}]
     }
-    # Allow 1 mV, because the transistors' input is read at the pins, which the sampler's
-    # switch disturbs as it opens, and a stimulus one clock off would be tens of mV away.
+    # Both halves read the ideal source at the same clock edge, so they agree to rounding;
+    # 1 mV is left for the transistors' edge time, and a stimulus one clock off would be
+    # tens of mV away.
     if {[llength [dict get $inputs transistors]] != [llength [dict get $inputs model]] || $worst > 1.0} {
         lappend failures [format "%s: the two records did not sample the same input (%.3f mV apart)" $corner $worst]
         continue
@@ -230,7 +231,7 @@ append text "You can run it with `make sine` (all three corners, two at once) or
 append text "## Records\n\nThe residue is the rms error of the codes beyond the best-fit sine (offset, amplitude and phase free). An ideal quantizer gives 63.1 dB SNDR on this record.\n\n"
 append text "| Corner | Record | Conversions | SNDR (dB) | SFDR (dB) | Residue (LSB rms) |\n|---|---|---|---|---|---|\n"
 append text [join $figures "\n"]
-append text "\n\n## Model against transistors\n\nEach difference is the model's code less the transistors' code at the same conversion. The aim is every code within 1 LSB and an rms difference under 0.5 LSB. The input column is the largest difference between the inputs that the two records sampled, read at the converter's pins for the transistors.\n\n"
+append text "\n\n## Model against transistors\n\nEach difference is the model's code less the transistors' code at the same conversion. The aim is every code within 1 LSB and an rms difference under 0.5 LSB. The input column is the largest difference between the inputs that the two records sampled, both read at the ideal source at the sampling edge.\n\n"
 append text "| Corner | Mean (LSB) | Rms (LSB) | Largest (LSB) | Equal | Input (mV) | Aim met |\n|---|---|---|---|---|---|---|\n"
 append text [join $differences "\n"]
 append text "\n\n## Runs\n\nThis file was written by `$command` at commit [commit]. Each record was made by the command below.\n\n| Corner | Record | Command | Commit | CPU (s) |\n|---|---|---|---|---|\n"
