@@ -72,7 +72,7 @@ doc/plots/well_start.png: $(WELL_RUN)/spec/values.csv doc/plots/well_start.tcl
 doc/plots/comparator_current.png: $(COMPARATOR_RUN)/spec/values.csv doc/plots/comparator_current.tcl
 	tclsh doc/plots/comparator_current.tcl $(COMPARATOR_RUN)
 
-doc/plots/spectrum.png: $(SPECTRUM_RUN)/spec/values.csv doc/plots/spectrum.tcl benches/spectrum.tcl
+doc/plots/spectrum.png: $(SPECTRUM_RUN)/spec/values.csv doc/plots/spectrum.tcl benches/converter/spectrum.tcl
 	tclsh doc/plots/spectrum.tcl $(SPECTRUM_RUN)
 
 # Model at tt, matched devices, about 20 CPU-seconds
@@ -134,7 +134,7 @@ sim: all
 # Take the controller through the stock flow and time it, while designing.
 # Every product and report stays in build/flow.
 flow:
-	tclsh benches/sar_flow.tcl
+	tclsh benches/controller/sar_flow.tcl
 
 # Convert the eight DC inputs with three mismatch samples at the extremes, outside CI
 dc_mismatch: all
@@ -144,16 +144,16 @@ dc_mismatch: all
 spread: all
 	signoff sim $(CONFIG) comparator --corner tt,ss_cold,ff_hot --samples 30 --out build/spread/current
 	THRESHOLD_SEARCHES=8 signoff sim $(CONFIG) adc_model --corner tt,ss_cold,ff_hot --samples 30 --out build/spread/offset
-	tclsh benches/spread.tcl build/spread/current build/spread/offset doc/spread.md
+	tclsh benches/comparator/spread.tcl build/spread/current build/spread/offset doc/spread.md
 
 # Lowest supply that holds the comparator current at ss_cold, with and without the well loop, outside CI
 supply_sweep: all
-	tclsh benches/supply_sweep.tcl $(CONFIG)
+	tclsh benches/comparator/supply_sweep.tcl $(CONFIG)
 
 # Run each block's shortest testbench at the crossings of the ranges, outside CI.
 # The log of every run stays in build/crossings, failures too.
 crossings: all
-	tclsh benches/crossings.tcl
+	tclsh benches/converter/crossings.tcl
 
 # Coherent sine on transistors and through the model at every corner, outside CI.
 # Each corner's transistor record took 59 CPU-minutes at tt; two corners run at once.
@@ -161,7 +161,7 @@ crossings: all
 SINE_CORNERS ?= tt ss_cold ff_hot
 
 sine: all
-	tclsh benches/sine.tcl -j 2 $(SINE_CORNERS)
+	tclsh benches/converter/sine.tcl -j 2 $(SINE_CORNERS)
 
 # Own tests of the scripts that compute figures
 unit:

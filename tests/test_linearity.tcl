@@ -1,6 +1,6 @@
 # Linearity figures
 
-source [file join [file dirname [info script]] .. benches linearity.tcl]
+source [file join [file dirname [info script]] .. benches converter linearity.tcl]
 
 source [file join [file dirname [info script]] check.tcl]
 
@@ -67,7 +67,7 @@ check "other lines are skipped" {[llength [linearity::parse "power_uw = 3\nconve
 
 puts "post script on logs"
 set here [file dirname [file normalize [info script]]]
-set post [file join $here .. benches adc_dc_post.tcl]
+set post [file join $here .. benches converter adc_dc_post.tcl]
 proc run_post {folder vref} {
     set command [list env -u SIGNOFF_VREF SIGNOFF_DIR=$folder]
     if {$vref ne ""} {lappend command SIGNOFF_VREF=$vref}

@@ -1,10 +1,10 @@
 # Model codes against transistor codes
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here .. benches model_agreement.tcl]
-source [file join $here .. benches model_blocks.tcl]
-source [file join $here .. benches spectrum.tcl]
-source [file join $here .. benches linearity.tcl]
+source [file join $here .. benches model model_agreement.tcl]
+source [file join $here .. benches model model_blocks.tcl]
+source [file join $here .. benches converter spectrum.tcl]
+source [file join $here .. benches converter linearity.tcl]
 
 source [file join $here check.tcl]
 
@@ -34,7 +34,7 @@ proc model_codes {log parameters} {
     if {[dict size $parameters]} {
         blocks::write_parameters $path $parameters
     }
-    blocks::run_model $::folder benches/model_dc.sv "+parameters=$path +inputs=inputs.txt"
+    blocks::run_model $::folder benches/model/model_dc.sv "+parameters=$path +inputs=inputs.txt"
     return [spectrum::read_codes [file join $::folder model_codes.txt]]
 }
 

@@ -1,6 +1,6 @@
 # Parameters of the converter model from its block runs
 
-source [file join [file dirname [info script]] .. benches model_blocks.tcl]
+source [file join [file dirname [info script]] .. benches model model_blocks.tcl]
 
 source [file join [file dirname [info script]] check.tcl]
 

@@ -1,7 +1,7 @@
 # Comparator noise over the integration window
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here .. benches noise_window.tcl]
+source [file join $here .. benches model noise_window.tcl]
 set cases [file join $here cases noise_window]
 
 source [file join [file dirname [info script]] check.tcl]
@@ -23,7 +23,7 @@ proc spectrum {output gain} {
 
 # Run the script as signoff does and return its exit code and output
 proc run_script {folder} {
-    set script [file join $::here .. benches noise_window.tcl]
+    set script [file join $::here .. benches model noise_window.tcl]
     set code [catch {exec env SIGNOFF_DIR=$folder SIGNOFF_TEMP=27 tclsh $script 2>@1} output]
     return [list $code $output]
 }

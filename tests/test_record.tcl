@@ -1,6 +1,6 @@
 # Records of conversions and their comparison
 
-source [file join [file dirname [info script]] .. benches record.tcl]
+source [file join [file dirname [info script]] .. benches converter record.tcl]
 source [file join [file dirname [info script]] check.tcl]
 
 set cases [file join [file dirname [file normalize [info script]]] cases sine]

@@ -1,6 +1,6 @@
 # Controller flow figures
 
-source [file join [file dirname [info script]] .. benches flow_reports.tcl]
+source [file join [file dirname [info script]] .. benches controller flow_reports.tcl]
 
 source [file join [file dirname [info script]] check.tcl]
 

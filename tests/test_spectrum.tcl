@@ -1,6 +1,6 @@
 # Spectrum figures of the model's sine
 
-source [file join [file dirname [info script]] .. benches spectrum.tcl]
+source [file join [file dirname [info script]] .. benches converter spectrum.tcl]
 
 source [file join [file dirname [info script]] check.tcl]
 

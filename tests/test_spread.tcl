@@ -1,7 +1,7 @@
 # Tests of the comparator spread script
 
 source [file join [file dirname [info script]] check.tcl]
-source [file join [file dirname [info script]] .. benches spread.tcl]
+source [file join [file dirname [info script]] .. benches comparator spread.tcl]
 set cases [file join [file dirname [info script]] cases spread]
 
 proc fails {script} {

@@ -1,7 +1,7 @@
 # Comparator current against supply
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here .. benches supply_sweep.tcl]
+source [file join $here .. benches comparator supply_sweep.tcl]
 set cases [file join $here cases supply_sweep]
 
 source [file join [file dirname [info script]] check.tcl]

@@ -1,7 +1,7 @@
 # Well settling figure
 
 set root [file join [file dirname [info script]] ..]
-set script [file join $root benches well_settle.tcl]
+set script [file join $root benches well well_settle.tcl]
 set cases [file join $root tests cases well_settle]
 
 source [file join [file dirname [info script]] check.tcl]

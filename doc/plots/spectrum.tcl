@@ -5,7 +5,7 @@
 # It reads the model's codes from FOLDER/spec/adc_model/tt/codes.txt and writes doc/plots/spectrum.png.
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
-source [file join $root benches spectrum.tcl]
+source [file join $root benches converter spectrum.tcl]
 set here [file join $root doc plots]
 if {[llength $argv] != 1} {
     puts stderr "usage: tclsh doc/plots/spectrum.tcl RUN_FOLDER"

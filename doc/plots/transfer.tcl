@@ -4,7 +4,7 @@
 #   signoff sim signoff/eurysar.toml adc_dc --corner tt,ss_cold,ff_hot --samples 0 --out FOLDER
 # It reads FOLDER/spec/adc_dc/CORNER/run.log and writes doc/plots/transfer.png.
 
-source [file join [file dirname [info script]] .. .. benches linearity.tcl]
+source [file join [file dirname [info script]] .. .. benches converter linearity.tcl]
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 set here [file join $root doc plots]

@@ -1,10 +1,10 @@
 #!/usr/bin/env tclsh
 # Eight DC inputs on transistors, then through the model
 
-source [file join [file dirname [info script]] model_blocks.tcl]
+source [file join [file dirname [info script]] .. model model_blocks.tcl]
 source [file join [file dirname [info script]] spectrum.tcl]
 source [file join [file dirname [info script]] linearity.tcl]
-source [file join [file dirname [info script]] model_agreement.tcl]
+source [file join [file dirname [info script]] .. model model_agreement.tcl]
 
 proc say {text} {
     puts "adc_dc: $text"
@@ -16,7 +16,7 @@ proc main {} {
     set folder [file normalize $::env(SIGNOFF_DIR)]
 
     # Convert on transistors
-    blocks::write_deck $folder adc_dc run
+    blocks::write_deck $folder converter/adc_dc run
     say "whole converter on transistors, eight conversions"
     set text [blocks::run_deck $folder run "the converter run"]
     foreach line [split $text "\n"] {
@@ -24,7 +24,7 @@ proc main {} {
             puts $kept
         }
     }
-    if {[catch {exec tclsh [file join $::blocks::root benches adc_dc_post.tcl] 2>@1} figures]} {
+    if {[catch {exec tclsh [file join $::blocks::root benches converter adc_dc_post.tcl] 2>@1} figures]} {
         error "the linearity figures failed: $figures"
     }
     puts $figures
@@ -48,7 +48,7 @@ proc main {} {
     }
     close $channel
     file delete [file join $folder model_codes.txt]
-    say [blocks::run_model $folder benches/model_dc.sv "+parameters=$path +inputs=inputs.txt"]
+    say [blocks::run_model $folder benches/model/model_dc.sv "+parameters=$path +inputs=inputs.txt"]
     set model [spectrum::read_codes [file join $folder model_codes.txt]]
     set transistor {}
     foreach point $points {

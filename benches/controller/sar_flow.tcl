@@ -1,7 +1,7 @@
 # SAR controller through the stock flow
 
-set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root benches flow_reports.tcl]
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join $root benches controller flow_reports.tcl]
 
 set folder [file normalize [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [file join $root build flow]}]]
 set work [file join $folder orfs]

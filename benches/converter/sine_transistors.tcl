@@ -14,7 +14,7 @@ proc main {} {
     set stimulus [sine::stimulus]
 
     # Convert on transistors
-    blocks::write_deck $folder sine sine [dict filter $stimulus key conversions cycles level_dbfs start]
+    blocks::write_deck $folder converter/sine sine [dict filter $stimulus key conversions cycles level_dbfs start]
     say "whole converter on transistors, [dict get $stimulus conversions] conversions"
     set text [blocks::run_deck $folder sine "the converter run"]
     say [format "transient reached %.4g s" [record::reached_end $text]]

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Controller testbench around the ideal model
 
-source [file join [file dirname [info script]] model_blocks.tcl]
+source [file join [file dirname [info script]] .. model model_blocks.tcl]
 
 proc main {} {
     blocks::require_env {SIGNOFF_DIR}
@@ -11,7 +11,7 @@ proc main {} {
     set parameters [file join $folder ideal.params]
     file delete $parameters
     puts "sar_bench: the controller in Icarus with the ideal model"
-    set output [blocks::run_model $folder benches/sar_bench.sv "+parameters=$parameters"]
+    set output [blocks::run_model $folder benches/controller/sar_bench.sv "+parameters=$parameters"]
     puts $output
     if {![regexp -line {^failures = \d+$} $output]} {
         error "the testbench printed no count of failures"

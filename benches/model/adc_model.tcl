@@ -2,7 +2,7 @@
 # SNDR of the converter model from its block runs
 
 source [file join [file dirname [info script]] model_blocks.tcl]
-source [file join [file dirname [info script]] spectrum.tcl]
+source [file join [file dirname [info script]] .. converter spectrum.tcl]
 
 # Sine of -0.5 dBFS, 409 cycles in 4096 conversions, about fs/10
 set samples 4096
@@ -42,7 +42,7 @@ proc main {} {
 
     say "model run, $::samples conversions of a [format %.4f $amplitude] V sine at $::cycles cycles"
     file delete [file join $folder codes.txt]
-    say [blocks::run_model $folder benches/model_sine.sv \
+    say [blocks::run_model $folder benches/model/model_sine.sv \
         "+parameters=$path +samples=$::samples +cycles=$::cycles +amplitude=$amplitude"]
     set codes [spectrum::read_codes [file join $folder codes.txt]]
     if {[llength $codes] != $::samples} {

@@ -1,6 +1,6 @@
 eurysar whole converter, eight DC inputs
 
-.include $ROOT/benches/converter.sp
+.include $ROOT/benches/converter/converter.sp
 
 * Eight differential inputs around 0.45 V, each held for one conversion.
 * Conversion 8 is the first with DVALID; each input moves 3 us after the

@@ -1,11 +1,11 @@
 # Crossings of the specification's ranges
 
-# Each crossing is a corner of benches/crossings.toml, an optional supply and its testbenches.
+# Each crossing is a corner of benches/converter/crossings.toml, an optional supply and its testbenches.
 # The process crossings run each block's shortest testbench. The skew corners run the
 # circuits with both device types in one path: the well loop, whose rail is a PMOS pull-up
 # against NMOS inputs, the comparator with its PMOS pair and NMOS latch, and the whole
 # converter with its inverter-style DAC switches.
-set config benches/crossings.toml
+set config benches/converter/crossings.toml
 set blocks {sampler dac comparator well_rail test_mux idle}
 set skewed {comparator well_loop well_rail adc_dc}
 set crossings [list \
@@ -175,7 +175,7 @@ foreach crossing $crossings {
 # Write the record
 set channel [open $record w]
 puts $channel "# Crossings\n"
-puts $channel "This file is written by `make crossings` (benches/crossings.tcl), which runs testbenches once at the crossings of the specification's ranges, outside CI. At the process crossings it runs each block's shortest testbench ([join $blocks {, }]), and at the skew corners, with passives typical, the circuits that hold both device types in one path ([join $skewed {, }]). Mismatch samples are left out. Each figure is the row's worst value on the netlists that signoff/eurysar.toml names, which is the extraction for each drawn block and the schematic for the rest. Each section names the commit at which its run started. Failures stay in the tables.\n"
+puts $channel "This file is written by `make crossings` (benches/converter/crossings.tcl), which runs testbenches once at the crossings of the specification's ranges, outside CI. At the process crossings it runs each block's shortest testbench ([join $blocks {, }]), and at the skew corners, with passives typical, the circuits that hold both device types in one path ([join $skewed {, }]). Mismatch samples are left out. Each figure is the row's worst value on the netlists that signoff/eurysar.toml names, which is the extraction for each drawn block and the schematic for the rest. Each section names the commit at which its run started. Failures stay in the tables.\n"
 foreach section $sections {
     lassign $section title corner supply status rows benches commit stops
     puts $channel "## $title\n"

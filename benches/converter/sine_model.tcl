@@ -27,7 +27,7 @@ proc main {} {
     foreach name {conversions frequency amplitude start} {
         append arguments [format " +%s=%.12g" $name [dict get $stimulus $name]]
     }
-    say [blocks::run_model $folder benches/model_record.sv $arguments]
+    say [blocks::run_model $folder benches/model/model_record.sv $arguments]
     set rows [record::read [blocks::read_file [file join $folder model_record.txt]]]
     sine::write_rows [file join $folder record.txt] $rows
     sine::report $rows $stimulus say

@@ -1,14 +1,14 @@
 # Well bias device operating points on the schematic
 
 # Add the diagnostic testbench to a copy of the configuration, so that sign-off runs never see it
-set root [file normalize [file join [file dirname [info script]] ..]]
+set root [file normalize [file join [file dirname [info script]] .. ..]]
 cd $root
 set folder build/well_devices
 file mkdir $folder
 set source [open signoff/eurysar.toml r]
 set config [read $source]
 close $source
-append config "\n\[\[bench\]\]\nname = \"well_devices\"\ndeck = \"benches/well_devices.sp\"\n"
+append config "\n\[\[bench\]\]\nname = \"well_devices\"\ndeck = \"benches/well/well_devices.sp\"\n"
 set target [open $folder/eurysar.toml w]
 puts -nonewline $target $config
 close $target

@@ -1,6 +1,6 @@
 # Stimulus and checks shared by the transistor and model records of the sine
 
-source [file join [file dirname [info script]] model_blocks.tcl]
+source [file join [file dirname [info script]] .. model model_blocks.tcl]
 source [file join [file dirname [info script]] spectrum.tcl]
 source [file join [file dirname [info script]] record.tcl]
 

@@ -1,6 +1,6 @@
 eurysar whole converter, coherent sine
 
-.include $ROOT/benches/converter.sp
+.include $ROOT/benches/converter/converter.sp
 
 * Sine of the bench's conversions and cycles at its level in dBFS
 * The sine starts from zero at the stimulus's start, 20 us after power-up, once the supplies

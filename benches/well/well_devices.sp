@@ -1,8 +1,8 @@
 eurysar well bias device operating points
 
-.include $ROOT/benches/well_circuit.sp
-.include $ROOT/benches/well_setup.sp
-.include $ROOT/benches/well_points.sp
+.include $ROOT/benches/well/well_circuit.sp
+.include $ROOT/benches/well/well_setup.sp
+.include $ROOT/benches/well/well_points.sp
 
 .control
 set wb = n.xdut.x2

@@ -3,7 +3,7 @@
 source [file join [file dirname [info script]] noise_window.tcl]
 
 namespace eval blocks {
-    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
     variable model_files {model/parameters.sv model/sampler.sv model/dac.sv model/comparator.sv
         model/eurysar_model.sv rtl/sar_ctrl.sv}
@@ -38,7 +38,7 @@ proc blocks::log_errors {text} {
 # in signoff's own decks, whatever the core's instance is called.
 proc blocks::simulate {folder name parameters} {
     variable root
-    set template [split [read_file [file join $root benches $name.sp]] "\n"]
+    set template [split [read_file [file join $root benches model $name.sp]] "\n"]
     set netlist $::env(SIGNOFF_NETLIST)
     set body [join [lrange $template 1 end] "\n"]
     if {![regexp -nocase -line {^\.subckt\s+comparator\s} [read_file $netlist]]} {
@@ -71,13 +71,13 @@ proc blocks::run_deck {folder name what} {
     return $text
 }
 
-# Write the deck benches/NAME.sp into the folder as OUTPUT.sp, as signoff would run it
+# Write the deck benches/TEMPLATE.sp into the folder as OUTPUT.sp, as signoff would run it
 # The corner's header and the cells come first. Each project file that it includes through
 # $ROOT is copied into the folder with $ROOT filled in, and so are the files that those
 # include, because a command bench is given no deck of its own.
-proc blocks::write_deck {folder name output {parameters {}}} {
+proc blocks::write_deck {folder template output {parameters {}}} {
     variable root
-    set lines [split [read_file [file join $root benches $name.sp]] "\n"]
+    set lines [split [read_file [file join $root benches $template.sp]] "\n"]
     set result [list [lindex $lines 0] ".include \"$::env(SIGNOFF_HEADER)\"" ".include \"$::env(SIGNOFF_NETLIST)\""]
     dict for {key value} $parameters {
         lappend result ".param $key=$value"

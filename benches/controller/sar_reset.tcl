@@ -1,10 +1,10 @@
 # SAR controller reset test
 
-set root [file normalize [file join [file dirname [info script]] ..]]
+set root [file normalize [file join [file dirname [info script]] .. ..]]
 set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [file join $root build sar_reset]}]
 file mkdir $folder
 set image [file join $folder sar_reset.vvp]
-set sources [list [file join $root rtl sar_ctrl.sv] [file join $root benches sar_reset_tb.sv]]
+set sources [list [file join $root rtl sar_ctrl.sv] [file join $root benches controller sar_reset_tb.sv]]
 
 proc fail {message} {
     puts stderr "sar_reset: $message"

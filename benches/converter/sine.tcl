@@ -4,7 +4,7 @@
 source [file join [file dirname [info script]] spectrum.tcl]
 source [file join [file dirname [info script]] record.tcl]
 
-set config benches/sine.toml
+set config benches/converter/sine.toml
 set out build/sine
 set document doc/sine.md
 set corners {}
@@ -13,7 +13,7 @@ set model_only 0
 set report_only 0
 set at {}
 set cycles 7
-set usage "usage: tclsh benches/sine.tcl \[-j JOBS\] \[--model-only | --report\] \[--conversions N --cycles M\] \[--out FOLDER\] \[CORNER ...\]"
+set usage "usage: tclsh benches/converter/sine.tcl \[-j JOBS\] \[--model-only | --report\] \[--conversions N --cycles M\] \[--out FOLDER\] \[CORNER ...\]"
 
 proc say {text} {
     puts "sine: $text"
@@ -21,7 +21,7 @@ proc say {text} {
 }
 
 # Read the command line
-set command "tclsh benches/sine.tcl $argv"
+set command "tclsh benches/converter/sine.tcl $argv"
 for {set index 0} {$index < [llength $argv]} {incr index} {
     set word [lindex $argv $index]
     switch -- $word {
@@ -226,8 +226,8 @@ foreach corner $order {
 }
 
 set text "# Sine record\n\n"
-append text "This record compares the whole converter on transistors with its real-number model on one coherent sine of 64 conversions, 7 cycles (10.94 kHz at 100 kS/s) and -0.5 dBFS. The transistor deck (`benches/sine.sp`) includes the converter, supplies, clock, reset and enable of `benches/adc_dc.sp` (`benches/converter.sp`) with its options (gmin 1e-15, rshunt 1e12, 200 ns step bound, ramped start with uic), and the codes are read on DVALID. The model (`benches/model_record.sv`) is driven by the same clock, reset, enable and sine, with the parameters of the block runs of `adc_model` made in the same run and corner, and with its comparator noise and kT/C set to zero, because devices are silent in transient. The comparator core is the extraction, the other blocks are schematics.\n\n"
-append text "You can run it with `make sine` (all three corners, two at once) or `tclsh benches/sine.tcl tt`. With `--model-only` only the model half is run again, against the transistor record that is left in `build/sine`, and `--conversions 8 --cycles 3` makes a short record. A run that stops early, misses a DVALID or reads no figure is listed under failures. The table of runs gives each record's CPU time.\n\n"
+append text "This record compares the whole converter on transistors with its real-number model on one coherent sine of 64 conversions, 7 cycles (10.94 kHz at 100 kS/s) and -0.5 dBFS. The transistor deck (`benches/converter/sine.sp`) includes the converter, supplies, clock, reset and enable of `benches/converter/adc_dc.sp` (`benches/converter/converter.sp`) with its options (gmin 1e-15, rshunt 1e12, 200 ns step bound, ramped start with uic), and the codes are read on DVALID. The model (`benches/model/model_record.sv`) is driven by the same clock, reset, enable and sine, with the parameters of the block runs of `adc_model` made in the same run and corner, and with its comparator noise and kT/C set to zero, because devices are silent in transient. The comparator core is the extraction, the other blocks are schematics.\n\n"
+append text "You can run it with `make sine` (all three corners, two at once) or `tclsh benches/converter/sine.tcl tt`. With `--model-only` only the model half is run again, against the transistor record that is left in `build/sine`, and `--conversions 8 --cycles 3` makes a short record. A run that stops early, misses a DVALID or reads no figure is listed under failures. The table of runs gives each record's CPU time.\n\n"
 append text "## Records\n\nThe residue is the rms error of the codes beyond the best-fit sine (offset, amplitude and phase free). An ideal quantizer gives 63.1 dB SNDR on this record.\n\n"
 append text "| Corner | Record | Conversions | SNDR (dB) | SFDR (dB) | Residue (LSB rms) |\n|---|---|---|---|---|---|\n"
 append text [join $figures "\n"]

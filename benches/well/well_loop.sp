@@ -1,0 +1,19 @@
+eurysar well loop: stability, start-up and rails
+
+.include $ROOT/benches/well/well_circuit.sp
+.include $ROOT/benches/well/well_setup.sp
+.include $ROOT/benches/well/well_points.sp
+.include $ROOT/benches/well/well_margin.sp
+
+.control
+set settlepoints = ( 1 2 3 )
+.endc
+
+.include $ROOT/benches/well/well_steps.sp
+.include $ROOT/benches/well/well_rails.sp
+
+.control
+echo "well: done"
+.endc
+
+.end

@@ -1,0 +1,13 @@
+eurysar well loop settling at the three-quarter point
+
+.include $ROOT/benches/well/well_circuit.sp
+.include $ROOT/benches/well/well_setup.sp
+.include $ROOT/benches/well/well_points.sp
+
+.control
+set settlepoints = ( 3 )
+.endc
+
+.include $ROOT/benches/well/well_steps.sp
+
+.end

@@ -1,19 +1,0 @@
-eurysar well loop: stability, start-up and rails
-
-.include $ROOT/benches/well_circuit.sp
-.include $ROOT/benches/well_setup.sp
-.include $ROOT/benches/well_points.sp
-.include $ROOT/benches/well_margin.sp
-
-.control
-set settlepoints = ( 1 2 3 )
-.endc
-
-.include $ROOT/benches/well_steps.sp
-.include $ROOT/benches/well_rails.sp
-
-.control
-echo "well: done"
-.endc
-
-.end

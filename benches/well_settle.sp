@@ -1,13 +1,0 @@
-eurysar well loop settling at the three-quarter point
-
-.include $ROOT/benches/well_circuit.sp
-.include $ROOT/benches/well_setup.sp
-.include $ROOT/benches/well_points.sp
-
-.control
-set settlepoints = ( 3 )
-.endc
-
-.include $ROOT/benches/well_steps.sp
-
-.end

@@ -113,11 +113,16 @@ make test
 | Folder | Contents |
 |---|---|
 | `xschem/` | Schematics and symbols of every block, with the reasons for sizes beside the devices |
-| `layout/` | Magic Tcl script that draws the comparator core |
+| `layout/` | Magic Tcl scripts that draw the drawn blocks, and the procedures that they share |
 | `rtl/` | The controller, its d_cosim wrapper and the SPICE subcircuit that runs it |
 | `model/` | Real-number SystemVerilog model of the converter around the controller |
 | `flow/` | Flow configuration and constraints of the controller |
-| `benches/` | ngspice testbenches and the Tcl scripts that compute figures from them |
+| `benches/converter/` | Testbenches of the whole converter (DC inputs, the sine record, the crossings of the specification's ranges) |
+| `benches/model/` | Block runs that set the model's parameters, and the model's own testbenches |
+| `benches/well/` | Testbenches of the well loop: stability, start-up, settling and rails |
+| `benches/comparator/` | Testbenches of the comparator: current, noise, hold droop and spread |
+| `benches/blocks/` | Testbenches of the sampler, the DAC, the test mux and their idle currents |
+| `benches/controller/` | Testbenches and flow scripts of the controller |
 | `signoff/` | The sign-off configuration, the specification's limits and the pending list |
 | `tests/` | Tests of the project's own scripts, with their inputs in `tests/cases/` |
 | `doc/` | Datasheet (`doc/datasheet.md`), design review table, design notes (one for each design failure met), plots and schematic pictures |

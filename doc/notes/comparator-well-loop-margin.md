@@ -14,7 +14,7 @@ At ff_hot the well rests at VDDA with or without the loop, so the two runs agree
 
 ## Lowest supply at ss_cold
 
-The supply sweep (`tclsh benches/supply_sweep.tcl`, comparator testbench at ss, -40 C) walks the supply down and compares the current with its typical value, 0.496 uA.
+The supply sweep (`tclsh benches/comparator/supply_sweep.tcl`, comparator testbench at ss, -40 C) walks the supply down and compares the current with its typical value, 0.496 uA.
 
 | VDDA | With the loop | With the well at VDDA |
 |---|---|---|

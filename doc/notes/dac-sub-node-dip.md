@@ -29,4 +29,4 @@ The widest switches are slower again, because their gates load the minimum-size 
 | ss, -40 C, 1.08 V, passives best case | -0.048 V | 0.942 V |
 | ff, 90 C, 1.32 V, passives worst case | -0.043 V | 0.928 V |
 
-The last three rows were run with `signoff sim benches/crossings.toml dac` at those corners, and doc/crossings.md has not been regenerated since.
+The last three rows were run with `signoff sim benches/converter/crossings.toml dac` at those corners, and doc/crossings.md has not been regenerated since.

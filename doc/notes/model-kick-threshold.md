@@ -1,6 +1,6 @@
 # Comparator threshold and kick in the model
 
-The model's comparator now takes its offset from the clocked comparator and adds the charge that each decision leaves on the held top plates. Both come from one block run of the extracted core, `benches/model_kick.sp`, which every `adc_model`, `adc_dc` and `sine_model` run makes at its own corner and sample after the array run.
+The model's comparator now takes its offset from the clocked comparator and adds the charge that each decision leaves on the held top plates. Both come from one block run of the extracted core, `benches/model/model_kick.sp`, which every `adc_model`, `adc_dc` and `sine_model` run makes at its own corner and sample after the array run.
 
 ## Kick run
 
@@ -46,7 +46,7 @@ The largest difference is 1 LSB, as it was before the change, but at other input
 
 ## Sine record
 
-On the 64-conversion sine at tt of `doc/sine.md` (transistor record from `signoff sim benches/sine.toml sine_transistors --corner tt --samples 0`, model from `tclsh benches/sine.tcl -j 1 --model-only tt`), the model's codes equal the transistors' at all 64 conversions. The same model was then run by hand on that run's parameters with one term at a time set to zero:
+On the 64-conversion sine at tt of `doc/sine.md` (transistor record from `signoff sim benches/converter/sine.toml sine_transistors --corner tt --samples 0`, model from `tclsh benches/converter/sine.tcl -j 1 --model-only tt`), the model's codes equal the transistors' at all 64 conversions. The same model was then run by hand on that run's parameters with one term at a time set to zero:
 
 | Model | Mean (LSB) | Rms (LSB) | Largest (LSB) | Equal |
 |---|---|---|---|---|
@@ -56,7 +56,7 @@ On the 64-conversion sine at tt of `doc/sine.md` (transistor record from `signof
 | First stage's balance as the offset | +0.281 | 0.530 | +1 | 46 |
 | None of the three | +0.234 | 0.696 | +1 | 33 |
 
-A short record of 8 conversions and 3 cycles at ss_cold (`tclsh benches/sine.tcl -j 1 --conversions 8 --cycles 3 ss_cold`) agrees at all 8 codes too. The last row of the table is the model as it was before, which reads 0.2 to 0.3 LSB high on average, as the transistors did against it. Most of the difference came from the sampler's lag, and the rest from the threshold and the kick.
+A short record of 8 conversions and 3 cycles at ss_cold (`tclsh benches/converter/sine.tcl -j 1 --conversions 8 --cycles 3 ss_cold`) agrees at all 8 codes too. The last row of the table is the model as it was before, which reads 0.2 to 0.3 LSB high on average, as the transistors did against it. Most of the difference came from the sampler's lag, and the rest from the threshold and the kick.
 
 ## Cost and traps
 

@@ -2,7 +2,7 @@
 
 ## Failure
 
-The first short sine record of `make sine` (`tclsh benches/sine.tcl --model-only --conversions 8 --cycles 3 tt`, 37.5 kHz at -0.5 dBFS, on the transistor record of `signoff sim benches/sine.toml sine_transistors --corner tt --samples 0 --at conversions=8 --at cycles=3`) read these codes:
+The first short sine record of `make sine` (`tclsh benches/converter/sine.tcl --model-only --conversions 8 --cycles 3 tt`, 37.5 kHz at -0.5 dBFS, on the transistor record of `signoff sim benches/converter/sine.toml sine_transistors --corner tt --samples 0 --at conversions=8 --at cycles=3`) read these codes:
 
 | Conversion | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|

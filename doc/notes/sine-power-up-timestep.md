@@ -10,4 +10,4 @@ The DC testbench `adc_dc` runs the same converter through the same power-up with
 
 ## Fix
 
-The sine starts 20 us after power-up, once the supplies and the well have come up. It is still long before the first recorded conversion at 91.56 us, so the record stays coherent. The start is one figure of the stimulus (`benches/sine_record.tcl`), which the transistor deck and the model both read.
+The sine starts 20 us after power-up, once the supplies and the well have come up. It is still long before the first recorded conversion at 91.56 us, so the record stays coherent. The start is one figure of the stimulus (`benches/converter/sine_record.tcl`), which the transistor deck and the model both read.

@@ -33,7 +33,7 @@ The well loop's low-frequency gain is only about 10 dB, because NWELL moves VS w
 
 ## Power at tt
 
-The currents below are drain currents at the half point, from well_devices on the schematic (`tclsh benches/well_devices.tcl tt`).
+The currents below are drain currents at the half point, from well_devices on the schematic (`tclsh benches/well/well_devices.tcl tt`).
 
 | Leg | Current |
 |---|---|
