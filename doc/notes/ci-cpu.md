@@ -79,4 +79,8 @@ Beside the machine, three changes add CPU to every model run, and the extraction
 | adc_dc | The model's block runs with six threshold searches, on matched devices only | the mismatch samples now skip the model, because their block runs do not draw the converter's devices |
 | adc_dc | The converter on the extracted DAC | 882 CPU-seconds at tt against 981 on the schematic, on one loaded machine, so the extraction did not slow it |
 
-The SNDR runs do not search the threshold, because a DC offset leaves SNDR alone, which saves about 60 CPU-seconds a run. Folding the four bound transients into one would save about 15 more CPU-seconds a run, and has not been tried. The 60 CPU-minute budget stays out of reach, and on this machine CI takes longer than 30 minutes on 8 cores.
+The SNDR runs do not search the threshold, because a DC offset leaves SNDR alone, which saves about 60 CPU-seconds a run.
+
+Folding the kick run's four bound transients into one transient was weighed on the tt kick deck of `signoff sim signoff/eurysar.toml adc_model --corner tt --samples 0` (run folder kept outside the project, ngspice alone, quiet machine). The whole deck took 19.5 CPU-seconds. Loading the netlist and its operating point alone took 1.8, and one bound transient 6.0, so the four transients themselves take about 17 and the three extra loads and operating points at most about 3 CPU-seconds a run (100 CPU-seconds over the 33 runs). The fold was not made, because it would save under 1% of CI.
+
+The 60 CPU-minute budget stays out of reach, and on this machine CI takes longer than 30 minutes on 8 cores. The last CI run before the sampler and the test mux were drawn (landing of commit f82819a) took 2,529 seconds on 8 cores.
