@@ -140,5 +140,32 @@ check "an end marker above every table marker fails" {$status != 0 && $text eq [
 lassign [run_case unknown.md {*}[known_runs]] status text output
 check "an unknown table fails" {$status != 0 && $text eq [slurp [file join $cases unknown.md]]}
 
+puts "areas of the drawn blocks"
+set dac [file join $root signoff eurysar_dac.toml]
+set area_runs [list -run main $main [file join $cases idle] -run core $core [file join $cases areas core] -run dac $dac [file join $cases areas dac]]
+lassign [run_case areas.md {*}$area_runs] status text output
+proc area_cells {text label} {
+    lmap cell [cells $text $label] {string trim $cell}
+}
+check "the area table builds" {$status == 0}
+check "the core is placed once" {[area_cells $text "`comparator_core`"] eq {25377 1 25377}}
+check "the DAC is placed twice" {[area_cells $text "`dac`"] eq {10654 2 21308}}
+check "the sum counts every instance" {[lindex [area_cells $text "All drawn blocks"] end] eq "46685"}
+check "the old line is gone" {[string first "Old block" $text] < 0}
+check "the heading names both drawing runs and not the simulation" {[string first "`signoff run $core` at commit" $text] >= 0 && [string first "`signoff run $dac` at commit" $text] >= 0 && [string first "run folder `tests/cases/tables/idle`" $text] < 0}
+lassign [run_case areas.md -run main $main [file join $cases idle] -run dac $dac [file join $cases areas dac] -run core $core [file join $cases areas core]] status reversed output
+check "the runs in the other order give the same sum" {$status == 0 && [lindex [area_cells $reversed "All drawn blocks"] end] eq "46685"}
+set original [slurp [file join $cases areas.md]]
+lassign [run_case areas.md -run main $main [file join $cases idle]] status text output
+check "no run with a report fails" {$status != 0 && $text eq $original && [string match "*needs a signoff run*" $output]}
+foreach {name folder message} {
+    "a report that is not JSON" garbled "not a sign-off report"
+    "a zero area" zero "an area of '0'"
+    "a block that the top does not place" stranger "not placed in the top schematic"
+} {
+    lassign [run_case areas.md -run main $main [file join $cases idle] -run core $core [file join $cases areas $folder]] status text output
+    check "$name fails and leaves the document" {$status != 0 && $text eq $original && [string match "*$message*" $output]}
+}
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
