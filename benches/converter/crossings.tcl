@@ -57,18 +57,20 @@ proc slurp {path} {
 }
 
 # Start one crossing's signoff sim, its output collected into its log. The commit of the
-# tree that it runs is kept beside its folder, so that a record can name it later.
+# tree that it runs and the command are kept beside its folder, so that a record can name
+# them later.
 proc start {index} {
     global crossings out config cores running
     lassign [lindex $crossings $index] corner supply title benches
     set folder [folder_of [lindex $crossings $index]]
-    file delete -force $folder $folder.status
+    file delete -force $folder $folder.status $folder.command
     set changed [expr {[exec git status --porcelain --untracked-files=no] eq "" ? "" : " with uncommitted changes"}]
     note $folder.commit "[exec git rev-parse --short HEAD]$changed"
     set command [list signoff sim $config {*}$benches --corner $corner --samples 0 -j $cores --out $folder]
     if {$supply ne ""} {
         lappend command --at vdd=$supply
     }
+    note $folder.command [join $command]
     puts "crossings: starting $title, [llength $benches] testbenches"
     set log [open $folder.log w]
     set channel [open |[list {*}$command 2>@1] r]
@@ -138,9 +140,9 @@ set index 0
 foreach crossing $crossings {
     lassign $crossing corner supply title benches
     set folder [folder_of $crossing]
-    if {![file exists $folder.status] || ![file exists $folder.commit]} {
+    if {![file exists $folder.status] || ![file exists $folder.commit] || ![file exists $folder.command]} {
         puts "crossings: $title has not been run"
-        lappend sections [list $title $corner $supply "" {} $benches ""]
+        lappend sections [list $title $corner $supply "" {} "" ""]
         incr index
         continue
     }
@@ -168,24 +170,20 @@ foreach crossing $crossings {
         }
     }
     puts "crossings: $title, [llength $rows] rows"
-    lappend sections [list $title $corner $supply [slurp $folder.status] $rows $benches [slurp $folder.commit] $stops]
+    lappend sections [list $title $corner $supply [slurp $folder.status] $rows [slurp $folder.command] [slurp $folder.commit] $stops]
     incr index
 }
 
 # Write the record
 set channel [open $record w]
 puts $channel "# Crossings\n"
-puts $channel "This file is written by `make crossings` (benches/converter/crossings.tcl), which runs testbenches once at the crossings of the specification's ranges, outside CI. At the process crossings it runs each block's shortest testbench ([join $blocks {, }]), and at the skew corners, with passives typical, the circuits that hold both device types in one path ([join $skewed {, }]). Mismatch samples are left out. Each figure is the row's worst value on the netlists that signoff/eurysar.toml names, which is the extraction for each drawn block and the schematic for the rest. Each section names the commit at which its run started. Failures stay in the tables.\n"
+puts $channel "This file is written by `make crossings` (benches/converter/crossings.tcl), which runs testbenches once at the crossings of the specification's ranges, outside CI. At the process crossings it runs each block's shortest testbench ([join $blocks {, }]), and at the skew corners, with passives typical, the circuits that hold both device types in one path ([join $skewed {, }]). Mismatch samples are left out. Each figure is the row's worst value on the netlists that signoff/eurysar.toml names, which is the extraction for each drawn block and the schematic for the rest. Each section names the command and the commit at which its run started. The status words are signoff's own, and signoff says 'on the schematic' whenever any block of the testbench is a schematic. Failures stay in the tables.\n"
 foreach section $sections {
-    lassign $section title corner supply status rows benches commit stops
+    lassign $section title corner supply status rows how commit stops
     puts $channel "## $title\n"
     if {$status eq ""} {
         puts $channel "Not run.\n"
         continue
-    }
-    set how "signoff sim $config [join $benches { }] --corner $corner --samples 0"
-    if {$supply ne ""} {
-        append how " --at vdd=$supply"
     }
     puts $channel "Run by `$how` at commit $commit, which [expr {$status ? "exited non-zero" : "exited 0"}].\n"
     puts $channel "| Row | Figure | Limit | Status |"

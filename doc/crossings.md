@@ -1,10 +1,10 @@
 # Crossings
 
-This file is written by `make crossings` (benches/crossings.tcl), which runs testbenches once at the crossings of the specification's ranges, outside CI. At the process crossings it runs each block's shortest testbench (sampler, dac, comparator, well_rail, test_mux, idle), and at the skew corners, with passives typical, the circuits that hold both device types in one path (comparator, well_loop, well_rail, adc_dc). Mismatch samples are left out. Each figure is the row's worst value on the netlists that signoff/eurysar.toml names, which is the extraction for each drawn block and the schematic for the rest. Each section names the commit at which its run started. Failures stay in the tables.
+This file is written by `make crossings` (benches/converter/crossings.tcl), which runs testbenches once at the crossings of the specification's ranges, outside CI. At the process crossings it runs each block's shortest testbench (sampler, dac, comparator, well_rail, test_mux, idle), and at the skew corners, with passives typical, the circuits that hold both device types in one path (comparator, well_loop, well_rail, adc_dc). Mismatch samples are left out. Each figure is the row's worst value on the netlists that signoff/eurysar.toml names, which is the extraction for each drawn block and the schematic for the rest. Each section names the command and the commit at which its run started. The status words are signoff's own, and signoff says 'on the schematic' whenever any block of the testbench is a schematic. Failures stay in the tables.
 
 ## ss, -40 C, 1.32 V
 
-Run by `signoff sim benches/crossings.toml sampler dac comparator well_rail test_mux idle --corner ss_cold --samples 0 --at vdd=1.32` at commit 1f5f3c0, which exited 0.
+Run by `signoff sim benches/crossings.toml sampler dac comparator well_rail test_mux idle --corner ss_cold --samples 0 -j 2 --out build/crossings/ss_cold_1.32 --at vdd=1.32` at commit 1f5f3c0, which exited 0.
 
 | Row | Figure | Limit | Status |
 |---|---|---|---|
@@ -33,7 +33,7 @@ Run by `signoff sim benches/crossings.toml sampler dac comparator well_rail test
 
 ## ff, 90 C, 1.08 V
 
-Run by `signoff sim benches/crossings.toml sampler dac comparator well_rail test_mux idle --corner ff_hot --samples 0 --at vdd=1.08` at commit 1f5f3c0, which exited 0.
+Run by `signoff sim benches/crossings.toml sampler dac comparator well_rail test_mux idle --corner ff_hot --samples 0 -j 2 --out build/crossings/ff_hot_1.08 --at vdd=1.08` at commit 1f5f3c0, which exited 0.
 
 | Row | Figure | Limit | Status |
 |---|---|---|---|
@@ -61,7 +61,7 @@ Run by `signoff sim benches/crossings.toml sampler dac comparator well_rail test
 
 ## ss, -40 C, 1.08 V, passives best case
 
-Run by `signoff sim benches/crossings.toml sampler dac comparator well_rail test_mux idle --corner ss_cold_passives_best --samples 0` at commit 1f5f3c0, which exited 0.
+Run by `signoff sim benches/crossings.toml sampler dac comparator well_rail test_mux idle --corner ss_cold_passives_best --samples 0 -j 2 --out build/crossings/ss_cold_passives_best` at commit 1f5f3c0, which exited 0.
 
 | Row | Figure | Limit | Status |
 |---|---|---|---|
@@ -89,7 +89,7 @@ Run by `signoff sim benches/crossings.toml sampler dac comparator well_rail test
 
 ## ff, 90 C, 1.32 V, passives worst case
 
-Run by `signoff sim benches/crossings.toml sampler dac comparator well_rail test_mux idle --corner ff_hot_passives_worst --samples 0` at commit 1f5f3c0, which exited 0.
+Run by `signoff sim benches/crossings.toml sampler dac comparator well_rail test_mux idle --corner ff_hot_passives_worst --samples 0 -j 2 --out build/crossings/ff_hot_passives_worst` at commit 1f5f3c0, which exited 0.
 
 | Row | Figure | Limit | Status |
 |---|---|---|---|
@@ -117,7 +117,7 @@ Run by `signoff sim benches/crossings.toml sampler dac comparator well_rail test
 
 ## sf, -40 C, 1.08 V
 
-Run by `signoff sim benches/crossings.toml comparator well_loop well_rail adc_dc --corner sf_cold --samples 0 --at vdd=1.08` at commit 1f5f3c0, which exited 0.
+Run by `signoff sim benches/crossings.toml comparator well_loop well_rail adc_dc --corner sf_cold --samples 0 -j 2 --out build/crossings/sf_cold_1.08 --at vdd=1.08` at commit 1f5f3c0, which exited 0.
 
 | Row | Figure | Limit | Status |
 |---|---|---|---|
@@ -142,7 +142,7 @@ Run by `signoff sim benches/crossings.toml comparator well_loop well_rail adc_dc
 
 ## sf, -40 C, 1.32 V
 
-Run by `signoff sim benches/crossings.toml comparator well_loop well_rail adc_dc --corner sf_cold --samples 0 --at vdd=1.32` at commit 1f5f3c0, which exited 0.
+Run by `signoff sim benches/crossings.toml comparator well_loop well_rail adc_dc --corner sf_cold --samples 0 -j 2 --out build/crossings/sf_cold_1.32 --at vdd=1.32` at commit 1f5f3c0, which exited 0.
 
 | Row | Figure | Limit | Status |
 |---|---|---|---|
@@ -167,7 +167,7 @@ Run by `signoff sim benches/crossings.toml comparator well_loop well_rail adc_dc
 
 ## sf, 90 C, 1.08 V
 
-Run by `signoff sim benches/crossings.toml comparator well_loop well_rail adc_dc --corner sf_hot --samples 0 --at vdd=1.08` at commit 1f5f3c0, which exited 0.
+Run by `signoff sim benches/crossings.toml comparator well_loop well_rail adc_dc --corner sf_hot --samples 0 -j 2 --out build/crossings/sf_hot_1.08 --at vdd=1.08` at commit 1f5f3c0, which exited 0.
 
 | Row | Figure | Limit | Status |
 |---|---|---|---|
@@ -192,7 +192,7 @@ Run by `signoff sim benches/crossings.toml comparator well_loop well_rail adc_dc
 
 ## sf, 90 C, 1.32 V
 
-Run by `signoff sim benches/crossings.toml comparator well_loop well_rail adc_dc --corner sf_hot --samples 0 --at vdd=1.32` at commit 1f5f3c0, which exited non-zero.
+Run by `signoff sim benches/crossings.toml comparator well_loop well_rail adc_dc --corner sf_hot --samples 0 -j 2 --out build/crossings/sf_hot_1.32 --at vdd=1.32` at commit 1f5f3c0, which exited non-zero.
 
 | Row | Figure | Limit | Status |
 |---|---|---|---|
@@ -217,7 +217,7 @@ Run by `signoff sim benches/crossings.toml comparator well_loop well_rail adc_dc
 
 ## fs, -40 C, 1.08 V
 
-Run by `signoff sim benches/crossings.toml comparator well_loop well_rail adc_dc --corner fs_cold --samples 0 --at vdd=1.08` at commit dc4b813, which exited non-zero.
+Run by `signoff sim benches/crossings.toml comparator well_loop well_rail adc_dc --corner fs_cold --samples 0 -j 1 --out build/crossings/fs_cold_1.08 --at vdd=1.08` at commit 426b057, which exited non-zero.
 
 | Row | Figure | Limit | Status |
 |---|---|---|---|
@@ -225,9 +225,9 @@ Run by `signoff sim benches/crossings.toml comparator well_loop well_rail adc_dc
 | Eight DC inputs across the range within 2 LSB of the endpoint-fit line, every corner (transistors) |  LSB | at most 2 | not measured |
 | Offset error before trim, reported (transistors) |  LSB | no limit | not measured (stretch) |
 | Gain error before trim, reported (transistors) |  % | no limit | not measured (stretch) |
-| Phase margin, least over the well loop at points inside its span and over the reference and clamp loops (extracted core) |  deg | at least 55 | not measured |
-| Time from enable until the well stays within 1 mV, clock running, longest over points inside the span (extracted core) |  us | at most 50 | not measured |
-| Railed well: distance from the supply, or from the clamp level VDDA - 0.40 V, the larger, test pin idle and selected (extracted core) |  mV | at most 10 | not measured |
+| Phase margin, least over the well loop at points inside its span and over the reference and clamp loops (extracted core) | 67.386 deg | at least 55 | met on the schematic |
+| Time from enable until the well stays within 1 mV, clock running, longest over points inside the span (extracted core) | 32.48 us | at most 50 | met on the schematic |
+| Railed well: distance from the supply, or from the clamp level VDDA - 0.40 V, the larger, test pin idle and selected (extracted core) | 2.708 mV | at most 10 | met on the schematic |
 | Model codes against transistor codes on the eight DC inputs, largest difference (model and transistors) |  LSB | at most 1 | not measured |
 | Analog supply power at typical, 100 kS/s (transistors) |  uW | at most 8 | not measured |
 | Analog supply power stretch (transistors) |  uW | at most 4 | not measured (stretch) |
@@ -242,96 +242,80 @@ Run by `signoff sim benches/crossings.toml comparator well_loop well_rail adc_dc
 
 Runs that gave no figures:
 
-- adc_dc: adc_dc: ngspice failed on the converter run (child process exited abnormally), see build/crossings/fs_cold_1.08/spec/adc_dc/fs_cold_vdd_1.08/run.log
-- well_loop: ngspice had not finished after 20 minutes (patience = 3 triples every time-out)
+- adc_dc: adc_dc: ngspice failed on the converter run (child process exited abnormally), see /work/main/build/crossings/fs_cold_1.08/spec/adc_dc/fs_cold_vdd_1.08/run.log
 
 ## fs, -40 C, 1.32 V
 
-Run by `signoff sim benches/crossings.toml comparator well_loop well_rail adc_dc --corner fs_cold --samples 0 --at vdd=1.32` at commit dc4b813, which exited non-zero.
+Run by `signoff sim benches/crossings.toml comparator well_loop well_rail adc_dc --corner fs_cold --samples 0 -j 1 --out build/crossings/fs_cold_1.32 --at vdd=1.32` at commit 426b057, which exited non-zero.
 
 | Row | Figure | Limit | Status |
 |---|---|---|---|
-| Whole converter at typical: eight DC inputs within 2 LSB of the endpoint-fit line (transistors) |  LSB | at most 2 | not measured |
-| Eight DC inputs across the range within 2 LSB of the endpoint-fit line, every corner (transistors) |  LSB | at most 2 | not measured |
-| Offset error before trim, reported (transistors) |  LSB | no limit | not measured (stretch) |
-| Gain error before trim, reported (transistors) |  % | no limit | not measured (stretch) |
-| Phase margin, least over the well loop at points inside its span and over the reference and clamp loops (extracted core) |  deg | at least 55 | not measured |
-| Time from enable until the well stays within 1 mV, clock running, longest over points inside the span (extracted core) |  us | at most 50 | not measured |
-| Railed well: distance from the supply, or from the clamp level VDDA - 0.40 V, the larger, test pin idle and selected (extracted core) |  mV | at most 10 | not measured |
-| Model codes against transistor codes on the eight DC inputs, largest difference (model and transistors) |  LSB | at most 1 | not measured |
-| Analog supply power at typical, 100 kS/s (transistors) |  uW | at most 8 | not measured |
-| Analog supply power stretch (transistors) |  uW | at most 4 | not measured (stretch) |
+| Whole converter at typical: eight DC inputs within 2 LSB of the endpoint-fit line (transistors) | 0.7143 LSB | at most 2 | met on the schematic |
+| Eight DC inputs across the range within 2 LSB of the endpoint-fit line, every corner (transistors) | 0.7143 LSB | at most 2 | met on the schematic |
+| Offset error before trim, reported (transistors) | -0.5 LSB | no limit | measured on the schematic (stretch) |
+| Gain error before trim, reported (transistors) | 3.1669 % | no limit | measured on the schematic (stretch) |
+| Phase margin, least over the well loop at points inside its span and over the reference and clamp loops (extracted core) | 65.894 deg | at least 55 | met on the schematic |
+| Time from enable until the well stays within 1 mV, clock running, longest over points inside the span (extracted core) | 33.79 us | at most 50 | met on the schematic |
+| Railed well: distance from the supply, or from the clamp level VDDA - 0.40 V, the larger, test pin idle and selected (extracted core) | 16.876 mV | at most 10 | missed on the schematic |
+| Model codes against transistor codes on the eight DC inputs, largest difference (model and transistors) | 1 LSB | at most 1 | met on the schematic |
+| Analog supply power at typical, 100 kS/s (transistors) | 3.1496 uW | at most 8 | met on the schematic |
+| Analog supply power stretch (transistors) | 3.1496 uW | at most 4 | met on the schematic (stretch) |
 | Decision time at 0.88 mV input, within the half clock cycle before the controller registers it (extracted core) | 98.23 ns | at most 312 | met |
 | Decisions of the wrong sign at +-0.88 mV and larger inputs, matched devices (extracted core) | 0  | at most 0 | met |
-| Analog supply power at 100 kS/s at every corner, reported (transistors) |  uW | no limit | not measured (stretch) |
+| Analog supply power at 100 kS/s at every corner, reported (transistors) | 3.1496 uW | no limit | measured on the schematic (stretch) |
 | Tail drain-source voltage over the integration, less its largest saturation voltage at the schematic (0.146 V), well loop on (extracted core) | 293.45 mV | at least 0 | met |
 | Differential change that a decision at +-0.88 mV leaves on the 1.6 pF inputs, from before the clock edge to the end of the reset that follows (extracted core) | 0.0002235 mV | at most 0.1 | met |
 | Tail margin as comp_tail_margin with EN low and the well at VDDA, reported (extracted core) | 289.99 mV | at least 0 | met (stretch) |
 | First-stage current with EN low and the well at VDDA, reported against comp_current_typ (extracted core) | 0.50264 uA | at least 0 | met (stretch) |
 | Decision time at 0.88 mV with EN low and the well at VDDA, reported (extracted core) | 98.298 ns | at most 312 | met (stretch) |
 
-Runs that gave no figures:
-
-- adc_dc: the command of bench adc_dc had not finished after 30 minutes (patience = 3 triples every time-out)
-- well_loop: ngspice had not finished after 20 minutes (patience = 3 triples every time-out)
-
 ## fs, 90 C, 1.08 V
 
-Run by `signoff sim benches/crossings.toml comparator well_loop well_rail adc_dc --corner fs_hot --samples 0 --at vdd=1.08` at commit dc4b813, which exited non-zero.
+Run by `signoff sim benches/crossings.toml comparator well_loop well_rail adc_dc --corner fs_hot --samples 0 -j 1 --out build/crossings/fs_hot_1.08 --at vdd=1.08` at commit 426b057, which exited 0.
 
 | Row | Figure | Limit | Status |
 |---|---|---|---|
-| Whole converter at typical: eight DC inputs within 2 LSB of the endpoint-fit line (transistors) |  LSB | at most 2 | not measured |
-| Eight DC inputs across the range within 2 LSB of the endpoint-fit line, every corner (transistors) |  LSB | at most 2 | not measured |
-| Offset error before trim, reported (transistors) |  LSB | no limit | not measured (stretch) |
-| Gain error before trim, reported (transistors) |  % | no limit | not measured (stretch) |
-| Phase margin, least over the well loop at points inside its span and over the reference and clamp loops (extracted core) |  deg | at least 55 | not measured |
-| Time from enable until the well stays within 1 mV, clock running, longest over points inside the span (extracted core) |  us | at most 50 | not measured |
-| Railed well: distance from the supply, or from the clamp level VDDA - 0.40 V, the larger, test pin idle and selected (extracted core) |  mV | at most 10 | not measured |
-| Model codes against transistor codes on the eight DC inputs, largest difference (model and transistors) |  LSB | at most 1 | not measured |
-| Analog supply power at typical, 100 kS/s (transistors) |  uW | at most 8 | not measured |
-| Analog supply power stretch (transistors) |  uW | at most 4 | not measured (stretch) |
+| Whole converter at typical: eight DC inputs within 2 LSB of the endpoint-fit line (transistors) | 0 LSB | at most 2 | met on the schematic |
+| Eight DC inputs across the range within 2 LSB of the endpoint-fit line, every corner (transistors) | 0 LSB | at most 2 | met on the schematic |
+| Offset error before trim, reported (transistors) | 0 LSB | no limit | measured on the schematic (stretch) |
+| Gain error before trim, reported (transistors) | 3.2715 % | no limit | measured on the schematic (stretch) |
+| Phase margin, least over the well loop at points inside its span and over the reference and clamp loops (extracted core) | 66.254 deg | at least 55 | met on the schematic |
+| Time from enable until the well stays within 1 mV, clock running, longest over points inside the span (extracted core) | 34.01 us | at most 50 | met on the schematic |
+| Railed well: distance from the supply, or from the clamp level VDDA - 0.40 V, the larger, test pin idle and selected (extracted core) | 1.6328 mV | at most 10 | met on the schematic |
+| Model codes against transistor codes on the eight DC inputs, largest difference (model and transistors) | 1 LSB | at most 1 | met on the schematic |
+| Analog supply power at typical, 100 kS/s (transistors) | 2.5731 uW | at most 8 | met on the schematic |
+| Analog supply power stretch (transistors) | 2.5731 uW | at most 4 | met on the schematic (stretch) |
 | Decision time at 0.88 mV input, within the half clock cycle before the controller registers it (extracted core) | 80.059 ns | at most 312 | met |
 | Decisions of the wrong sign at +-0.88 mV and larger inputs, matched devices (extracted core) | 0  | at most 0 | met |
-| Analog supply power at 100 kS/s at every corner, reported (transistors) |  uW | no limit | not measured (stretch) |
+| Analog supply power at 100 kS/s at every corner, reported (transistors) | 2.5731 uW | no limit | measured on the schematic (stretch) |
 | Tail drain-source voltage over the integration, less its largest saturation voltage at the schematic (0.146 V), well loop on (extracted core) | 204.76 mV | at least 0 | met |
 | Differential change that a decision at +-0.88 mV leaves on the 1.6 pF inputs, from before the clock edge to the end of the reset that follows (extracted core) | 0.0002355 mV | at most 0.1 | met |
 | Tail margin as comp_tail_margin with EN low and the well at VDDA, reported (extracted core) | 154.62 mV | at least 0 | met (stretch) |
 | First-stage current with EN low and the well at VDDA, reported against comp_current_typ (extracted core) | 0.49457 uA | at least 0 | met (stretch) |
 | Decision time at 0.88 mV with EN low and the well at VDDA, reported (extracted core) | 84.546 ns | at most 312 | met (stretch) |
 
-Runs that gave no figures:
-
-- adc_dc: the command of bench adc_dc had not finished after 30 minutes (patience = 3 triples every time-out)
-- well_loop: ngspice had not finished after 20 minutes (patience = 3 triples every time-out)
-
 ## fs, 90 C, 1.32 V
 
-Run by `signoff sim benches/crossings.toml comparator well_loop well_rail adc_dc --corner fs_hot --samples 0 --at vdd=1.32` at commit dc4b813, which exited non-zero.
+Run by `signoff sim benches/crossings.toml comparator well_loop well_rail adc_dc --corner fs_hot --samples 0 -j 1 --out build/crossings/fs_hot_1.32 --at vdd=1.32` at commit 426b057, which exited non-zero.
 
 | Row | Figure | Limit | Status |
 |---|---|---|---|
-| Whole converter at typical: eight DC inputs within 2 LSB of the endpoint-fit line (transistors) |  LSB | at most 2 | not measured |
-| Eight DC inputs across the range within 2 LSB of the endpoint-fit line, every corner (transistors) |  LSB | at most 2 | not measured |
-| Offset error before trim, reported (transistors) |  LSB | no limit | not measured (stretch) |
-| Gain error before trim, reported (transistors) |  % | no limit | not measured (stretch) |
-| Phase margin, least over the well loop at points inside its span and over the reference and clamp loops (extracted core) |  deg | at least 55 | not measured |
-| Time from enable until the well stays within 1 mV, clock running, longest over points inside the span (extracted core) |  us | at most 50 | not measured |
-| Railed well: distance from the supply, or from the clamp level VDDA - 0.40 V, the larger, test pin idle and selected (extracted core) |  mV | at most 10 | not measured |
-| Model codes against transistor codes on the eight DC inputs, largest difference (model and transistors) |  LSB | at most 1 | not measured |
-| Analog supply power at typical, 100 kS/s (transistors) |  uW | at most 8 | not measured |
-| Analog supply power stretch (transistors) |  uW | at most 4 | not measured (stretch) |
+| Whole converter at typical: eight DC inputs within 2 LSB of the endpoint-fit line (transistors) | 0.8571 LSB | at most 2 | met on the schematic |
+| Eight DC inputs across the range within 2 LSB of the endpoint-fit line, every corner (transistors) | 0.8571 LSB | at most 2 | met on the schematic |
+| Offset error before trim, reported (transistors) | -0.5 LSB | no limit | measured on the schematic (stretch) |
+| Gain error before trim, reported (transistors) | 3.1669 % | no limit | measured on the schematic (stretch) |
+| Phase margin, least over the well loop at points inside its span and over the reference and clamp loops (extracted core) | 79.906 deg | at least 55 | met on the schematic |
+| Time from enable until the well stays within 1 mV, clock running, longest over points inside the span (extracted core) | 34.64 us | at most 50 | met on the schematic |
+| Railed well: distance from the supply, or from the clamp level VDDA - 0.40 V, the larger, test pin idle and selected (extracted core) | 10.861 mV | at most 10 | missed on the schematic |
+| Model codes against transistor codes on the eight DC inputs, largest difference (model and transistors) | 1 LSB | at most 1 | met on the schematic |
+| Analog supply power at typical, 100 kS/s (transistors) | 3.3971 uW | at most 8 | met on the schematic |
+| Analog supply power stretch (transistors) | 3.3971 uW | at most 4 | met on the schematic (stretch) |
 | Decision time at 0.88 mV input, within the half clock cycle before the controller registers it (extracted core) | 81.444 ns | at most 312 | met |
 | Decisions of the wrong sign at +-0.88 mV and larger inputs, matched devices (extracted core) | 0  | at most 0 | met |
-| Analog supply power at 100 kS/s at every corner, reported (transistors) |  uW | no limit | not measured (stretch) |
+| Analog supply power at 100 kS/s at every corner, reported (transistors) | 3.3971 uW | no limit | measured on the schematic (stretch) |
 | Tail drain-source voltage over the integration, less its largest saturation voltage at the schematic (0.146 V), well loop on (extracted core) | 357.34 mV | at least 0 | met |
 | Differential change that a decision at +-0.88 mV leaves on the 1.6 pF inputs, from before the clock edge to the end of the reset that follows (extracted core) | 0.0002269 mV | at most 0.1 | met |
 | Tail margin as comp_tail_margin with EN low and the well at VDDA, reported (extracted core) | 356.99 mV | at least 0 | met (stretch) |
 | First-stage current with EN low and the well at VDDA, reported against comp_current_typ (extracted core) | 0.50584 uA | at least 0 | met (stretch) |
 | Decision time at 0.88 mV with EN low and the well at VDDA, reported (extracted core) | 81.397 ns | at most 312 | met (stretch) |
-
-Runs that gave no figures:
-
-- adc_dc: the command of bench adc_dc had not finished after 30 minutes (patience = 3 triples every time-out)
-- well_loop: ngspice had not finished after 20 minutes (patience = 3 triples every time-out)
 
