@@ -30,7 +30,7 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(SCHEMATICS)
 build/xschem/eurysar_top.spice: build/xschem/eurysar.spice
 	@sed -n '1,/^\.ends/p' $< >$@
 
-gds: build/gds/comparator_core.gds build/gds/dac.gds
+gds: build/gds/comparator_core.gds build/gds/dac.gds build/gds/sampler.gds
 
 # Draw the comparator core. Magic's exit code says nothing about the script, so the GDS is checked.
 build/gds/comparator_core.gds: layout/comparator_core.tcl layout/common.tcl
@@ -47,6 +47,14 @@ build/gds/dac.gds: layout/dac.tcl layout/common.tcl
 	@rm -f $@
 	@magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/dac.tcl </dev/null >build/layout/dac.log 2>&1 || true
 	@test -s $@ || { echo "Magic wrote no GDS, see build/layout/dac.log"; exit 1; }
+
+# Draw one sampler
+build/gds/sampler.gds: layout/sampler.tcl layout/common.tcl
+	@echo "draw sampler"
+	@mkdir -p build/gds build/layout
+	@rm -f $@
+	@magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/sampler.tcl </dev/null >build/layout/sampler.log 2>&1 || true
+	@test -s $@ || { echo "Magic wrote no GDS, see build/layout/sampler.log"; exit 1; }
 
 # Datasheet pictures, outside CI. Each plot reads the run folder named here,
 # and the runs that only the plots need are made when their folder is missing.
