@@ -34,15 +34,6 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2450 740 3 1 {name=M19 l=0.13u w=0.15u ng=1 m=1 m
 C {sg13g2_pr/sg13_lv_nmos.sym} 1980 900 0 0 {name=M22 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2280 900 0 0 {name=M23 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1605 900 0 0 {name=M20 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 780 460 0 0 {name=C2 model=cparasitic C=3f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1100 260 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1380 540 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1780 360 0 0 {name=C5 model=cparasitic C=1f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1725 820 0 0 {name=C6 model=cparasitic C=1f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 200 220 0 0 {name=C7 model=cparasitic C=1f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 400 220 0 0 {name=C8 model=cparasitic C=1f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 620 220 0 0 {name=C9 model=cparasitic C=1f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 2570 820 0 0 {name=C10 model=cparasitic C=2f spiceprefix=X}
 T {clock phases} 0 -60 0 0 0.3 0.3 {}
 T {boost capacitor and its charge path} 840 -60 0 0 0.3 0.3 {}
 T {gate boost} 1300 -60 0 0 0.3 0.3 {}
@@ -81,7 +72,6 @@ N 1000 370 1000 480 {}
 N 1000 480 1200 480 {}
 N 1000 530 1000 480 {}
 N 1000 560 1000 590 {}
-N 1100 200 1100 230 {}
 N 1100 200 1320 200 {}
 N 1140 560 1140 640 {}
 N 1140 640 1320 640 {}
@@ -100,7 +90,6 @@ N 1320 230 1320 200 {}
 N 1320 260 1320 230 {}
 N 1320 290 1320 640 {}
 N 1320 640 1400 640 {}
-N 1380 480 1380 510 {}
 N 1380 480 1480 480 {}
 N 1400 640 1740 640 {}
 N 1400 720 1400 640 {}
@@ -123,13 +112,11 @@ N 1680 430 1680 480 {}
 N 1720 400 1740 400 {}
 N 1740 400 1740 640 {}
 N 1740 640 1850 640 {}
-N 1780 300 1780 330 {}
 N 1850 640 2150 640 {}
 N 1850 720 1850 640 {}
 N 1880 760 2000 760 {}
 N 20 160 80 160 {}
 N 20 760 1200 760 {}
-N 200 160 200 190 {}
 N 200 160 280 160 {}
 N 2150 640 2450 640 {}
 N 2150 720 2150 640 {}
@@ -137,7 +124,6 @@ N 2180 760 2300 760 {}
 N 2450 640 2800 640 {}
 N 2450 720 2450 640 {}
 N 2480 760 2570 760 {}
-N 2570 760 2570 790 {}
 N 2570 760 2650 760 {}
 N 280 100 280 160 {}
 N 280 160 280 220 {}
@@ -147,7 +133,6 @@ N 320 160 320 190 {}
 N 320 160 400 160 {}
 N 320 220 320 250 {}
 N 320 70 320 0 {}
-N 400 160 400 190 {}
 N 400 160 480 160 {}
 N 480 100 480 160 {}
 N 480 160 480 220 {}
@@ -158,8 +143,6 @@ N 520 160 620 160 {}
 N 520 250 520 310 {}
 N 520 340 520 370 {}
 N 520 70 520 0 {}
-N 620 160 620 190 {}
-N 780 400 780 430 {}
 N 80 100 80 160 {}
 N 80 160 80 220 {}
 N 840 100 840 400 {}
@@ -183,7 +166,6 @@ N 2000 760 2100 760 {}
 N 2100 760 2120 760 {}
 N 2300 760 2400 760 {}
 N 2400 760 2420 760 {}
-N 1725 760 1725 790 {}
 N 1625 760 1725 760 {}
 N 1725 760 1820 760 {}
 N 2800 640 2800 790 {}
@@ -199,24 +181,17 @@ N 900 0 1480 0 {}
 C {lab_wire.sym} 200 160 0 1 {name=l1 lab=HOLD}
 C {lab_wire.sym} 400 160 0 1 {name=l2 lab=TRACK}
 C {lab_wire.sym} 620 160 0 1 {name=l3 lab=HOLD_LATE}
-C {lab_pin.sym} 200 250 1 1 {name=l4 lab=VSS}
-C {lab_pin.sym} 400 250 1 1 {name=l5 lab=VSS}
-C {lab_pin.sym} 620 250 1 1 {name=l6 lab=VSS}
 C {lab_pin.sym} 480 340 0 0 {name=l7 lab=VDDA}
 C {lab_pin.sym} 120 250 1 1 {name=l8 lab=VSS}
 C {lab_pin.sym} 320 250 1 1 {name=l9 lab=VSS}
 C {lab_pin.sym} 520 370 1 1 {name=l10 lab=VSS}
 C {lab_pin.sym} 520 220 0 1 {name=l11 lab=VSS}
 C {lab_wire.sym} 1100 200 0 1 {name=l12 lab=BOOST_TOP}
-C {lab_pin.sym} 1100 290 1 1 {name=l13 lab=VSS}
-C {lab_pin.sym} 780 490 1 1 {name=l14 lab=VSS}
 C {lab_wire.sym} 780 400 0 0 {name=l15 lab=GATE}
 C {lab_pin.sym} 1440 100 0 0 {name=l16 lab=TRACK}
 C {lab_wire.sym} 1780 300 0 1 {name=l17 lab=PGATE}
-C {lab_pin.sym} 1780 390 1 1 {name=l18 lab=VSS}
 C {lab_pin.sym} 1440 400 0 0 {name=l19 lab=TRACK}
 C {lab_wire.sym} 1380 480 0 1 {name=l20 lab=BOOST_BOTTOM}
-C {lab_pin.sym} 1380 570 1 1 {name=l21 lab=VSS}
 C {lab_pin.sym} 960 560 0 0 {name=l22 lab=HOLD_LATE}
 C {lab_pin.sym} 1000 590 1 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 1680 400 0 0 {name=l24 lab=VSS}
@@ -229,14 +204,12 @@ C {lab_pin.sym} 2450 760 1 1 {name=l30 lab=VSS}
 C {lab_wire.sym} 1625 760 0 1 {name=l31 lab=MID}
 C {lab_wire.sym} 2000 760 0 1 {name=l32 lab=STACK1}
 C {lab_wire.sym} 2300 760 0 1 {name=l33 lab=STACK2}
-C {lab_pin.sym} 2570 850 1 1 {name=l34 lab=VSS}
 C {lab_pin.sym} 1585 900 0 0 {name=l35 lab=HOLD_LATE}
 C {lab_pin.sym} 1625 900 0 1 {name=l36 lab=VSS}
 C {lab_pin.sym} 1960 900 0 0 {name=l37 lab=HOLD_LATE}
 C {lab_pin.sym} 2000 900 0 1 {name=l38 lab=VSS}
 C {lab_pin.sym} 2260 900 0 0 {name=l39 lab=HOLD_LATE}
 C {lab_pin.sym} 2300 900 0 1 {name=l40 lab=VSS}
-C {lab_pin.sym} 1725 850 1 1 {name=l41 lab=VSS}
 C {lab_pin.sym} 2760 820 0 0 {name=l42 lab=VDDA}
 C {lab_wire.sym} 2840 880 0 1 {name=l43 lab=GATE_LOW}
 C {lab_pin.sym} 2760 940 0 0 {name=l44 lab=HOLD}
