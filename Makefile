@@ -63,13 +63,16 @@ WELL_RUN ?= build/plots/well_settle
 COMPARATOR_RUN ?= build/plots/comparator
 SPECTRUM_RUN ?= build/plots/adc_model
 
-plots: doc/plots/layout.png doc/plots/layout_dac.png doc/plots/transfer.png doc/plots/well_start.png doc/plots/comparator_current.png doc/plots/spectrum.png
+plots: doc/plots/layout.png doc/plots/layout_dac.png doc/plots/layout_sampler.png doc/plots/transfer.png doc/plots/well_start.png doc/plots/comparator_current.png doc/plots/spectrum.png
 
 doc/plots/layout.png: build/gds/comparator_core.gds doc/plots/layout.tcl
 	tclsh doc/plots/layout.tcl comparator_core doc/plots/layout.png
 
 doc/plots/layout_dac.png: build/gds/dac.gds doc/plots/layout.tcl
 	tclsh doc/plots/layout.tcl dac doc/plots/layout_dac.png 560x560
+
+doc/plots/layout_sampler.png: build/gds/sampler.gds doc/plots/layout.tcl
+	tclsh doc/plots/layout.tcl sampler doc/plots/layout_sampler.png 560x600
 
 doc/plots/transfer.png: $(TRANSFER_RUN)/spec/adc_dc/tt/run.log doc/plots/transfer.tcl
 	tclsh doc/plots/transfer.tcl $(TRANSFER_RUN)
