@@ -139,7 +139,6 @@ foreach {row wells} $rows {
         lassign $instance cell origin top bottom
         set row_depth($r) [expr {min($row_depth($r), $bottom - $top)}]
     }
-    set row_right($r) [expr {$x - $gap}]
     incr r
 }
 set row_count $r
