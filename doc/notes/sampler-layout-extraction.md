@@ -37,7 +37,7 @@ The schematic runs used the sampler as it was before the layout, with its wire l
 | Top-plate parasitic, tt | adc_model | 3.16% | 3.07% |
 | sndr_db, tt | adc_model | 60.36 dB | 60.30 dB |
 
-On the extraction, the other corners gave droop 0.0016 LSB and junction bias 0.195 V at ss_cold (sampler), hold droop 0.0050 LSB at ss_cold, idle_sampler_ua 0.0013, 0.00019 and 0.0215 uA, and sndr_db 60.30, 60.66 and 59.78 dB at tt, ss_cold and ff_hot. The dac testbench at tt on the extraction gave top_parasitic_pct 2.72% and settle_lsb 5.7e-05. Every sampler row meets.
+On the extraction, the other corners gave droop 0.0016 LSB and junction bias 0.195 V at ss_cold (sampler), hold droop 0.0050 LSB at ss_cold, idle_sampler_ua 0.0013, 0.00019 and 0.0215 uA, and sndr_db 60.30, 60.66 and 59.78 dB at tt, ss_cold and ff_hot. The dac testbench on the extraction gave top_parasitic_pct 2.72, 2.26 and 3.32% at tt, ss_cold and ff_hot, against 2.81, 2.34 and 3.4% in the datasheet's run on the schematic sampler (commit a594bbb), and settle_lsb at most 0.0008 LSB. Every sampler row meets.
 
 The edge step is almost common mode, and it varies less with the input on the extraction (0.016 mV across the three inputs at tt against 0.038 mV). The droop at ff_hot is larger on the extraction. The drawn diffusion of each 0.15 um device is 0.10 um² against the schematic's default of 0.051 um², so VOUT and the stack nodes carry about twice the junction leakage. That is the likely cause, but it was not tested apart.
 
@@ -47,4 +47,4 @@ Magic gives each stack dummy (M22, M23), whose drain and source are one net, a s
 
 ## Commands
 
-`signoff sim signoff/eurysar.toml BENCH --corner CORNER -j 1 --out build/sim/extracted/BENCH/CORNER` for the sampler, hold and idle testbenches, the same with `--samples 0` for adc_model, and `signoff sim signoff/eurysar_sampler.toml sampler_layout --corner CORNER -j 1`. At tt these took 10, 112, 10 and 54 CPU-seconds, at ss_cold 18, 177, 17 and 92, and at ff_hot 17, 164, 14 and 86. sampler_layout takes about 4 CPU-seconds a corner.
+`signoff sim signoff/eurysar.toml BENCH --corner CORNER -j 1 --out build/sim/extracted/BENCH/CORNER` for the sampler, hold and idle testbenches, the same with `--samples 0` for adc_model, and `signoff sim signoff/eurysar_sampler.toml sampler_layout --corner CORNER -j 1`. At tt these took 10, 112, 10 and 54 CPU-seconds, at ss_cold 18, 177, 17 and 92, and at ff_hot 17, 164, 14 and 86. The dac testbench took about 25 CPU-seconds a corner and sampler_layout about 4.
