@@ -32,7 +32,7 @@ Rin in_source in 1k
 
 xsampler in top sample vcm vdda 0 sampler
 
-* top plate of one DAC side, its 64 units of 4 x 4 um (1.73 pF) as two MIMs of half that each
+* top plate of one DAC side as two MIMs of 0.85 pF, near the 1.67 pF that adc_model finds at tt
 xtop1 top 0 cap_cmim w=23.77u l=23.77u m=1
 xtop2 top 0 cap_cmim w=23.77u l=23.77u m=1
 
