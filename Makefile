@@ -30,7 +30,7 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(SCHEMATICS)
 build/xschem/eurysar_top.spice: build/xschem/eurysar.spice
 	@sed -n '1,/^\.ends/p' $< >$@
 
-gds: build/gds/comparator_core.gds build/gds/dac.gds
+gds: build/gds/comparator_core.gds build/gds/dac.gds build/gds/test_mux.gds
 
 # Draw the comparator core. Magic's exit code says nothing about the script, so the GDS is checked.
 build/gds/comparator_core.gds: layout/comparator_core.tcl layout/common.tcl
@@ -48,6 +48,14 @@ build/gds/dac.gds: layout/dac.tcl layout/common.tcl
 	@magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/dac.tcl </dev/null >build/layout/dac.log 2>&1 || true
 	@test -s $@ || { echo "Magic wrote no GDS, see build/layout/dac.log"; exit 1; }
 
+# Draw the test mux
+build/gds/test_mux.gds: layout/test_mux.tcl layout/common.tcl
+	@echo "draw test_mux"
+	@mkdir -p build/gds build/layout
+	@rm -f $@
+	@magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/test_mux.tcl </dev/null >build/layout/test_mux.log 2>&1 || true
+	@test -s $@ || { echo "Magic wrote no GDS, see build/layout/test_mux.log"; exit 1; }
+
 # Datasheet pictures, outside CI. Each plot reads the run folder named here,
 # and the runs that only the plots need are made when their folder is missing.
 TRANSFER_RUN ?= build/signoff/eurysar
@@ -55,13 +63,16 @@ WELL_RUN ?= build/plots/well_settle
 COMPARATOR_RUN ?= build/plots/comparator
 SPECTRUM_RUN ?= build/plots/adc_model
 
-plots: doc/plots/layout.png doc/plots/layout_dac.png doc/plots/transfer.png doc/plots/well_start.png doc/plots/comparator_current.png doc/plots/spectrum.png
+plots: doc/plots/layout.png doc/plots/layout_dac.png doc/plots/layout_test_mux.png doc/plots/transfer.png doc/plots/well_start.png doc/plots/comparator_current.png doc/plots/spectrum.png
 
 doc/plots/layout.png: build/gds/comparator_core.gds doc/plots/layout.tcl
 	tclsh doc/plots/layout.tcl comparator_core doc/plots/layout.png
 
 doc/plots/layout_dac.png: build/gds/dac.gds doc/plots/layout.tcl
 	tclsh doc/plots/layout.tcl dac doc/plots/layout_dac.png 560x560
+
+doc/plots/layout_test_mux.png: build/gds/test_mux.gds doc/plots/layout.tcl
+	tclsh doc/plots/layout.tcl test_mux doc/plots/layout_test_mux.png 600x330
 
 doc/plots/transfer.png: $(TRANSFER_RUN)/spec/adc_dc/tt/run.log doc/plots/transfer.tcl
 	tclsh doc/plots/transfer.tcl $(TRANSFER_RUN)

@@ -62,31 +62,6 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1640 1360 0 0 {name=MKN l=0.13u w=0.6u ng=1 m=1 m
 C {sg13g2_pr/sg13_lv_pmos.sym} 740 880 0 0 {name=MDU l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3380 560 2 1 {name=MWU l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -100 1360 0 0 {name=MRD l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 370 360 0 0 {name=C1 model=cparasitic C=1f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 650 360 0 0 {name=C2 model=cparasitic C=1f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1130 360 0 0 {name=C3 model=cparasitic C=1f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1380 360 0 0 {name=C4 model=cparasitic C=1f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1630 360 0 0 {name=C5 model=cparasitic C=1f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 2170 360 0 0 {name=C6 model=cparasitic C=1f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 2420 360 0 0 {name=C7 model=cparasitic C=1f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 2670 360 0 0 {name=C8 model=cparasitic C=1f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 960 220 0 0 {name=C9 model=cparasitic C=1f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 2000 220 0 0 {name=C10 model=cparasitic C=1f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 380 490 0 0 {name=C11 model=cparasitic C=1f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 3220 520 0 0 {name=C12 model=cparasitic C=1f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 240 980 0 0 {name=C13 model=cparasitic C=1f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 240 1100 0 0 {name=C14 model=cparasitic C=1f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 240 1220 0 0 {name=C15 model=cparasitic C=1f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} -20 1230 2 1 {name=C16 model=cparasitic C=1f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 480 1300 0 0 {name=C17 model=cparasitic C=1f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 820 1310 0 0 {name=C18 model=cparasitic C=1f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1060 1240 0 0 {name=C19 model=cparasitic C=1f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1500 1240 0 0 {name=C20 model=cparasitic C=1f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1720 1240 0 0 {name=C21 model=cparasitic C=1f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1480 1360 0 0 {name=C22 model=cparasitic C=1f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} -200 1220 0 0 {name=C23 model=cparasitic C=1f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} -380 1020 0 0 {name=C24 model=cparasitic C=1f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 3560 320 0 0 {name=C30 model=cparasitic C=5f spiceprefix=X}
 T {select} 0 -80 0 0 0.3 0.3 {}
 T {break before make} 860 -80 0 0 0.3 0.3 {}
 T {each side waits for the other side's driver to turn off} 860 -45 0 0 0.2 0.2 {}
@@ -129,8 +104,6 @@ N 260 510 260 560 {}
 N 120 100 120 70 {}
 N 260 100 260 70 {}
 N 260 480 260 510 {}
-N 370 300 370 330 {}
-N 380 430 380 460 {}
 N 500 100 500 300 {}
 N 500 300 500 380 {}
 N 540 130 540 300 {}
@@ -141,11 +114,9 @@ N 540 100 540 70 {}
 N 540 380 540 410 {}
 N 540 300 650 300 {}
 N 650 300 710 300 {}
-N 650 300 650 330 {}
 N 880 130 880 160 {}
 N 880 160 880 190 {}
 N 880 160 960 160 {}
-N 960 160 960 190 {}
 N 880 250 880 300 {}
 N 880 300 880 350 {}
 N 880 300 1020 300 {}
@@ -158,7 +129,6 @@ N 1020 410 1020 560 {}
 N 880 100 880 70 {}
 N 880 380 880 410 {}
 N 1020 380 1020 410 {}
-N 1130 300 1130 330 {}
 N 1230 100 1230 300 {}
 N 1230 300 1230 380 {}
 N 1270 130 1270 300 {}
@@ -170,7 +140,6 @@ N 1270 380 1270 410 {}
 N 1190 300 1230 300 {}
 N 1270 300 1380 300 {}
 N 1380 300 1440 300 {}
-N 1380 300 1380 330 {}
 N 1480 100 1480 300 {}
 N 1480 300 1480 380 {}
 N 1520 130 1520 300 {}
@@ -182,11 +151,9 @@ N 1520 380 1520 410 {}
 N 1440 300 1480 300 {}
 N 1520 300 1630 300 {}
 N 1630 300 1690 300 {}
-N 1630 300 1630 330 {}
 N 1920 130 1920 160 {}
 N 1920 160 1920 190 {}
 N 1920 160 2000 160 {}
-N 2000 160 2000 190 {}
 N 1920 250 1920 300 {}
 N 1920 300 1920 350 {}
 N 1920 300 2060 300 {}
@@ -199,7 +166,6 @@ N 2060 410 2060 560 {}
 N 1920 100 1920 70 {}
 N 1920 380 1920 410 {}
 N 2060 380 2060 410 {}
-N 2170 300 2170 330 {}
 N 2270 100 2270 300 {}
 N 2270 300 2270 380 {}
 N 2310 130 2310 300 {}
@@ -211,7 +177,6 @@ N 2310 380 2310 410 {}
 N 2230 300 2270 300 {}
 N 2310 300 2420 300 {}
 N 2420 300 2480 300 {}
-N 2420 300 2420 330 {}
 N 2520 100 2520 300 {}
 N 2520 300 2520 380 {}
 N 2560 130 2560 300 {}
@@ -223,7 +188,6 @@ N 2560 380 2560 410 {}
 N 2480 300 2520 300 {}
 N 2560 300 2670 300 {}
 N 2670 300 2730 300 {}
-N 2670 300 2670 330 {}
 N 3000 140 3040 140 {}
 N 3040 140 3120 140 {}
 N 3120 140 3260 140 {}
@@ -239,7 +203,6 @@ N 3260 230 3260 260 {}
 N 3420 150 3420 260 {}
 N 3420 90 3420 0 {}
 N 3420 120 3420 90 {}
-N 3560 260 3560 290 {}
 N 3040 140 3040 460 {}
 N 3040 460 3110 460 {}
 N 3170 460 3220 460 {}
@@ -247,22 +210,18 @@ N 3220 460 3400 460 {}
 N 3400 460 3430 460 {}
 N 3490 460 3520 460 {}
 N 3520 460 3520 260 {}
-N 3220 460 3220 490 {}
 N 3400 460 3400 530 {}
 N 3400 560 3400 590 {}
 N 120 830 120 760 {}
 N 120 890 120 920 {}
 N 120 920 120 950 {}
 N 120 920 240 920 {}
-N 240 920 240 950 {}
 N 120 1010 120 1040 {}
 N 120 1040 120 1070 {}
 N 120 1040 240 1040 {}
-N 240 1040 240 1070 {}
 N 120 1130 120 1160 {}
 N 120 1160 120 1190 {}
 N 120 1160 240 1160 {}
-N 240 1160 240 1190 {}
 N 80 860 80 980 {}
 N 80 980 80 1100 {}
 N 80 1100 80 1160 {}
@@ -290,7 +249,6 @@ N 420 1030 420 1060 {}
 N 420 1060 420 1240 {}
 N 420 1240 420 1330 {}
 N 420 1240 480 1240 {}
-N 480 1240 480 1270 {}
 N 620 1030 620 1180 {}
 N 620 1180 620 1330 {}
 N 620 1180 760 1180 {}
@@ -298,13 +256,11 @@ N 760 910 760 1180 {}
 N 760 1180 760 1250 {}
 N 760 1250 760 1330 {}
 N 760 1250 820 1250 {}
-N 820 1250 820 1280 {}
 N 760 1360 760 1390 {}
 N 760 1390 760 1500 {}
 N -80 1290 -80 1330 {}
 N -80 1360 -80 1390 {}
 N -80 1390 -80 1500 {}
-N -20 1290 -20 1260 {}
 N -80 1290 -20 1290 {}
 N -20 1290 120 1290 {}
 N 760 850 760 760 {}
@@ -312,14 +268,12 @@ N 760 880 760 850 {}
 N -480 930 -480 960 {}
 N -480 960 -480 990 {}
 N -480 960 -380 960 {}
-N -380 960 -380 990 {}
 N -480 1050 -480 1160 {}
 N -480 1160 -480 1330 {}
 N -480 1160 -340 1160 {}
 N -340 1160 -200 1160 {}
 N -200 1160 80 1160 {}
 N -340 1160 -340 1330 {}
-N -200 1160 -200 1190 {}
 N -480 870 -480 760 {}
 N -480 1390 -480 1500 {}
 N -340 1390 -340 1500 {}
@@ -336,14 +290,12 @@ N 980 900 980 870 {}
 N 980 1360 980 1390 {}
 N 760 1180 940 1180 {}
 N 980 1180 1060 1180 {}
-N 1060 1180 1060 1210 {}
 N 1240 870 1240 760 {}
 N 1380 870 1380 760 {}
 N 1380 1390 1380 1500 {}
 N 1380 1270 1380 1300 {}
 N 1380 1300 1380 1330 {}
 N 1380 1300 1480 1300 {}
-N 1480 1300 1480 1330 {}
 N 1240 930 1240 1180 {}
 N 1240 1180 1380 1180 {}
 N 1380 1180 1500 1180 {}
@@ -354,7 +306,6 @@ N 1380 1180 1380 1210 {}
 N 1240 900 1240 870 {}
 N 1380 900 1380 870 {}
 N 1380 1360 1380 1390 {}
-N 1500 1180 1500 1210 {}
 N 1620 900 1620 1180 {}
 N 1620 1180 1620 1360 {}
 N 1660 930 1660 1180 {}
@@ -365,7 +316,6 @@ N 1660 900 1660 870 {}
 N 1660 1360 1660 1390 {}
 N 1660 1180 1720 1180 {}
 N 1720 1180 1800 1180 {}
-N 1720 1180 1720 1210 {}
 N -60 0 120 0 {}
 N 120 0 260 0 {}
 N 260 0 540 0 {}
@@ -407,51 +357,35 @@ C {lab_pin.sym} 220 100 0 0 {name=l1 lab=EN}
 C {lab_pin.sym} 220 380 0 0 {name=l2 lab=TEST_SEL}
 C {lab_pin.sym} 260 380 0 1 {name=l3 lab=VSS}
 C {lab_wire.sym} 370 300 0 1 {name=l4 lab=SELB}
-C {lab_pin.sym} 370 390 1 1 {name=l5 lab=VSS}
-C {lab_pin.sym} 380 520 1 1 {name=l6 lab=VSS}
 C {lab_wire.sym} 710 300 0 1 {name=l7 lab=SEL}
-C {lab_pin.sym} 650 390 1 1 {name=l8 lab=VSS}
 C {lab_pin.sym} 840 100 0 0 {name=l9 lab=SELB}
 C {lab_pin.sym} 840 220 0 0 {name=l10 lab=PARK_DLY}
 C {lab_pin.sym} 840 380 0 0 {name=l11 lab=SELB}
 C {lab_pin.sym} 980 380 0 0 {name=l12 lab=PARK_DLY}
-C {lab_pin.sym} 960 250 1 1 {name=l13 lab=VSS}
 C {lab_pin.sym} 880 220 0 1 {name=l14 lab=VDDA}
-C {lab_pin.sym} 1130 390 1 1 {name=l15 lab=VSS}
 C {lab_wire.sym} 1190 300 0 1 {name=l16 lab=PASS}
-C {lab_pin.sym} 1380 390 1 1 {name=l17 lab=VSS}
 C {lab_wire.sym} 1440 300 0 1 {name=l18 lab=PASSB}
-C {lab_pin.sym} 1630 390 1 1 {name=l19 lab=VSS}
 C {lab_wire.sym} 1690 300 0 1 {name=l20 lab=PASS_DLY}
 C {lab_pin.sym} 1880 100 0 0 {name=l21 lab=SEL}
 C {lab_pin.sym} 1880 220 0 0 {name=l22 lab=PASS_DLY}
 C {lab_pin.sym} 1880 380 0 0 {name=l23 lab=SEL}
 C {lab_pin.sym} 2020 380 0 0 {name=l24 lab=PASS_DLY}
-C {lab_pin.sym} 2000 250 1 1 {name=l25 lab=VSS}
 C {lab_pin.sym} 1920 220 0 1 {name=l26 lab=VDDA}
-C {lab_pin.sym} 2170 390 1 1 {name=l27 lab=VSS}
 C {lab_wire.sym} 2230 300 0 1 {name=l28 lab=PARK}
-C {lab_pin.sym} 2420 390 1 1 {name=l29 lab=VSS}
 C {lab_wire.sym} 2480 300 0 1 {name=l30 lab=PARKB}
-C {lab_pin.sym} 2670 390 1 1 {name=l31 lab=VSS}
 C {lab_wire.sym} 2730 300 0 1 {name=l32 lab=PARK_DLY}
 C {lab_pin.sym} 3080 200 0 0 {name=l33 lab=MAINB}
 C {lab_pin.sym} 3300 200 0 1 {name=l34 lab=MAIN}
 C {lab_pin.sym} 3380 120 0 0 {name=l35 lab=PARKB}
 C {lab_pin.sym} 3120 200 0 1 {name=l36 lab=VDDA}
 C {lab_pin.sym} 3260 200 0 1 {name=l37 lab=VSS}
-C {lab_pin.sym} 3560 350 1 1 {name=l38 lab=VSS}
 C {lab_pin.sym} 3140 420 1 0 {name=l39 lab=PASSB}
 C {lab_pin.sym} 3460 420 1 0 {name=l40 lab=PASSB}
 C {lab_pin.sym} 3140 460 1 1 {name=l41 lab=VDDA}
 C {lab_pin.sym} 3460 460 1 1 {name=l42 lab=VDDA}
 C {lab_wire.sym} 3220 460 0 1 {name=l43 lab=WEAK}
-C {lab_pin.sym} 3220 550 1 1 {name=l44 lab=VSS}
 C {lab_pin.sym} 3400 590 0 0 {name=l45 lab=VDDA}
 C {lab_pin.sym} 3360 560 0 0 {name=l46 lab=PASS}
-C {lab_pin.sym} 240 1010 1 1 {name=l47 lab=VSS}
-C {lab_pin.sym} 240 1130 1 1 {name=l48 lab=VSS}
-C {lab_pin.sym} 240 1250 1 1 {name=l49 lab=VSS}
 C {lab_pin.sym} 120 860 0 1 {name=l50 lab=VSS}
 C {lab_pin.sym} 120 980 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 120 1100 0 1 {name=l52 lab=VSS}
@@ -460,31 +394,22 @@ C {lab_pin.sym} 420 970 1 0 {name=l54 lab=NWELL}
 C {lab_pin.sym} 620 970 1 0 {name=l55 lab=TEST_OUT}
 C {lab_pin.sym} 420 1000 0 0 {name=l56 lab=VDDA}
 C {lab_pin.sym} 620 1000 0 1 {name=l57 lab=VDDA}
-C {lab_pin.sym} 480 1330 1 1 {name=l58 lab=VSS}
-C {lab_pin.sym} 820 1340 1 1 {name=l59 lab=VSS}
 C {lab_pin.sym} 720 1360 0 0 {name=l60 lab=MAIN}
 C {lab_pin.sym} -120 1360 0 0 {name=l61 lab=PASSB}
-C {lab_pin.sym} -20 1200 1 0 {name=l62 lab=VSS}
 C {lab_pin.sym} 720 880 0 0 {name=l63 lab=PASS}
 C {lab_pin.sym} -520 900 0 0 {name=l64 lab=PASSB}
 C {lab_pin.sym} -520 1020 0 0 {name=l65 lab=MAIN}
 C {lab_pin.sym} -520 1360 0 0 {name=l66 lab=PASSB}
 C {lab_pin.sym} -380 1360 0 0 {name=l67 lab=MAIN}
-C {lab_pin.sym} -380 1050 1 1 {name=l68 lab=VSS}
 C {lab_wire.sym} -200 1160 0 1 {name=l69 lab=ARM}
-C {lab_pin.sym} -200 1250 1 1 {name=l70 lab=VSS}
 C {lab_pin.sym} -480 1020 0 1 {name=l71 lab=VDDA}
 C {lab_wire.sym} 1060 1180 0 1 {name=l72 lab=DOB}
-C {lab_pin.sym} 1060 1270 1 1 {name=l73 lab=VSS}
 C {lab_pin.sym} 1200 900 0 0 {name=l74 lab=PASS}
 C {lab_pin.sym} 1340 900 0 0 {name=l75 lab=DOB}
 C {lab_pin.sym} 1340 1240 0 0 {name=l76 lab=PASS}
 C {lab_pin.sym} 1340 1360 0 0 {name=l77 lab=DOB}
-C {lab_pin.sym} 1480 1390 1 1 {name=l78 lab=VSS}
 C {lab_pin.sym} 1380 1240 0 1 {name=l79 lab=VSS}
 C {lab_wire.sym} 1560 1180 0 1 {name=l80 lab=MAINB}
-C {lab_pin.sym} 1500 1270 1 1 {name=l81 lab=VSS}
 C {lab_wire.sym} 1800 1180 0 1 {name=l82 lab=MAIN}
-C {lab_pin.sym} 1720 1270 1 1 {name=l83 lab=VSS}
 C {lab_pin.sym} -620 760 0 0 {name=l84 lab=VDDA}
 C {lab_pin.sym} -620 1500 0 0 {name=l85 lab=VSS}
