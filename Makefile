@@ -72,7 +72,7 @@ doc/plots/layout_dac.png: build/gds/dac.gds doc/plots/layout.tcl
 	tclsh doc/plots/layout.tcl dac doc/plots/layout_dac.png 560x560
 
 doc/plots/layout_test_mux.png: build/gds/test_mux.gds doc/plots/layout.tcl
-	tclsh doc/plots/layout.tcl test_mux doc/plots/layout_test_mux.png 600x330
+	tclsh doc/plots/layout.tcl test_mux doc/plots/layout_test_mux.png 640x410
 
 doc/plots/transfer.png: $(TRANSFER_RUN)/spec/adc_dc/tt/run.log doc/plots/transfer.tcl
 	tclsh doc/plots/transfer.tcl $(TRANSFER_RUN)

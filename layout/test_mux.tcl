@@ -62,7 +62,7 @@ set transistors {
 # top, so that NWELL stays at their right end and the logic keeps to the rows below.
 set rows {
     switch    VDDA  {MDU MIP M14 M3 MWU M4 M5 M13 M1}
-    detector  VSS   {M7 M8 M9 M10 M11 M12 M15 MRD MIN M2}
+    detector  VSS   {MIN M7 M8 M9 M10 M11 M12 M15 MRD M2}
     logic_n   VSS   {M6 MAN1 MAN2 MBN MCN1 MCN2 MDN MEN MFN1 MFN2 MGN MHN MLN1 MLN2 MJN1 MJN2 MKN}
     logic_p   VDDA  {MAP1 MAP2 MBP MCP1 MCP2 MDP MEP MFP1 MFP2 MGP MHP MLP1 MLP2 MJP1 MJP2 MKP}
 }
@@ -172,17 +172,20 @@ for {set r 0} {$r < $row_count} {incr r} {
 }
 
 # NWELL joins its two tracks by a column beyond the right end of every row, so that it
-# crosses no other track. Every other net takes a free column near its median terminal.
+# crosses no other track. Every other net takes a free column near its median terminal,
+# but left of the first NWELL terminal, so that only the nets of the switch itself run
+# beside the well's tracks.
 set columns {}
 set net_column(NWELL) [expr {ceil(($right_end + 1.0) / $column_pitch) * $column_pitch}]
 lappend columns $net_column(NWELL)
+set well_edge [expr {[tcl::mathfunc::min {*}$net_xs(NWELL)] - 1.0}]
 foreach net [lsort [array names net_halves]] {
     if {$net eq "NWELL" || [llength $net_halves($net)] < 2} continue
     set xs [lsort -real $net_xs($net)]
     set target [expr {round([lindex $xs [expr {[llength $xs] / 2}]] / $column_pitch) * $column_pitch}]
     for {set k 0} {1} {incr k} {
         set candidate [expr {$target + (($k % 2) ? 1 : -1) * (($k + 1) / 2) * $column_pitch}]
-        if {[free_column $candidate]} break
+        if {$candidate < $well_edge && [free_column $candidate]} break
     }
     set net_column($net) $candidate
     lappend columns $candidate
