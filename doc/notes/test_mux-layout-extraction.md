@@ -52,12 +52,4 @@ The drawn mux alone (benches/test_mux_layout.sp, NWELL held at VDDA - 0.40 V thr
 
 ## Idle fault
 
-The planted fault tests/faults/test_mux_idle_float.patch removes MDU. Once the mux has its layout, the benches simulate the extraction of the GDS, so a fault in the schematic alone no longer reaches any bench. The patch now removes MDU from the layout script as well, and its build (`make -B netlists build/gds/test_mux.gds`) redraws the GDS, because a patched script need not be newer than a copied GDS.
-
-Applied by hand to a copy of the project, with the idle bench run at each corner (`signoff sim signoff/eurysar.toml idle --corner C -j 1`, about 16 CPU-seconds each), the fault gives the idle currents below. It is caught at ff_hot. The fault's own run inside `signoff run signoff/eurysar.toml --only faults -j 1` gave the same three figures and failed idle_mux. That command was stopped while its clean copy ran adc_dc, so it gave no verdict on the faults group.
-
-| Corner | idle_mux_ua with the fault | Limit |
-|---|---|---|
-| tt | 1.44 nA | 100 nA |
-| ss_cold | 25.7 nA | 100 nA |
-| ff_hot | 3.01 uA | 100 nA |
+The planted fault test_mux_idle_float now removes MDU from the layout as well, and is still caught at ff_hot (test_mux-idle-fault-layout.md).
