@@ -180,7 +180,7 @@ unit:
 
 # Run every configuration and print each run's CPU time, because CI holds it to a budget
 signoff: all
-	@status=0; for config in $(CONFIG) signoff/eurysar_core.toml signoff/eurysar_dac.toml; do \
+	@status=0; for config in $(CONFIG) signoff/eurysar_core.toml signoff/eurysar_dac.toml signoff/eurysar_test_mux.toml; do \
 	  /usr/bin/time -f "signoff run $$config: %U s user, %S s system, %e s elapsed" signoff run $$config || status=1; \
 	done; exit $$status
 
