@@ -38,7 +38,7 @@ The figures of the extraction came from `signoff sim signoff/eurysar.toml test_m
 
 The wiring changes none of the figures by more than its last digit, except the lowest NWELL at ss_cold and ff_hot. At ss_cold the well rests on the clamp, and the extraction leaves it 0.4 mV higher. At ff_hot the lowest NWELL is 392 mV above VCL, which is far from the -10 mV limit.
 
-The drawn mux alone (benches/test_mux_layout.sp, NWELL held at VDDA - 0.40 V through 100 Ohm, the pin selected 5 us after a 0.5 us power-up and judged over 150 to 160 us) gives `error_mv` of 0.097 mV at tt, 0.290 mV at ss_cold and 0.062 mV at ff_hot, against the 5 mV of the specification. The clamp level is the lowest NWELL, where M1 has the least gate drive, so it is the well level that the row uses.
+The drawn mux alone (benches/blocks/test_mux_layout.sp, NWELL held at VDDA - 0.40 V through 100 Ohm, the pin selected 5 us after a 0.5 us power-up and judged over 150 to 160 us) gives `error_mv` of 0.097 mV at tt, 0.290 mV at ss_cold and 0.062 mV at ff_hot, against the 5 mV of the specification. The clamp level is the lowest NWELL, where M1 has the least gate drive, so it is the well level that the row uses.
 
 ## Well rails
 
