@@ -112,13 +112,15 @@ build/plots/comparator/spec/values.csv:
 	$(MAKE) all
 	signoff sim -j 2 $(CONFIG) comparator --corner tt,ss_cold,ff_hot --samples 5 --at loop=0,1 --out build/plots/comparator
 
-# Rewrite the tables of the datasheet and the README from the figures of both sign-off runs
+# Rewrite the tables of the datasheet and the README from the figures of the sign-off runs
 TABLES_RUN ?= build/signoff/eurysar
 TABLES_CORE_RUN ?= build/signoff/eurysar_core
 TABLES_DAC_RUN ?= build/signoff/eurysar_dac
+TABLES_SAMPLER_RUN ?= build/signoff/eurysar_sampler
+TABLES_MUX_RUN ?= build/signoff/eurysar_test_mux
 
 tables:
-	tclsh doc/tables.tcl -run main $(CONFIG) $(TABLES_RUN) -run core signoff/eurysar_core.toml $(TABLES_CORE_RUN) -run dac signoff/eurysar_dac.toml $(TABLES_DAC_RUN) README.md doc/datasheet.md
+	tclsh doc/tables.tcl -run main $(CONFIG) $(TABLES_RUN) -run core signoff/eurysar_core.toml $(TABLES_CORE_RUN) -run dac signoff/eurysar_dac.toml $(TABLES_DAC_RUN) -run sampler signoff/eurysar_sampler.toml $(TABLES_SAMPLER_RUN) -run mux signoff/eurysar_test_mux.toml $(TABLES_MUX_RUN) README.md doc/datasheet.md
 
 # Schematic pictures, outside CI. They need rsvg-convert (librsvg2-bin) and ImageMagick.
 schematic_images:

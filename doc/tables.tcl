@@ -19,6 +19,8 @@ set tables {
         {core core_current "Comparator first-stage current, drawn core alone"}
         {main comp_kick "Comparator input change left by a 0.88 mV decision"}
         {dac dac_top_parasitic "DAC top-plate parasitic, drawn DAC alone"}
+        {sampler sampler_layout_junction "Sampler junction forward bias, drawn sampler alone"}
+        {mux mux_pin_error "Test pin error at the clamp level, drawn mux alone"}
         {main comp_noise "Comparator input noise, estimate from .noise"}
         {main well_pm "Well loop phase margin, least"}
         {main well_settle "Well settling after enable, longest"}
@@ -55,6 +57,9 @@ set tables {
         {main hold_droop "Hold droop over 6.25 us, comparator clocking"}
         {main top_parasitic "Top-plate parasitic against 64 Cu"}
         {dac dac_top_parasitic "Top-plate parasitic, drawn DAC alone with a 12 fF load"}
+        {main sampler_junction "Sampler junction forward bias over a full input swing"}
+        {sampler sampler_layout_junction "Sampler junction forward bias, drawn sampler alone with a 1.7 pF load"}
+        {mux mux_pin_error "Test pin error at the clamp level, drawn mux alone, 10 MOhm and 20 pF load"}
         {main sndr "SNDR at -0.5 dBFS"}
         {main model_dac_dnl "DAC DNL from the bit weights, largest"}
         {main model_agreement "Model against transistor codes"}

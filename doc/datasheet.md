@@ -2,7 +2,7 @@
 
 eurysar is a 10-bit, 100 kS/s fully differential SAR ADC hard macro for IHP SG13G2. It samples each input on the top plate of a split-capacitor DAC through a bootstrapped NMOS T-switch, compares the two top plates with a double-tail dynamic comparator, and resolves one bit per clock cycle under a synchronous controller. The comparator's PMOS devices share one n-well, NWELL, whose voltage is set by a replica loop so that the comparator's tail keeps its headroom over process, supply and temperature without a bias margin or a trim.
 
-In this release the comparator core (the comparator with its well bias) and the DAC are drawn, and every figure that involves them comes from their extracted layouts (capacitance only). The sampler and the test mux are schematics with estimated wire loads. The dynamic figures come from a real-number model of the converter (`model/`), whose parameters are measured by block runs of the same corner and mismatch sample, and the controller is signed off through the stock OpenROAD flow with the sg13g2_stdcell library.
+In this release every analog block is drawn (the comparator core with its well bias, the DAC, the sampler and the test mux), and every transistor figure comes from their extracted layouts (capacitance only). The dynamic figures come from a real-number model of the converter (`model/`), whose parameters are measured by block runs of the same corner and mismatch sample, and the controller is signed off through the stock OpenROAD flow with the sg13g2_stdcell library.
 
 ## Pins
 
@@ -144,13 +144,26 @@ The mean and 3 sigma of the first-stage current and of the first stage's offset 
 
 ## Layout
 
+Each analog block is drawn by its own Magic script in `layout/` and signed off alone by its own configuration in `signoff/`, with zero DRC errors, an LVS match and one row at three corners. The table gives each block's bounding box and the sum over the blocks that the macro holds. The controller is placed and routed by the flow and is not counted.
+
+<!-- table: areas -->
+<!-- end table -->
+
 ![Comparator core layout](plots/layout.png)
 
-The comparator core is 194.7 x 130.3 um (25,377 um²). The input pair is common-centroid with dummies and the replica's pair sits beside it in the same NWELL. The tail and the mirror diode are interleaved.
+In the comparator core the input pair is common-centroid with dummies, and the replica's pair sits beside it in the same NWELL. The tail and the mirror diode are interleaved.
 
 ![DAC layout, one side](plots/layout_dac.png)
 
-One side of the DAC is 107.5 x 99.1 um (10,654 um² of drawn area). The 63 main units are common-centroid in an 8 x 8 array inside a ring of dummy units, and the sub array sits beside it with the bridge above its corner, so that the sub node stays away from the main top plate. The switches and buffers sit in two rows below both arrays. The pictures are made by `make plots`.
+The 63 main units of each DAC side are common-centroid in an 8 x 8 array inside a ring of dummy units, and the sub array sits beside it with the bridge above its corner, so that the sub node stays away from the main top plate. The switches and buffers sit in two rows below both arrays.
+
+![Sampler layout, one side](plots/layout_sampler.png)
+
+The sampler's boost capacitor sits above its two device rows. The boosted PMOS pair has an n-well of its own on BOOST_TOP at the right end of the PMOS row, and the NMOS row ends with the T-switch and its dummies, so that no clock or boost track runs beside the top-plate side (VOUT, STACK1 and STACK2 each couple less than 20 aF to GATE, doc/notes/sampler-layout-extraction.md).
+
+![Test mux layout](plots/layout_test_mux.png)
+
+The test mux's switch and detector rows sit above its select logic. NWELL runs on two short tracks joined outside every row, so it crosses no other track, and no logic net couples more than 0.05 fF into it (doc/notes/test_mux-layout-extraction.md). The pictures are made by `make plots`.
 
 ## Schematics
 
@@ -168,7 +181,6 @@ The well loop regulates near the typical corner, rests at VDDA at fast and hot c
 
 ## Limitations of this release
 
-- The sampler and the test mux are schematics with estimated wire loads.
 - The model agrees with the transistors within 1 LSB, not exactly. It leaves out the top plates' nonlinearity, and its block runs draw their own mismatch, so it is compared with the transistors on matched devices only. `doc/sine.md` compares the two code by code on a sine.
 - The comparator decides the sign of a 0.88 mV input correctly with matched devices. With mismatch its offset (about 8.4 mV 3 sigma from the first stage alone) shifts the converter's offset, which you can trim off.
 - One extracted ss_cold mismatch sample settles in 40.7 us, inside the 50 us limit but past the loop's own 40 us aim.
