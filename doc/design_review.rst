@@ -243,3 +243,23 @@ The first cut converted at all three corners on schematics. Closing the corners 
      - Minor
      - ``doc/tables.tcl`` reads which blocks each testbench held, and which of them were extracted, from the cells.spice of its run folders, and names each run by its command, its commit and its folder relative to the checkout.
      - tests/test_tables.tcl.
+   * - C28
+     - The sampler was a schematic with estimated wire loads. Its first layout passed DRC and LVS but coupled GATE into HOLD_LATE by 3.4 fF and gave GATE 13 fF against the 3 fF estimate, so HOLD_LATE fell to -0.254 V at ss_cold and the junction bias rose to 0.254 V against the 0.3 V row.
+     - Serious
+     - The sampler is drawn by ``layout/sampler.tcl``, with the boosted PMOS in an n-well of its own on BOOST_TOP beside GATE's column, GATE and HOLD_LATE never on neighbouring tracks and the T-switch at the end of the NMOS row, away from every clock and boost track (doc/notes/layout-sampler-gate-coupling.md, doc/notes/sampler-layout-extraction.md).
+     - ``signoff/eurysar_sampler.toml``: DRC, LVS, ``sampler_layout_junction`` at three corners and the planted fault ``sampler_boost_well``. ``sampler_junction``, ``sampler_droop``, ``hold_droop`` and ``sndr`` on the extraction.
+   * - C29
+     - The test mux was a schematic with estimated wire loads. In its first layout the DOB track ran 6 um beside NWELL and coupled 0.43 fF into the comparator's well.
+     - Minor
+     - The mux is drawn by ``layout/test_mux.tcl``. NWELL runs on two short tracks joined outside every row, the track beside it stays clear and every other net keeps its column away from the well's terminals, so no logic net couples more than 0.05 fF into it (doc/notes/test_mux-layout-extraction.md).
+     - ``signoff/eurysar_test_mux.toml``: DRC, LVS and ``mux_pin_error`` at three corners. ``test_pin``, ``test_select_undershoot``, ``idle_mux`` and the well rows with the pin selected on the extraction.
+   * - C30
+     - Once the mux had its layout, the planted fault ``test_mux_idle_float``, which removed a pull-up from the schematic only, no longer reached any testbench, because every testbench simulates the extraction of the unchanged layout.
+     - Minor
+     - The fault's patch removes the pull-up from the schematic and from the layout script, and its build redraws the mux (doc/notes/test_mux-idle-fault-layout.md).
+     - The fault ``test_mux_idle_float`` in ``signoff/eurysar.toml``, caught by ``idle_mux`` at ff_hot (3.01 uA against 0.1 uA).
+   * - C31
+     - The extraction gives the sampler's dummy switches, whose drain and source share a net, a source of 0.97 um² and 9.56 um in place of 0.10 um² and 1.34 um, so the droop rows read about 0.01 LSB optimistic at ff_hot.
+     - Minor
+     - None in the design. With the areas mended by hand the ff_hot droop is 0.157 LSB in the ``sampler`` testbench and 0.177 LSB in ``hold``, both within 0.25 LSB (doc/notes/sampler-layout-extraction.md).
+     - Listed in signoff/pending as a fault of the extraction that signoff runs.
