@@ -84,3 +84,17 @@ The SNDR runs do not search the threshold, because a DC offset leaves SNDR alone
 Folding the kick run's four bound transients into one transient was weighed on the tt kick deck of `signoff sim signoff/eurysar.toml adc_model --corner tt --samples 0` (run folder kept outside the project, ngspice alone, quiet machine). The whole deck took 19.5 CPU-seconds. Loading the netlist and its operating point alone took 1.8, and one bound transient 6.0, so the four transients themselves take about 17 and the three extra loads and operating points at most about 3 CPU-seconds a run (100 CPU-seconds over the 33 runs). The fold was not made, because it would save under 1% of CI.
 
 The 60 CPU-minute budget stays out of reach, and on this machine CI takes longer than 30 minutes on 8 cores. The last CI run before the sampler and the test mux were drawn (landing of commit f82819a) took 2,529 seconds on 8 cores.
+
+## The drawn sampler and test mux
+
+With the sampler and the test mux drawn, every block of the converter is an extraction. Each testbench below was run alone with `signoff sim ... -j 1` on this machine while three sine records ran beside it, and is set against its time in the CI run at a594bbb, in which the machine was fully loaded by CI itself:
+
+| Testbench | Corner | Extracted sampler and mux | CI run at a594bbb | Change |
+|---|---|---|---|---|
+| adc_dc | tt | 847 CPU-seconds | 1,122 s, and 882 CPU-seconds on one loaded machine | none beyond the load |
+| well_loop | ss_cold | 454 CPU-seconds | 864 s | none beyond the load |
+| hold | tt, ss_cold, ff_hot | 112, 177, 164 CPU-seconds | 165 to 170 s | none beyond the load |
+| adc_model | tt, ss_cold, ff_hot | 54, 92, 86 CPU-seconds | about 95 s | none beyond the load |
+| test_mux | each corner | 82 to 92 CPU-seconds | 85 s on average | none |
+
+No testbench changed by more than 20% that can be told from the load. The two new configurations, `signoff/eurysar_sampler.toml` and `signoff/eurysar_test_mux.toml`, took 32 and 25 CPU-seconds in their own `signoff run`.
