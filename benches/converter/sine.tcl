@@ -115,11 +115,33 @@ while {[llength $waiting] || [llength $running]} {
     set running $still
 }
 
+# Name the extracted and the schematic blocks of a run from the headings of its cells
+proc views {text} {
+    set extracted {}
+    set schematic {}
+    foreach {- name how} [regexp -all -inline -line {^\* (\w+)(, extracted by Magic)?$} $text] {
+        if {$name eq "The"} continue
+        if {$how ne ""} {
+            lappend extracted $name
+        } else {
+            lappend schematic $name
+        }
+    }
+    set parts {}
+    if {[llength $extracted]} {
+        lappend parts "extracted [join [lsort $extracted] {, }]"
+    }
+    if {[llength $schematic]} {
+        lappend parts "schematic [join [lsort $schematic] {, }]"
+    }
+    return [expr {[llength $parts] ? [join $parts {; }] : "no blocks named"}]
+}
+
 # Read one half: its record, figures, CPU time and any failure
 proc read_half {corner half} {
     global out
     set folder [file join $out $corner $half]
-    set result [dict create failure "" rows {} cpu "" stamp ""]
+    set result [dict create failure "" rows {} cpu "" stamp "" views "not read"]
     if {[file exists $folder.stamp]} {
         dict set result stamp [read_file $folder.stamp]
     }
@@ -130,6 +152,10 @@ proc read_half {corner half} {
     if {[llength $logs] != 1} {
         dict set result failure "no run log, see $folder.log"
         return $result
+    }
+    set cells [file join [file dirname [lindex $logs 0]] cells.spice]
+    if {[file exists $cells]} {
+        dict set result views [views [read_file $cells]]
     }
     set text [read_file [lindex $logs 0]]
     if {[catch {record::read $text} rows]} {
@@ -184,7 +210,7 @@ foreach corner $order {
             set how "unknown"
             set hash "unknown"
         }
-        lappend runs "| $corner | $name | `$how` | $hash | [dict get $data cpu] |"
+        lappend runs "| $corner | $name | `$how` | $hash | [dict get $data views] | [dict get $data cpu] |"
         unset -nocomplain how hash
         if {[dict get $data failure] ne ""} {
             lappend failures "$corner, [string tolower $name]: [dict get $data failure]"
@@ -226,7 +252,7 @@ foreach corner $order {
 }
 
 set text "# Sine record\n\n"
-append text "This record compares the whole converter on transistors with its real-number model on one coherent sine of 64 conversions, 7 cycles (10.94 kHz at 100 kS/s) and -0.5 dBFS. The transistor deck (`benches/converter/sine.sp`) includes the converter, supplies, clock, reset and enable of `benches/converter/adc_dc.sp` (`benches/converter/converter.sp`) with its options (gmin 1e-15, rshunt 1e12, 200 ns step bound, ramped start with uic), and the codes are read on DVALID. The model (`benches/model/model_record.sv`) is driven by the same clock, reset, enable and sine, with the parameters of the block runs of `adc_model` made in the same run and corner, and with its comparator noise and kT/C set to zero, because devices are silent in transient. The comparator core is the extraction, the other blocks are schematics.\n\n"
+append text "This record compares the whole converter on transistors with its real-number model on one coherent sine of 64 conversions, 7 cycles (10.94 kHz at 100 kS/s) and -0.5 dBFS. The transistor deck (`benches/converter/sine.sp`) includes the converter, supplies, clock, reset and enable of `benches/converter/adc_dc.sp` (`benches/converter/converter.sp`) with its options (gmin 1e-15, rshunt 1e12, 200 ns step bound, ramped start with uic), and the codes are read on DVALID. The model (`benches/model/model_record.sv`) is driven by the same clock, reset, enable and sine, with the parameters of the block runs of `adc_model` made in the same run and corner, and with its comparator noise and kT/C set to zero, because devices are silent in transient. Each record holds the netlists that signoff/eurysar.toml names at its commit, the extraction of each drawn block and the schematic of the rest, and the table of runs lists them.\n\n"
 append text "You can run it with `make sine` (all three corners, two at once) or `tclsh benches/converter/sine.tcl tt`. With `--model-only` only the model half is run again, against the transistor record that is left in `build/sine`, and `--conversions 8 --cycles 3` makes a short record. A run that stops early, misses a DVALID or reads no figure is listed under failures. The table of runs gives each record's CPU time.\n\n"
 append text "## Records\n\nThe residue is the rms error of the codes beyond the best-fit sine (offset, amplitude and phase free). An ideal quantizer gives 63.1 dB SNDR on this record.\n\n"
 append text "| Corner | Record | Conversions | SNDR (dB) | SFDR (dB) | Residue (LSB rms) |\n|---|---|---|---|---|---|\n"
@@ -234,7 +260,7 @@ append text [join $figures "\n"]
 append text "\n\n## Model against transistors\n\nEach difference is the model's code less the transistors' code at the same conversion. The aim is every code within 1 LSB and an rms difference under 0.5 LSB. The input column is the largest difference between the inputs that the two records sampled, both read at the ideal source at the sampling edge.\n\n"
 append text "| Corner | Mean (LSB) | Rms (LSB) | Largest (LSB) | Equal | Input (mV) | Aim met |\n|---|---|---|---|---|---|---|\n"
 append text [join $differences "\n"]
-append text "\n\n## Runs\n\nThis file was written by `$command` at commit [commit]. Each record was made by the command below.\n\n| Corner | Record | Command | Commit | CPU (s) |\n|---|---|---|---|---|\n"
+append text "\n\n## Runs\n\nThis file was written by `$command` at commit [commit]. Each record was made by the command below.\n\n| Corner | Record | Command | Commit | Blocks | CPU (s) |\n|---|---|---|---|---|---|\n"
 append text [join $runs "\n"]
 append text "\n\n## Failures\n\n"
 if {[llength $failures]} {
