@@ -4,116 +4,116 @@ This file is written by `make crossings` (benches/converter/crossings.tcl), whic
 
 ## ss, -40 C, 1.32 V
 
-Run by `signoff sim benches/crossings.toml sampler dac comparator well_rail test_mux idle --corner ss_cold --samples 0 -j 2 --out build/crossings/ss_cold_1.32 --at vdd=1.32` at commit 1f5f3c0, which exited 0.
+Run by `signoff sim benches/converter/crossings.toml sampler dac comparator well_rail test_mux idle --corner ss_cold --samples 0 -j 1 --out build/crossings/ss_cold_1.32 --at vdd=1.32` at commit a07a4bb, which exited 0.
 
 | Row | Figure | Limit | Status |
 |---|---|---|---|
-| Test pin selected, loaded by 10 MOhm and 20 pF: settled error against the internal n-well (transistors) | 0.066538 mV | at most 5 | met on the schematic |
-| Differential hold droop over 6.25 us, inputs at 25 mV and 0.875 V (schematic sampler, extracted DAC) | 0.0017067 LSB | at most 0.25 | met on the schematic |
-| Largest forward bias of any sampler junction over a full input swing (schematic sampler, extracted DAC) | 0.18537 V | at most 0.3 | met on the schematic |
-| Top-plate error at the end of sampling after a full-scale step (schematic sampler, extracted DAC) | 2.3646e-07 LSB | at most 0.25 | met on the schematic |
-| Lowest sub-array node voltage with all sub bits switched, both DAC sides (extracted DAC) | -0.062194 V | at least -0.1 | met on the schematic |
-| Highest sub-array node voltage with all sub bits switched, both DAC sides (extracted DAC) | 0.93765 V | at most 1 | met on the schematic |
-| Top-plate error 312 ns after the MSB switches (extracted DAC) | 3.6409e-06 LSB | at most 0.1 | met on the schematic |
-| Top-plate parasitic against the 64 Cu array, with the comparator input as load, so that a -0.5 dBFS sine fits (schematic sampler, extracted DAC) | 2.6261 % | at most 4 | met on the schematic |
+| Test pin selected, loaded by 10 MOhm and 20 pF: settled error against the internal n-well (transistors) | 0.066538 mV | at most 5 | met |
+| Differential hold droop over 6.25 us, inputs at 25 mV and 0.875 V (extracted sampler and DAC) | 0.0014222 LSB | at most 0.25 | met |
+| Largest forward bias of any sampler junction over a full input swing (extracted sampler and DAC) | 0.24022 V | at most 0.3 | met |
+| Top-plate error at the end of sampling after a full-scale step (extracted sampler and DAC) | 1.5386e-06 LSB | at most 0.25 | met |
+| Lowest sub-array node voltage with all sub bits switched, both DAC sides (extracted sampler and DAC) | -0.062502 V | at least -0.1 | met |
+| Highest sub-array node voltage with all sub bits switched, both DAC sides (extracted sampler and DAC) | 0.93768 V | at most 1 | met |
+| Top-plate error 312 ns after the MSB switches (extracted sampler and DAC) | 2.3893e-05 LSB | at most 0.1 | met |
+| Top-plate parasitic against the 64 Cu array, with the comparator input as load, so that a -0.5 dBFS sine fits (extracted sampler and DAC) | 2.5401 % | at most 4 | met |
 | Decision time at 0.88 mV input, within the half clock cycle before the controller registers it (extracted core) | 119.51 ns | at most 312 | met |
 | Decisions of the wrong sign at +-0.88 mV and larger inputs, matched devices (extracted core) | 0  | at most 0 | met |
-| Lowest NWELL against VDDA - 0.40 V while TEST_SEL toggles both ways (schematic mux, extracted core) | 238.56 mV | at least -10 | met on the schematic |
+| Lowest NWELL against VDDA - 0.40 V while TEST_SEL toggles both ways (extracted mux and core) | 238.52 mV | at least -10 | met |
 | Tail drain-source voltage over the integration, less its largest saturation voltage at the schematic (0.146 V), well loop on (extracted core) | 276.68 mV | at least 0 | met |
 | Differential change that a decision at +-0.88 mV leaves on the 1.6 pF inputs, from before the clock edge to the end of the reset that follows (extracted core) | 0.0002073 mV | at most 0.1 | met |
 | Tail margin as comp_tail_margin with EN low and the well at VDDA, reported (extracted core) | 261.4 mV | at least 0 | met (stretch) |
 | First-stage current with EN low and the well at VDDA, reported against comp_current_typ (extracted core) | 0.49991 uA | at least 0 | met (stretch) |
 | Decision time at 0.88 mV with EN low and the well at VDDA, reported (extracted core) | 120.28 ns | at most 312 | met (stretch) |
-| VDDA current of both samplers after a ramped power-up, clock stopped (schematic) | 0.0014439 uA | at most 0.1 | met on the schematic |
-| VDDA current of both DACs after a ramped power-up, clock stopped (extracted DAC) | 2.0606e-05 uA | at most 0.1 | met on the schematic |
-| VDDA current of the comparator core with its well bias after a ramped power-up, clock stopped (extracted core) | 1.9552 uA | at most 3 | met on the schematic |
-| VDDA current of the deselected test mux after a ramped power-up with EN following (schematic) | 0.00025467 uA | at most 0.1 | met on the schematic |
-| VDDA power of the analog blocks after a ramped power-up, clock stopped, reported (schematic sampler and mux, extracted DAC and core) | 2.5831 uW | no limit | measured on the schematic (stretch) |
+| VDDA current of both samplers after a ramped power-up, clock stopped (extracted) | 0.0016057 uA | at most 0.1 | met |
+| VDDA current of both DACs after a ramped power-up, clock stopped (extracted DAC) | 2.0607e-05 uA | at most 0.1 | met |
+| VDDA current of the comparator core with its well bias after a ramped power-up, clock stopped (extracted core) | 1.9552 uA | at most 3 | met |
+| VDDA current of the deselected test mux after a ramped power-up with EN following (extracted mux) | 0.00025022 uA | at most 0.1 | met |
+| VDDA power of the analog blocks after a ramped power-up, clock stopped, reported (extracted sampler, DAC, core and mux) | 2.5833 uW | no limit | measured (stretch) |
 | well_rail | no figure printed | | see build/crossings/ss_cold_1.32.log |
 
 ## ff, 90 C, 1.08 V
 
-Run by `signoff sim benches/crossings.toml sampler dac comparator well_rail test_mux idle --corner ff_hot --samples 0 -j 2 --out build/crossings/ff_hot_1.08 --at vdd=1.08` at commit 1f5f3c0, which exited 0.
+Run by `signoff sim benches/converter/crossings.toml sampler dac comparator well_rail test_mux idle --corner ff_hot --samples 0 -j 1 --out build/crossings/ff_hot_1.08 --at vdd=1.08` at commit a07a4bb, which exited 0.
 
 | Row | Figure | Limit | Status |
 |---|---|---|---|
-| Test pin selected, loaded by 10 MOhm and 20 pF: settled error against the internal n-well (transistors) | 0.066616 mV | at most 5 | met on the schematic |
-| Differential hold droop over 6.25 us, inputs at 25 mV and 0.875 V (schematic sampler, extracted DAC) | 0.11736 LSB | at most 0.25 | met on the schematic |
-| Largest forward bias of any sampler junction over a full input swing (schematic sampler, extracted DAC) | 0.14024 V | at most 0.3 | met on the schematic |
-| Top-plate error at the end of sampling after a full-scale step (schematic sampler, extracted DAC) | 0.0019751 LSB | at most 0.25 | met on the schematic |
-| Lowest sub-array node voltage with all sub bits switched, both DAC sides (extracted DAC) | -0.033077 V | at least -0.1 | met on the schematic |
-| Highest sub-array node voltage with all sub bits switched, both DAC sides (extracted DAC) | 0.92824 V | at most 1 | met on the schematic |
-| Top-plate error 312 ns after the MSB switches (extracted DAC) | 0.0043354 LSB | at most 0.1 | met on the schematic |
-| Top-plate parasitic against the 64 Cu array, with the comparator input as load, so that a -0.5 dBFS sine fits (schematic sampler, extracted DAC) | 3.0424 % | at most 4 | met on the schematic |
+| Test pin selected, loaded by 10 MOhm and 20 pF: settled error against the internal n-well (transistors) | 0.066608 mV | at most 5 | met |
+| Differential hold droop over 6.25 us, inputs at 25 mV and 0.875 V (extracted sampler and DAC) | 0.1301 LSB | at most 0.25 | met |
+| Largest forward bias of any sampler junction over a full input swing (extracted sampler and DAC) | 0.13754 V | at most 0.3 | met |
+| Top-plate error at the end of sampling after a full-scale step (extracted sampler and DAC) | 0.0022965 LSB | at most 0.25 | met |
+| Lowest sub-array node voltage with all sub bits switched, both DAC sides (extracted sampler and DAC) | -0.033078 V | at least -0.1 | met |
+| Highest sub-array node voltage with all sub bits switched, both DAC sides (extracted sampler and DAC) | 0.92826 V | at most 1 | met |
+| Top-plate error 312 ns after the MSB switches (extracted sampler and DAC) | 0.00081019 LSB | at most 0.1 | met |
+| Top-plate parasitic against the 64 Cu array, with the comparator input as load, so that a -0.5 dBFS sine fits (extracted sampler and DAC) | 2.9637 % | at most 4 | met |
 | Decision time at 0.88 mV input, within the half clock cycle before the controller registers it (extracted core) | 67.316 ns | at most 312 | met |
 | Decisions of the wrong sign at +-0.88 mV and larger inputs, matched devices (extracted core) | 0  | at most 0 | met |
-| Lowest NWELL against VDDA - 0.40 V while TEST_SEL toggles both ways (schematic mux, extracted core) | 122.82 mV | at least -10 | met on the schematic |
+| Lowest NWELL against VDDA - 0.40 V while TEST_SEL toggles both ways (extracted mux and core) | 122.79 mV | at least -10 | met |
 | Tail drain-source voltage over the integration, less its largest saturation voltage at the schematic (0.146 V), well loop on (extracted core) | 221.62 mV | at least 0 | met |
 | Differential change that a decision at +-0.88 mV leaves on the 1.6 pF inputs, from before the clock edge to the end of the reset that follows (extracted core) | 0.0001988 mV | at most 0.1 | met |
 | Tail margin as comp_tail_margin with EN low and the well at VDDA, reported (extracted core) | 211.03 mV | at least 0 | met (stretch) |
 | First-stage current with EN low and the well at VDDA, reported against comp_current_typ (extracted core) | 0.50104 uA | at least 0 | met (stretch) |
 | Decision time at 0.88 mV with EN low and the well at VDDA, reported (extracted core) | 70.486 ns | at most 312 | met (stretch) |
-| VDDA current of both samplers after a ramped power-up, clock stopped (schematic) | 0.015815 uA | at most 0.1 | met on the schematic |
-| VDDA current of both DACs after a ramped power-up, clock stopped (extracted DAC) | 0.026335 uA | at most 0.1 | met on the schematic |
-| VDDA current of the comparator core with its well bias after a ramped power-up, clock stopped (extracted core) | 2.469 uA | at most 3 | met on the schematic |
-| VDDA current of the deselected test mux after a ramped power-up with EN following (schematic) | 0.04487 uA | at most 0.1 | met on the schematic |
-| VDDA power of the analog blocks after a ramped power-up, clock stopped, reported (schematic sampler and mux, extracted DAC and core) | 2.7605 uW | no limit | measured on the schematic (stretch) |
+| VDDA current of both samplers after a ramped power-up, clock stopped (extracted) | 0.015805 uA | at most 0.1 | met |
+| VDDA current of both DACs after a ramped power-up, clock stopped (extracted DAC) | 0.026335 uA | at most 0.1 | met |
+| VDDA current of the comparator core with its well bias after a ramped power-up, clock stopped (extracted core) | 2.469 uA | at most 3 | met |
+| VDDA current of the deselected test mux after a ramped power-up with EN following (extracted mux) | 0.044784 uA | at most 0.1 | met |
+| VDDA power of the analog blocks after a ramped power-up, clock stopped, reported (extracted sampler, DAC, core and mux) | 2.7604 uW | no limit | measured (stretch) |
 
 ## ss, -40 C, 1.08 V, passives best case
 
-Run by `signoff sim benches/crossings.toml sampler dac comparator well_rail test_mux idle --corner ss_cold_passives_best --samples 0 -j 2 --out build/crossings/ss_cold_passives_best` at commit 1f5f3c0, which exited 0.
+Run by `signoff sim benches/converter/crossings.toml sampler dac comparator well_rail test_mux idle --corner ss_cold_passives_best --samples 0 -j 1 --out build/crossings/ss_cold_passives_best` at commit a07a4bb, which exited 0.
 
 | Row | Figure | Limit | Status |
 |---|---|---|---|
-| Test pin selected, loaded by 10 MOhm and 20 pF: settled error against the internal n-well (transistors) | 0.2816 mV | at most 5 | met on the schematic |
-| Differential hold droop over 6.25 us, inputs at 25 mV and 0.875 V (schematic sampler, extracted DAC) | 0.0027307 LSB | at most 0.25 | met on the schematic |
-| Largest forward bias of any sampler junction over a full input swing (schematic sampler, extracted DAC) | 0.19611 V | at most 0.3 | met on the schematic |
-| Top-plate error at the end of sampling after a full-scale step (schematic sampler, extracted DAC) | 3.3399e-06 LSB | at most 0.25 | met on the schematic |
-| Lowest sub-array node voltage with all sub bits switched, both DAC sides (extracted DAC) | -0.047662 V | at least -0.1 | met on the schematic |
-| Highest sub-array node voltage with all sub bits switched, both DAC sides (extracted DAC) | 0.94209 V | at most 1 | met on the schematic |
-| Top-plate error 312 ns after the MSB switches (extracted DAC) | 2.3893e-05 LSB | at most 0.1 | met on the schematic |
-| Top-plate parasitic against the 64 Cu array, with the comparator input as load, so that a -0.5 dBFS sine fits (schematic sampler, extracted DAC) | 2.7955 % | at most 4 | met on the schematic |
+| Test pin selected, loaded by 10 MOhm and 20 pF: settled error against the internal n-well (transistors) | 0.28161 mV | at most 5 | met |
+| Differential hold droop over 6.25 us, inputs at 25 mV and 0.875 V (extracted sampler and DAC) | 0.00256 LSB | at most 0.25 | met |
+| Largest forward bias of any sampler junction over a full input swing (extracted sampler and DAC) | 0.19648 V | at most 0.3 | met |
+| Top-plate error at the end of sampling after a full-scale step (extracted sampler and DAC) | 4.6083e-06 LSB | at most 0.25 | met |
+| Lowest sub-array node voltage with all sub bits switched, both DAC sides (extracted sampler and DAC) | -0.047661 V | at least -0.1 | met |
+| Highest sub-array node voltage with all sub bits switched, both DAC sides (extracted sampler and DAC) | 0.9421 V | at most 1 | met |
+| Top-plate error 312 ns after the MSB switches (extracted sampler and DAC) | 2.3893e-05 LSB | at most 0.1 | met |
+| Top-plate parasitic against the 64 Cu array, with the comparator input as load, so that a -0.5 dBFS sine fits (extracted sampler and DAC) | 2.719 % | at most 4 | met |
 | Decision time at 0.88 mV input, within the half clock cycle before the controller registers it (extracted core) | 109.77 ns | at most 312 | met |
 | Decisions of the wrong sign at +-0.88 mV and larger inputs, matched devices (extracted core) | 0  | at most 0 | met |
-| Lowest NWELL against VDDA - 0.40 V while TEST_SEL toggles both ways (schematic mux, extracted core) | 0.3033 mV | at least -10 | met on the schematic |
+| Lowest NWELL against VDDA - 0.40 V while TEST_SEL toggles both ways (extracted mux and core) | 0.864 mV | at least -10 | met |
 | Tail drain-source voltage over the integration, less its largest saturation voltage at the schematic (0.146 V), well loop on (extracted core) | 112.76 mV | at least 0 | met |
 | Differential change that a decision at +-0.88 mV leaves on the 1.6 pF inputs, from before the clock edge to the end of the reset that follows (extracted core) | 0.0002344 mV | at most 0.1 | met |
 | Tail margin as comp_tail_margin with EN low and the well at VDDA, reported (extracted core) | 59.752 mV | at least 0 | met (stretch) |
 | First-stage current with EN low and the well at VDDA, reported against comp_current_typ (extracted core) | 0.48295 uA | at least 0 | met (stretch) |
 | Decision time at 0.88 mV with EN low and the well at VDDA, reported (extracted core) | 113.86 ns | at most 312 | met (stretch) |
-| VDDA current of both samplers after a ramped power-up, clock stopped (schematic) | 0.00024867 uA | at most 0.1 | met on the schematic |
-| VDDA current of both DACs after a ramped power-up, clock stopped (extracted DAC) | 7.5129e-06 uA | at most 0.1 | met on the schematic |
-| VDDA current of the comparator core with its well bias after a ramped power-up, clock stopped (extracted core) | 1.9327 uA | at most 3 | met on the schematic |
-| VDDA current of the deselected test mux after a ramped power-up with EN following (schematic) | 9.5993e-05 uA | at most 0.1 | met on the schematic |
-| VDDA power of the analog blocks after a ramped power-up, clock stopped, reported (schematic sampler and mux, extracted DAC and core) | 2.0877 uW | no limit | measured on the schematic (stretch) |
+| VDDA current of both samplers after a ramped power-up, clock stopped (extracted) | 0.0001896 uA | at most 0.1 | met |
+| VDDA current of both DACs after a ramped power-up, clock stopped (extracted DAC) | 7.5129e-06 uA | at most 0.1 | met |
+| VDDA current of the comparator core with its well bias after a ramped power-up, clock stopped (extracted core) | 1.9327 uA | at most 3 | met |
+| VDDA current of the deselected test mux after a ramped power-up with EN following (extracted mux) | 9.3972e-05 uA | at most 0.1 | met |
+| VDDA power of the analog blocks after a ramped power-up, clock stopped, reported (extracted sampler, DAC, core and mux) | 2.0876 uW | no limit | measured (stretch) |
 
 ## ff, 90 C, 1.32 V, passives worst case
 
-Run by `signoff sim benches/crossings.toml sampler dac comparator well_rail test_mux idle --corner ff_hot_passives_worst --samples 0 -j 2 --out build/crossings/ff_hot_passives_worst` at commit 1f5f3c0, which exited 0.
+Run by `signoff sim benches/converter/crossings.toml sampler dac comparator well_rail test_mux idle --corner ff_hot_passives_worst --samples 0 -j 1 --out build/crossings/ff_hot_passives_worst` at commit a07a4bb, which exited 0.
 
 | Row | Figure | Limit | Status |
 |---|---|---|---|
-| Test pin selected, loaded by 10 MOhm and 20 pF: settled error against the internal n-well (transistors) | 0.051291 mV | at most 5 | met on the schematic |
-| Differential hold droop over 6.25 us, inputs at 25 mV and 0.875 V (schematic sampler, extracted DAC) | 0.10763 LSB | at most 0.25 | met on the schematic |
-| Largest forward bias of any sampler junction over a full input swing (schematic sampler, extracted DAC) | 0.15458 V | at most 0.3 | met on the schematic |
-| Top-plate error at the end of sampling after a full-scale step (schematic sampler, extracted DAC) | 0.0020977 LSB | at most 0.25 | met on the schematic |
-| Lowest sub-array node voltage with all sub bits switched, both DAC sides (extracted DAC) | -0.043186 V | at least -0.1 | met on the schematic |
-| Highest sub-array node voltage with all sub bits switched, both DAC sides (extracted DAC) | 0.92848 V | at most 1 | met on the schematic |
-| Top-plate error 312 ns after the MSB switches (extracted DAC) | 0.0039839 LSB | at most 0.1 | met on the schematic |
-| Top-plate parasitic against the 64 Cu array, with the comparator input as load, so that a -0.5 dBFS sine fits (schematic sampler, extracted DAC) | 2.8428 % | at most 4 | met on the schematic |
+| Test pin selected, loaded by 10 MOhm and 20 pF: settled error against the internal n-well (transistors) | 0.051277 mV | at most 5 | met |
+| Differential hold droop over 6.25 us, inputs at 25 mV and 0.875 V (extracted sampler and DAC) | 0.12231 LSB | at most 0.25 | met |
+| Largest forward bias of any sampler junction over a full input swing (extracted sampler and DAC) | 0.17025 V | at most 0.3 | met |
+| Top-plate error at the end of sampling after a full-scale step (extracted sampler and DAC) | 0.0023935 LSB | at most 0.25 | met |
+| Lowest sub-array node voltage with all sub bits switched, both DAC sides (extracted sampler and DAC) | -0.043188 V | at least -0.1 | met |
+| Highest sub-array node voltage with all sub bits switched, both DAC sides (extracted sampler and DAC) | 0.92851 V | at most 1 | met |
+| Top-plate error 312 ns after the MSB switches (extracted sampler and DAC) | 0.00073994 LSB | at most 0.1 | met |
+| Top-plate parasitic against the 64 Cu array, with the comparator input as load, so that a -0.5 dBFS sine fits (extracted sampler and DAC) | 2.7549 % | at most 4 | met |
 | Decision time at 0.88 mV input, within the half clock cycle before the controller registers it (extracted core) | 74.632 ns | at most 312 | met |
 | Decisions of the wrong sign at +-0.88 mV and larger inputs, matched devices (extracted core) | 0  | at most 0 | met |
-| Lowest NWELL against VDDA - 0.40 V while TEST_SEL toggles both ways (schematic mux, extracted core) | 396.71 mV | at least -10 | met on the schematic |
+| Lowest NWELL against VDDA - 0.40 V while TEST_SEL toggles both ways (extracted mux and core) | 392.47 mV | at least -10 | met |
 | Tail drain-source voltage over the integration, less its largest saturation voltage at the schematic (0.146 V), well loop on (extracted core) | 408.95 mV | at least 0 | met |
 | Differential change that a decision at +-0.88 mV leaves on the 1.6 pF inputs, from before the clock edge to the end of the reset that follows (extracted core) | 0.0002581 mV | at most 0.1 | met |
 | Tail margin as comp_tail_margin with EN low and the well at VDDA, reported (extracted core) | 408.2 mV | at least 0 | met (stretch) |
 | First-stage current with EN low and the well at VDDA, reported against comp_current_typ (extracted core) | 0.51129 uA | at least 0 | met (stretch) |
 | Decision time at 0.88 mV with EN low and the well at VDDA, reported (extracted core) | 74.629 ns | at most 312 | met (stretch) |
-| VDDA current of both samplers after a ramped power-up, clock stopped (schematic) | 0.021581 uA | at most 0.1 | met on the schematic |
-| VDDA current of both DACs after a ramped power-up, clock stopped (extracted DAC) | 0.030894 uA | at most 0.1 | met on the schematic |
-| VDDA current of the comparator core with its well bias after a ramped power-up, clock stopped (extracted core) | 2.4422 uA | at most 3 | met on the schematic |
-| VDDA current of the deselected test mux after a ramped power-up with EN following (schematic) | 0.046943 uA | at most 0.1 | met on the schematic |
-| VDDA power of the analog blocks after a ramped power-up, clock stopped, reported (schematic sampler and mux, extracted DAC and core) | 3.355 uW | no limit | measured on the schematic (stretch) |
+| VDDA current of both samplers after a ramped power-up, clock stopped (extracted) | 0.021557 uA | at most 0.1 | met |
+| VDDA current of both DACs after a ramped power-up, clock stopped (extracted DAC) | 0.030894 uA | at most 0.1 | met |
+| VDDA current of the comparator core with its well bias after a ramped power-up, clock stopped (extracted core) | 2.4422 uA | at most 3 | met |
+| VDDA current of the deselected test mux after a ramped power-up with EN following (extracted mux) | 0.046776 uA | at most 0.1 | met |
+| VDDA power of the analog blocks after a ramped power-up, clock stopped, reported (extracted sampler, DAC, core and mux) | 3.3547 uW | no limit | measured (stretch) |
 
 ## sf, -40 C, 1.08 V
 
