@@ -1,8 +1,8 @@
 # Sine record
 
-This record compares the whole converter on transistors with its real-number model on one coherent sine of 64 conversions, 7 cycles (10.94 kHz at 100 kS/s) and -0.5 dBFS. The transistor deck (`benches/sine.sp`) includes the converter, supplies, clock, reset and enable of `benches/adc_dc.sp` (`benches/converter.sp`) with its options (gmin 1e-15, rshunt 1e12, 200 ns step bound, ramped start with uic), and the codes are read on DVALID. The model (`benches/model_record.sv`) is driven by the same clock, reset, enable and sine, with the parameters of the block runs of `adc_model` made in the same run and corner, and with its comparator noise and kT/C set to zero, because devices are silent in transient. The comparator core is the extraction, the other blocks are schematics.
+This record compares the whole converter on transistors with its real-number model on one coherent sine of 64 conversions, 7 cycles (10.94 kHz at 100 kS/s) and -0.5 dBFS. The transistor deck (`benches/converter/sine.sp`) includes the converter, supplies, clock, reset and enable of `benches/converter/adc_dc.sp` (`benches/converter/converter.sp`) with its options (gmin 1e-15, rshunt 1e12, 200 ns step bound, ramped start with uic), and the codes are read on DVALID. The model (`benches/model/model_record.sv`) is driven by the same clock, reset, enable and sine, with the parameters of the block runs of `adc_model` made in the same run and corner, and with its comparator noise and kT/C set to zero, because devices are silent in transient. Each record holds the netlists that signoff/eurysar.toml names at its commit, the extraction of each drawn block and the schematic of the rest, and the table of runs lists them.
 
-You can run it with `make sine` (all three corners, two at once) or `tclsh benches/sine.tcl tt`. With `--model-only` only the model half is run again, against the transistor record that is left in `build/sine`, and `--conversions 8 --cycles 3` makes a short record. A run that stops early, misses a DVALID or reads no figure is listed under failures. The table of runs gives each record's CPU time.
+You can run it with `make sine` (all three corners, two at once) or `tclsh benches/converter/sine.tcl tt`. With `--model-only` only the model half is run again, against the transistor record that is left in `build/sine`, and `--conversions 8 --cycles 3` makes a short record. A run that stops early, misses a DVALID or reads no figure is listed under failures. The table of runs gives each record's CPU time.
 
 ## Records
 
@@ -10,35 +10,36 @@ The residue is the rms error of the codes beyond the best-fit sine (offset, ampl
 
 | Corner | Record | Conversions | SNDR (dB) | SFDR (dB) | Residue (LSB rms) |
 |---|---|---|---|---|---|
-| tt | Transistors | 8 | 63.72 | 63.72 | 0.230 |
-| tt | Model | 8 | 63.72 | 63.72 | 0.230 |
-| ss_cold | Transistors | 8 | 61.80 | 65.49 | 0.286 |
-| ss_cold | Model | 8 | 61.80 | 65.49 | 0.286 |
-| ff_hot | Transistors | 8 | 66.34 | 66.34 | 0.170 |
-| ff_hot | Model | 8 | 66.34 | 66.34 | 0.170 |
+| tt | Transistors | 64 | 62.28 | 70.54 | 0.271 |
+| tt | Model | 64 | 62.22 | 70.77 | 0.273 |
+| ss_cold | Transistors | 64 | 61.41 | 69.74 | 0.299 |
+| ss_cold | Model | 64 | 61.72 | 71.21 | 0.289 |
+| ff_hot | Transistors | 64 | 61.68 | 72.64 | 0.291 |
+| ff_hot | Model | 64 | 61.71 | 70.93 | 0.290 |
 
 ## Model against transistors
 
-Each difference is the model's code less the transistors' code at the same conversion. The aim is every code within 1 LSB and an rms difference under 0.5 LSB. The input column is the largest difference between the inputs that the two records sampled, read at the converter's pins for the transistors.
+Each difference is the model's code less the transistors' code at the same conversion. The aim is every code within 1 LSB and an rms difference under 0.5 LSB. The input column is the largest difference between the inputs that the two records sampled, both read at the ideal source at the sampling edge.
 
 | Corner | Mean (LSB) | Rms (LSB) | Largest (LSB) | Equal | Input (mV) | Aim met |
 |---|---|---|---|---|---|---|
-| tt | +0.000 | 0.000 | +0 | 8 of 8 | 0.129 | yes |
-| ss_cold | +0.000 | 0.000 | +0 | 8 of 8 | 0.344 | yes |
+| tt | -0.016 | 0.125 | -1 | 63 of 64 | 0.023 | yes |
+| ss_cold | +0.016 | 0.125 | +1 | 63 of 64 | 0.023 | yes |
+| ff_hot | +0.016 | 0.125 | +1 | 63 of 64 | 0.023 | yes |
 
 ## Runs
 
-This file was written by `tclsh benches/sine.tcl -j 3 --conversions 8 --cycles 3` at commit c5010d5. Each record was made by the command below.
+This file was written by `tclsh benches/converter/sine.tcl --report --out build/sine_64` at commit 47438fe. Each record was made by the command below.
 
-| Corner | Record | Command | Commit | CPU (s) |
-|---|---|---|---|---|
-| tt | Transistors | `tclsh benches/sine.tcl -j 3 --conversions 8 --cycles 3` | 5cc9382 | 915 |
-| tt | Model | `tclsh benches/sine.tcl -j 3 --conversions 8 --cycles 3` | 5cc9382 | 177 |
-| ss_cold | Transistors | `tclsh benches/sine.tcl -j 3 --conversions 8 --cycles 3` | 5cc9382 | 897 |
-| ss_cold | Model | `tclsh benches/sine.tcl -j 3 --conversions 8 --cycles 3` | 5cc9382 | 196 |
-| ff_hot | Transistors | `tclsh benches/sine.tcl -j 3 --conversions 8 --cycles 3` | 5cc9382 | 894 |
-| ff_hot | Model | `tclsh benches/sine.tcl -j 3 --conversions 8 --cycles 3` | 5cc9382 | 176 |
+| Corner | Record | Command | Commit | Blocks | CPU (s) |
+|---|---|---|---|---|---|
+| tt | Transistors | `tclsh benches/sine.tcl -j 3 --out build/sine_64` | 426b057 | extracted comparator_core, dac; schematic sampler, test_mux | 3558 |
+| tt | Model | `tclsh benches/sine.tcl -j 3 --out build/sine_64` | 426b057 | extracted comparator_core, dac; schematic sampler | 163 |
+| ss_cold | Transistors | `tclsh benches/sine.tcl -j 3 --out build/sine_64` | 426b057 | extracted comparator_core, dac; schematic sampler, test_mux | 3558 |
+| ss_cold | Model | `tclsh benches/sine.tcl -j 3 --out build/sine_64` | 426b057 | extracted comparator_core, dac; schematic sampler | 188 |
+| ff_hot | Transistors | `tclsh benches/sine.tcl -j 3 --out build/sine_64` | 426b057 | extracted comparator_core, dac; schematic sampler, test_mux | 3576 |
+| ff_hot | Model | `tclsh benches/sine.tcl -j 3 --out build/sine_64` | 426b057 | extracted comparator_core, dac; schematic sampler | 167 |
 
 ## Failures
 
-- ff_hot: the two records did not sample the same input (1.138 mV apart)
+None.
