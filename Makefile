@@ -180,7 +180,7 @@ crossings: all
 	tclsh benches/converter/crossings.tcl
 
 # Coherent sine on transistors and through the model at every corner, outside CI.
-# Each corner's transistor record took 59 CPU-minutes at tt; two corners run at once.
+# Each corner's transistor record takes about 60 CPU-minutes; two corners run at once.
 # SINE_CORNERS can name fewer, for example make sine SINE_CORNERS=tt
 SINE_CORNERS ?= tt ss_cold ff_hot
 

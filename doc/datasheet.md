@@ -109,7 +109,7 @@ The well bias takes almost all of it. The plan puts the replica, OTA, reference 
 
 ## SNDR
 
-The SNDR row comes from the real-number model at every corner and over ten mismatch samples at each. Every `adc_model` run first simulates the blocks at its corner and sample: the comparator core held in integration gives the input noise, both samplers and DACs, with the drawn core on the top plates, give each bit's weight (built up from one-LSB steps and scaled to one large step of bits 7 to 0), the top-plate parasitic, the sampler's transfer, its lag behind a moving input and its droop, and the core clocked on inputs held by the top-plate capacitance gives the kick that each decision leaves on the plates, by the previous decision and this one (doc/notes/model-kick-threshold.md). A flip of the latch leaves about 0.3 mV against its own side, and a repeated decision almost nothing. The SNDR runs take the comparator's offset from the first stage's balance, because a DC offset leaves SNDR alone. The DC runs of `adc_dc` and the sine of `make sine` also search the clocked threshold after a high and after a low decision, and use it as the offset. The kit's cap_cmim mismatch enters once, through ngspice's draw, and the model draws none of its own. The model then converts a coherent -0.5 dBFS sine at 409 cycles in 4096 samples (9.99 kHz at 100 kS/s), and each run's log prints the SNDR with its terms (quantization, noise, mismatch and distortion) in LSB².
+The SNDR row comes from the real-number model at every corner and over ten mismatch samples at each. Every `adc_model` run first simulates the blocks at its corner and sample: the comparator core held in integration gives the input noise, both samplers and DACs, with the drawn core on the top plates, give each bit's weight (built up from one-LSB steps and scaled to one large step of bits 7 to 0), the top-plate parasitic, the sampler's transfer, its lag behind a moving input and its droop, and the core clocked on inputs held by the top-plate capacitance gives the kick that each decision leaves on the plates, by the previous decision and this one (doc/notes/model-kick-threshold.md). Since the core's input tracks run next to the pair's gates, a decision leaves well under 1 uV on the plates (`comp_kick`, doc/notes/comparator-kickback.md). The SNDR runs take the comparator's offset from the first stage's balance, because a DC offset leaves SNDR alone. The DC runs of `adc_dc` and the sine of `make sine` also search the clocked threshold after a high and after a low decision, and use it as the offset. The kit's cap_cmim mismatch enters once, through ngspice's draw, and the model draws none of its own. The model then converts a coherent -0.5 dBFS sine at 409 cycles in 4096 samples (9.99 kHz at 100 kS/s), and each run's log prints the SNDR with its terms (quantization, noise, mismatch and distortion) in LSB².
 
 The comparator noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the core is held at the operating point that it passes halfway through the integration window and its `.noise` is integrated over that window. The window is timed on a 20 mV decision, which is shorter than at small inputs, so the estimate errs high. Latch noise is not included. The model draws the noise as a Gaussian for every decision.
 
@@ -185,6 +185,6 @@ The well loop regulates near the typical corner, rests at VDDA at fast and hot c
 - The comparator decides the sign of a 0.88 mV input correctly with matched devices. With mismatch its offset (about 8.4 mV 3 sigma from the first stage alone) shifts the converter's offset, which you can trim off.
 - One extracted ss_cold mismatch sample settles in 40.7 us, inside the 50 us limit but past the loop's own 40 us aim.
 - With the test pin selected at 1.32 V and a skew corner, a railed well can sit up to 17 mV below VDDA (doc/notes/well_loop-skew-rail.md).
-- `doc/sine.md` holds short records of 8 conversions on this design. The model's codes equal the transistors' at tt and ss_cold, and the ff_hot comparison was refused by its input check. The 64-conversion records have not been made on this design.
+- `doc/sine.md` compares the model with the transistors on a 64-conversion sine at each corner. The codes differ by at most 1 LSB at one conversion of 64 (0.125 LSB rms). Those records were made before the sampler and the test mux were drawn.
 - The controller's power is larger than the analog power.
 - The list of open items, with reasons, is `signoff/pending`.
