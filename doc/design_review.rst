@@ -222,7 +222,7 @@ The first cut converted at all three corners on schematics. Closing the corners 
      - The model held the input at the instant SAMPLE fell, took the comparator's offset from the first stage's balance and left out the charge of each decision, so on a 64-conversion sine at tt it differed from the transistors by up to 2 LSB (0.74 LSB rms), though it agreed within 1 LSB on DC inputs.
      - Serious
      - The array run measures the sampler's lag on two ramps, and a new block run of the extracted core (``benches/model/model_kick.sp``) finds the clocked threshold after a high and a low decision and the charge that a decision leaves on the held plates. The model takes all three (doc/notes/model-kick-threshold.md, doc/notes/model-sampler-lag.md).
-     - ``model_agreement`` in ``adc_dc`` at every corner. ``make sine`` compares the transistors and the model code by code on a sine at the three corners and writes doc/sine.md.
+     - ``model_agreement`` in ``adc_dc`` at every corner. ``make sine`` compares the transistors and the model code by code on a sine at the three corners and writes doc/sine.md. On 64 conversions the model's codes are within 1 LSB of the transistors' at every conversion and corner, 0.125 LSB rms.
    * - C24
      - The crossings held both device types at one process corner, so a PMOS pull-up against NMOS inputs, a PMOS pair with an NMOS latch and the inverter-style DAC switches were never run with one type slow and the other fast.
      - Minor
