@@ -7,6 +7,16 @@ proc paint_box {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# Start from an empty cell folder under build/layout, since Magic would load a stale cell
+# of the same name
+proc start_cells {root folder} {
+    global scratch
+    set scratch [file join $root build layout $folder]
+    file delete -force $scratch
+    file mkdir $scratch [file join $root build gds]
+    addpath $scratch
+}
+
 # Read the rectangles of some layers from a saved cell, in um
 proc cell_rects {cell layers} {
     global scratch
@@ -109,6 +119,27 @@ proc place {r cell x} {
     return [list $origin $y2 [expr {$x2 - $x1}]]
 }
 
+# Place a transistor or a tap of the row's body, and keep its terminals as net, x,
+# height below the row top and direction
+proc place_member {r member body x} {
+    global device row_terms
+    if {$member eq "TAP"} {
+        set cell [expr {$body eq "VSS" ? "ptap" : "ntap"}]
+        lassign [place $r $cell $x] origin top width
+        lappend row_terms($r) [list $body $origin [expr {0.35 - $top}] up]
+        return $width
+    }
+    lassign $device($member) type w l nf d g s b
+    if {$b ne $body} {error "$member has its body on $b but sits in the $body row"}
+    set cell [mos_cell $type $w $l $nf]
+    lassign [place $r $cell $x] origin top width
+    foreach term [mos_terminals $cell $d $g $s] {
+        lassign $term net tx ty dir
+        lappend row_terms($r) [list $net [expr {$origin + $tx}] [expr {$ty - $top}] $dir]
+    }
+    return $width
+}
+
 proc free_column {x} {
     global columns column_pitch
     foreach other $columns {
@@ -143,4 +174,78 @@ proc label_nets {nets ports} {
         label $net c metal3
         if {$net in $ports} {port make}
     }
+}
+
+# Stack the channels and rows downwards from y, and give each net its tracks as x1, x2,
+# height and half channel (2r above row r, 2r+1 below it)
+proc stack_rows {y} {
+    global row_count row_depth row_top row_bottom half_top half_depth half_tracks net_tracks
+    global track_pitch channel_edge
+    for {set r 0} {$r < $row_count} {incr r} {
+        if {$r > 0} {
+            set y [expr {$row_bottom([expr {$r - 1}]) - $channel_edge}]
+            set upper [expr {2 * $r - 1}]
+            set half_top($upper) $y
+            set y [expr {$y - max($half_depth($upper) - 1, 0) * $track_pitch - 1.0}]
+        }
+        set half_top([expr {2 * $r}]) $y
+        set below [expr {$y - max($half_depth([expr {2 * $r}]) - 1, 0) * $track_pitch}]
+        set row_top($r) [expr {$below - $channel_edge}]
+        set row_bottom($r) [expr {$row_top($r) + $row_depth($r)}]
+    }
+    set last [expr {2 * $row_count - 1}]
+    set half_top($last) [expr {$row_bottom([expr {$row_count - 1}]) - $channel_edge}]
+    for {set half 0} {$half <= $last} {incr half} {
+        foreach track $half_tracks($half) {
+            lassign $track net x1 x2 index
+            lappend net_tracks($net) [list $x1 $x2 [expr {$half_top($half) - $index * $track_pitch}] $half]
+        }
+    }
+}
+
+# Draw one row's devices and taps, and the stubs from each terminal to its net's track
+proc draw_row {r} {
+    global row_top row_bottom row_instances row_terms net_tracks
+    set top $row_top($r)
+    set bottom $row_bottom($r)
+    foreach instance $row_instances($r) {
+        lassign $instance cell origin cell_top cell_bottom
+        box [um $origin] [um [expr {$top - $cell_top}]] [um $origin] [um [expr {$top - $cell_top}]]
+        getcell $cell child 0 0 parent [um $origin] [um [expr {$top - $cell_top}]]
+    }
+    foreach term $row_terms($r) {
+        lassign $term net x dy dir
+        set half [expr {2 * $r + ($dir eq "down")}]
+        set ty ""
+        foreach track $net_tracks($net) {
+            if {[lindex $track 3] == $half} {set ty [lindex $track 2]}
+        }
+        stub $x [expr {$top + $dy}] $top $bottom $ty $dir
+    }
+}
+
+# Paint a net's tracks, with a via to its column where it has one, and return the
+# lowest and highest track
+proc draw_tracks {net} {
+    global net_tracks net_column
+    set low 1e9
+    set high -1e9
+    foreach track $net_tracks($net) {
+        lassign $track x1 x2 ty
+        paint_box metal3 $x1 [expr {$ty - 0.1}] $x2 [expr {$ty + 0.1}]
+        set low [expr {min($low, $ty)}]
+        set high [expr {max($high, $ty)}]
+        if {[info exists net_column($net)]} {
+            set cx $net_column($net)
+            paint_box via3 [expr {$cx - 0.1}] [expr {$ty - 0.1}] [expr {$cx + 0.1}] [expr {$ty + 0.1}]
+        }
+    }
+    return [list $low $high]
+}
+
+# Join a net's tracks by its column
+proc draw_column {net low high} {
+    global net_column
+    set cx $net_column($net)
+    paint_box metal4 [expr {$cx - 0.1}] [expr {$low - 0.15}] [expr {$cx + 0.1}] [expr {$high + 0.15}]
 }

@@ -143,13 +143,8 @@ set cap_gap      3.0
 set shelf_width  136.0
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-set scratch [file join $root build layout cells]
-
-# Start from an empty cell folder, since Magic would load a stale cell of the same name
-file delete -force $scratch
-file mkdir $scratch [file join $root build gds]
-addpath $scratch
 source [file join $root layout common.tcl]
+start_cells $root cells
 
 puts "comparator_core: drawing device cells"
 units microns

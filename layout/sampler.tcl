@@ -63,45 +63,19 @@ set column_pitch 0.6
 set channel_edge 1.3
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-set scratch [file join $root build layout sampler_cells]
-
-# Start from an empty cell folder, since Magic would load a stale cell of the same name
-file delete -force $scratch
-file mkdir $scratch [file join $root build gds]
-addpath $scratch
 source [file join $root layout common.tcl]
+start_cells $root sampler_cells
 
 puts "sampler: drawing device cells"
 units microns
 
 foreach {name type w l d g s b} $transistors {
-    set device($name) [list $type $w $l $d $g $s $b]
+    set device($name) [list $type $w $l 1 $d $g $s $b]
 }
 set boost_cell [string map {. p} "cmim_w${boost_size}_l${boost_size}"]
 make_cell $boost_cell cap_cmim [list w $boost_size l $boost_size doports 0]
 make_tap ntap ntap
 make_tap ptap ptap
-
-# Place a transistor or a tap of the well's body, and keep its terminals as net, x,
-# height below the row top and direction
-proc place_member {r member body x} {
-    global device row_terms
-    if {$member eq "TAP"} {
-        set cell [expr {$body eq "VSS" ? "ptap" : "ntap"}]
-        lassign [place $r $cell $x] origin top width
-        lappend row_terms($r) [list $body $origin [expr {0.35 - $top}] up]
-        return $width
-    }
-    lassign $device($member) type w l d g s b
-    if {$b ne $body} {error "$member has its body on $b but sits in the $body well"}
-    set cell [mos_cell $type $w $l 1]
-    lassign [place $r $cell $x] origin top width
-    foreach term [mos_terminals $cell $d $g $s] {
-        lassign $term net tx ty dir
-        lappend row_terms($r) [list $net [expr {$origin + $tx}] [expr {$ty - $top}] $dir]
-    }
-    return $width
-}
 
 puts "sampler: placing rows"
 set r 0
@@ -222,30 +196,8 @@ for {set half 0} {$half < $half_count} {incr half} {
     set half_depth($half) [llength $used]
 }
 
-# Stack channels and rows downwards from below the capacitor
-set y -7.0
-for {set r 0} {$r < $row_count} {incr r} {
-    if {$r > 0} {
-        set y [expr {$row_bottom([expr {$r - 1}]) - $channel_edge}]
-        set upper [expr {2 * $r - 1}]
-        set half_top($upper) $y
-        set y [expr {$y - max($half_depth($upper) - 1, 0) * $track_pitch - 1.0}]
-    }
-    set half_top([expr {2 * $r}]) $y
-    set below [expr {$y - max($half_depth([expr {2 * $r}]) - 1, 0) * $track_pitch}]
-    set row_top($r) [expr {$below - $channel_edge}]
-    set row_bottom($r) [expr {$row_top($r) + $row_depth($r)}]
-}
-set last [expr {2 * $row_count - 1}]
-set half_top($last) [expr {$row_bottom([expr {$row_count - 1}]) - $channel_edge}]
-
-for {set half 0} {$half < $half_count} {incr half} {
-    foreach track $half_tracks($half) {
-        lassign $track net x1 x2 index
-        set ty [expr {$half_top($half) - $index * $track_pitch}]
-        lappend net_tracks($net) [list $x1 $x2 $ty $half]
-    }
-}
+# Stack channels and rows downwards
+stack_rows -7.0
 
 puts "sampler: drawing"
 load sampler -force
@@ -253,48 +205,18 @@ box 0 0 0 0
 
 # Devices, taps and wells
 for {set r 0} {$r < $row_count} {incr r} {
-    set top $row_top($r)
-    set bottom $row_bottom($r)
-    foreach instance $row_instances($r) {
-        lassign $instance cell origin cell_top cell_bottom
-        box [um $origin] [um [expr {$top - $cell_top}]] [um $origin] [um [expr {$top - $cell_top}]]
-        getcell $cell child 0 0 parent [um $origin] [um [expr {$top - $cell_top}]]
-    }
+    draw_row $r
     foreach well $row_wells($r) {
         lassign $well x1 x2
-        paint_box nwell $x1 [expr {$bottom - 0.6}] $x2 [expr {$top + 0.6}]
-    }
-
-    # Stubs from each terminal to its net's track
-    foreach term $row_terms($r) {
-        lassign $term net x dy dir
-        set half [expr {2 * $r + ($dir eq "down")}]
-        set ty ""
-        foreach track $net_tracks($net) {
-            if {[lindex $track 3] == $half} {set ty [lindex $track 2]}
-        }
-        stub $x [expr {$top + $dy}] $top $bottom $ty $dir
+        paint_box nwell $x1 [expr {$row_bottom($r) - 0.6}] $x2 [expr {$row_top($r) + 0.6}]
     }
 }
 
-# Tracks and their columns
+# Tracks and their columns. The capacitor's two nets get theirs with the capacitor.
 foreach net [array names net_tracks] {
-    set low 1e9
-    set high -1e9
-    foreach track $net_tracks($net) {
-        lassign $track x1 x2 ty half
-        paint_box metal3 $x1 [expr {$ty - 0.1}] $x2 [expr {$ty + 0.1}]
-        set low [expr {min($low, $ty)}]
-        set high [expr {max($high, $ty)}]
-        if {[info exists net_column($net)]} {
-            set cx $net_column($net)
-            paint_box via3 [expr {$cx - 0.1}] [expr {$ty - 0.1}] [expr {$cx + 0.1}] [expr {$ty + 0.1}]
-        }
-    }
-    set net_span($net) [list $low $high]
+    set net_span($net) [draw_tracks $net]
     if {[info exists net_column($net)] && $net ni {BOOST_TOP BOOST_BOTTOM}} {
-        set cx $net_column($net)
-        paint_box metal4 [expr {$cx - 0.1}] [expr {$low - 0.15}] [expr {$cx + 0.1}] [expr {$high + 0.15}]
+        draw_column $net {*}$net_span($net)
     }
 }
 
