@@ -227,7 +227,7 @@ The first cut converted at all three corners on schematics. Closing the corners 
      - The crossings held both device types at one process corner, so a PMOS pull-up against NMOS inputs, a PMOS pair with an NMOS latch and the inverter-style DAC switches were never run with one type slow and the other fast.
      - Minor
      - ``make crossings`` runs ``comparator``, ``well_loop``, ``well_rail`` and ``adc_dc`` at sf and fs, each at -40 C and 90 C and at 1.08 V and 1.32 V, with passives typical.
-     - doc/crossings.md. Four rail cases with the pin selected miss the 10 mV of ``well_rail`` at 1.32 V: at fs, 90 C with IREF at its nominal (10.21 mV) and quartered (10.86 mV), at fs, -40 C with IREF quartered (16.9 mV) and at sf, 90 C with IREF tripled (10.15 mV). At fs, -40 C, 1.08 V ``adc_dc`` stops with a timestep too small at 120.7 us on the extracted DAC. Both are listed in signoff/pending.
+     - doc/crossings.md, with every block drawn. Rail cases with the pin selected miss the 10 mV of ``well_rail`` at three skew crossings at 1.32 V (10.1 to 16.9 mV), and ``adc_dc`` stops with a timestep too small at sf, -40 C, 1.08 V and at fs, -40 C, 1.32 V. Both are listed in signoff/pending.
    * - C25
      - At ss, -40 C, 1.32 V the DAC's sub-array node dipped to -0.106 V for about 0.3 ns when ten bits switched at once, because the weak sub-bit PMOS switches let the sub plates follow the falling top plate.
      - Minor

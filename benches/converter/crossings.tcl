@@ -166,7 +166,8 @@ foreach crossing $crossings {
         if {[regexp {^(\w+) [^:]*: (the command of bench .*|ngspice .*)$} $line -> bench why] && [string match "*had not finished*" $why]} {
             lappend stops "$bench: [lindex [split $why ";"] 0]"
         } elseif {[regexp {^(\w+) [^:]*: the command of bench \w+ exited with \d+: (.*)$} $line -> bench why]} {
-            lappend stops "$bench: [string map [list "[pwd]/" ""] [lindex [split $why ";"] 0]]"
+            regsub -all {(?:/[^/\s]+)+/(build/crossings/)} [lindex [split $why ";"] 0] {\1} why
+            lappend stops "$bench: $why"
         }
     }
     puts "crossings: $title, [llength $rows] rows"

@@ -117,48 +117,52 @@ Run by `signoff sim benches/converter/crossings.toml sampler dac comparator well
 
 ## sf, -40 C, 1.08 V
 
-Run by `signoff sim benches/crossings.toml comparator well_loop well_rail adc_dc --corner sf_cold --samples 0 -j 2 --out build/crossings/sf_cold_1.08 --at vdd=1.08` at commit 1f5f3c0, which exited 0.
+Run by `signoff sim benches/converter/crossings.toml comparator well_loop well_rail adc_dc --corner sf_cold --samples 0 -j 1 --out build/crossings/sf_cold_1.08 --at vdd=1.08` at commit 152bfea, which exited non-zero.
 
 | Row | Figure | Limit | Status |
 |---|---|---|---|
-| Whole converter at typical: eight DC inputs within 2 LSB of the endpoint-fit line (transistors) | 0 LSB | at most 2 | met on the schematic |
-| Eight DC inputs across the range within 2 LSB of the endpoint-fit line, every corner (transistors) | 0 LSB | at most 2 | met on the schematic |
-| Offset error before trim, reported (transistors) | 0 LSB | no limit | measured on the schematic (stretch) |
-| Gain error before trim, reported (transistors) | 3.2715 % | no limit | measured on the schematic (stretch) |
-| Phase margin, least over the well loop at points inside its span and over the reference and clamp loops (extracted core) | 66.234 deg | at least 55 | met on the schematic |
-| Time from enable until the well stays within 1 mV, clock running, longest over points inside the span (extracted core) | 31.26 us | at most 50 | met on the schematic |
-| Railed well: distance from the supply, or from the clamp level VDDA - 0.40 V, the larger, test pin idle and selected (extracted core) | 2.5364 mV | at most 10 | met on the schematic |
-| Model codes against transistor codes on the eight DC inputs, largest difference (model and transistors) | 1 LSB | at most 1 | met on the schematic |
-| Analog supply power at typical, 100 kS/s (transistors) | 2.456 uW | at most 8 | met on the schematic |
-| Analog supply power stretch (transistors) | 2.456 uW | at most 4 | met on the schematic (stretch) |
+| Whole converter at typical: eight DC inputs within 2 LSB of the endpoint-fit line (transistors) |  LSB | at most 2 | not measured |
+| Eight DC inputs across the range within 2 LSB of the endpoint-fit line, every corner (transistors) |  LSB | at most 2 | not measured |
+| Offset error before trim, reported (transistors) |  LSB | no limit | not measured (stretch) |
+| Gain error before trim, reported (transistors) |  % | no limit | not measured (stretch) |
+| Phase margin, least over the well loop at points inside its span and over the reference and clamp loops (extracted core) | 66.226 deg | at least 55 | met |
+| Time from enable until the well stays within 1 mV, clock running, longest over points inside the span (extracted core) | 31.26 us | at most 50 | met |
+| Railed well: distance from the supply, or from the clamp level VDDA - 0.40 V, the larger, test pin idle and selected (extracted core) | 2.5028 mV | at most 10 | met |
+| Model codes against transistor codes on the eight DC inputs, largest difference (model and transistors) |  LSB | at most 1 | not measured |
+| Analog supply power at typical, 100 kS/s (transistors) |  uW | at most 8 | not measured |
+| Analog supply power stretch (transistors) |  uW | at most 4 | not measured (stretch) |
 | Decision time at 0.88 mV input, within the half clock cycle before the controller registers it (extracted core) | 106.28 ns | at most 312 | met |
 | Decisions of the wrong sign at +-0.88 mV and larger inputs, matched devices (extracted core) | 0  | at most 0 | met |
-| Analog supply power at 100 kS/s at every corner, reported (transistors) | 2.456 uW | no limit | measured on the schematic (stretch) |
+| Analog supply power at 100 kS/s at every corner, reported (transistors) |  uW | no limit | not measured (stretch) |
 | Tail drain-source voltage over the integration, less its largest saturation voltage at the schematic (0.146 V), well loop on (extracted core) | 173.18 mV | at least 0 | met |
 | Differential change that a decision at +-0.88 mV leaves on the 1.6 pF inputs, from before the clock edge to the end of the reset that follows (extracted core) | 0.0002303 mV | at most 0.1 | met |
 | Tail margin as comp_tail_margin with EN low and the well at VDDA, reported (extracted core) | 121.47 mV | at least 0 | met (stretch) |
 | First-stage current with EN low and the well at VDDA, reported against comp_current_typ (extracted core) | 0.49198 uA | at least 0 | met (stretch) |
 | Decision time at 0.88 mV with EN low and the well at VDDA, reported (extracted core) | 109.95 ns | at most 312 | met (stretch) |
 
+Runs that gave no figures:
+
+- adc_dc: adc_dc: ngspice failed on the converter run (child process exited abnormally), see build/crossings/sf_cold_1.08/spec/adc_dc/sf_cold_vdd_1.08/run.log
+
 ## sf, -40 C, 1.32 V
 
-Run by `signoff sim benches/crossings.toml comparator well_loop well_rail adc_dc --corner sf_cold --samples 0 -j 2 --out build/crossings/sf_cold_1.32 --at vdd=1.32` at commit 1f5f3c0, which exited 0.
+Run by `signoff sim benches/converter/crossings.toml comparator well_loop well_rail adc_dc --corner sf_cold --samples 0 -j 1 --out build/crossings/sf_cold_1.32 --at vdd=1.32` at commit 152bfea, which exited 0.
 
 | Row | Figure | Limit | Status |
 |---|---|---|---|
-| Whole converter at typical: eight DC inputs within 2 LSB of the endpoint-fit line (transistors) | 0.8571 LSB | at most 2 | met on the schematic |
-| Eight DC inputs across the range within 2 LSB of the endpoint-fit line, every corner (transistors) | 0.8571 LSB | at most 2 | met on the schematic |
-| Offset error before trim, reported (transistors) | -0.5 LSB | no limit | measured on the schematic (stretch) |
-| Gain error before trim, reported (transistors) | 3.1669 % | no limit | measured on the schematic (stretch) |
-| Phase margin, least over the well loop at points inside its span and over the reference and clamp loops (extracted core) | 65.563 deg | at least 55 | met on the schematic |
-| Time from enable until the well stays within 1 mV, clock running, longest over points inside the span (extracted core) | 33.16 us | at most 50 | met on the schematic |
-| Railed well: distance from the supply, or from the clamp level VDDA - 0.40 V, the larger, test pin idle and selected (extracted core) | 6.7215 mV | at most 10 | met on the schematic |
-| Model codes against transistor codes on the eight DC inputs, largest difference (model and transistors) | 0 LSB | at most 1 | met on the schematic |
-| Analog supply power at typical, 100 kS/s (transistors) | 3.2652 uW | at most 8 | met on the schematic |
-| Analog supply power stretch (transistors) | 3.2652 uW | at most 4 | met on the schematic (stretch) |
+| Whole converter at typical: eight DC inputs within 2 LSB of the endpoint-fit line (transistors) | 0.4286 LSB | at most 2 | met |
+| Eight DC inputs across the range within 2 LSB of the endpoint-fit line, every corner (transistors) | 0.4286 LSB | at most 2 | met |
+| Offset error before trim, reported (transistors) | 0 LSB | no limit | measured (stretch) |
+| Gain error before trim, reported (transistors) | 3.0622 % | no limit | measured (stretch) |
+| Phase margin, least over the well loop at points inside its span and over the reference and clamp loops (extracted core) | 65.555 deg | at least 55 | met |
+| Time from enable until the well stays within 1 mV, clock running, longest over points inside the span (extracted core) | 33.16 us | at most 50 | met |
+| Railed well: distance from the supply, or from the clamp level VDDA - 0.40 V, the larger, test pin idle and selected (extracted core) | 6.7208 mV | at most 10 | met |
+| Model codes against transistor codes on the eight DC inputs, largest difference (model and transistors) | 1 LSB | at most 1 | met |
+| Analog supply power at typical, 100 kS/s (transistors) | 3.2787 uW | at most 8 | met |
+| Analog supply power stretch (transistors) | 3.2787 uW | at most 4 | met (stretch) |
 | Decision time at 0.88 mV input, within the half clock cycle before the controller registers it (extracted core) | 105.47 ns | at most 312 | met |
 | Decisions of the wrong sign at +-0.88 mV and larger inputs, matched devices (extracted core) | 0  | at most 0 | met |
-| Analog supply power at 100 kS/s at every corner, reported (transistors) | 3.2652 uW | no limit | measured on the schematic (stretch) |
+| Analog supply power at 100 kS/s at every corner, reported (transistors) | 3.2787 uW | no limit | measured (stretch) |
 | Tail drain-source voltage over the integration, less its largest saturation voltage at the schematic (0.146 V), well loop on (extracted core) | 328.07 mV | at least 0 | met |
 | Differential change that a decision at +-0.88 mV leaves on the 1.6 pF inputs, from before the clock edge to the end of the reset that follows (extracted core) | 0.0002551 mV | at most 0.1 | met |
 | Tail margin as comp_tail_margin with EN low and the well at VDDA, reported (extracted core) | 327.76 mV | at least 0 | met (stretch) |
@@ -167,23 +171,23 @@ Run by `signoff sim benches/crossings.toml comparator well_loop well_rail adc_dc
 
 ## sf, 90 C, 1.08 V
 
-Run by `signoff sim benches/crossings.toml comparator well_loop well_rail adc_dc --corner sf_hot --samples 0 -j 2 --out build/crossings/sf_hot_1.08 --at vdd=1.08` at commit 1f5f3c0, which exited 0.
+Run by `signoff sim benches/converter/crossings.toml comparator well_loop well_rail adc_dc --corner sf_hot --samples 0 -j 1 --out build/crossings/sf_hot_1.08 --at vdd=1.08` at commit 152bfea, which exited 0.
 
 | Row | Figure | Limit | Status |
 |---|---|---|---|
-| Whole converter at typical: eight DC inputs within 2 LSB of the endpoint-fit line (transistors) | 0 LSB | at most 2 | met on the schematic |
-| Eight DC inputs across the range within 2 LSB of the endpoint-fit line, every corner (transistors) | 0 LSB | at most 2 | met on the schematic |
-| Offset error before trim, reported (transistors) | 0 LSB | no limit | measured on the schematic (stretch) |
-| Gain error before trim, reported (transistors) | 3.2715 % | no limit | measured on the schematic (stretch) |
-| Phase margin, least over the well loop at points inside its span and over the reference and clamp loops (extracted core) | 70.576 deg | at least 55 | met on the schematic |
-| Time from enable until the well stays within 1 mV, clock running, longest over points inside the span (extracted core) | 33.77 us | at most 50 | met on the schematic |
-| Railed well: distance from the supply, or from the clamp level VDDA - 0.40 V, the larger, test pin idle and selected (extracted core) | 3.096 mV | at most 10 | met on the schematic |
-| Model codes against transistor codes on the eight DC inputs, largest difference (model and transistors) | 1 LSB | at most 1 | met on the schematic |
-| Analog supply power at typical, 100 kS/s (transistors) | 2.6838 uW | at most 8 | met on the schematic |
-| Analog supply power stretch (transistors) | 2.6838 uW | at most 4 | met on the schematic (stretch) |
+| Whole converter at typical: eight DC inputs within 2 LSB of the endpoint-fit line (transistors) | 0.4286 LSB | at most 2 | met |
+| Eight DC inputs across the range within 2 LSB of the endpoint-fit line, every corner (transistors) | 0.4286 LSB | at most 2 | met |
+| Offset error before trim, reported (transistors) | 0 LSB | no limit | measured (stretch) |
+| Gain error before trim, reported (transistors) | 3.0622 % | no limit | measured (stretch) |
+| Phase margin, least over the well loop at points inside its span and over the reference and clamp loops (extracted core) | 70.57 deg | at least 55 | met |
+| Time from enable until the well stays within 1 mV, clock running, longest over points inside the span (extracted core) | 33.98 us | at most 50 | met |
+| Railed well: distance from the supply, or from the clamp level VDDA - 0.40 V, the larger, test pin idle and selected (extracted core) | 3.096 mV | at most 10 | met |
+| Model codes against transistor codes on the eight DC inputs, largest difference (model and transistors) | 1 LSB | at most 1 | met |
+| Analog supply power at typical, 100 kS/s (transistors) | 2.6922 uW | at most 8 | met |
+| Analog supply power stretch (transistors) | 2.6922 uW | at most 4 | met (stretch) |
 | Decision time at 0.88 mV input, within the half clock cycle before the controller registers it (extracted core) | 86.458 ns | at most 312 | met |
 | Decisions of the wrong sign at +-0.88 mV and larger inputs, matched devices (extracted core) | 0  | at most 0 | met |
-| Analog supply power at 100 kS/s at every corner, reported (transistors) | 2.6838 uW | no limit | measured on the schematic (stretch) |
+| Analog supply power at 100 kS/s at every corner, reported (transistors) | 2.6922 uW | no limit | measured (stretch) |
 | Tail drain-source voltage over the integration, less its largest saturation voltage at the schematic (0.146 V), well loop on (extracted core) | 215.71 mV | at least 0 | met |
 | Differential change that a decision at +-0.88 mV leaves on the 1.6 pF inputs, from before the clock edge to the end of the reset that follows (extracted core) | 0.0002259 mV | at most 0.1 | met |
 | Tail margin as comp_tail_margin with EN low and the well at VDDA, reported (extracted core) | 186.06 mV | at least 0 | met (stretch) |
@@ -192,23 +196,23 @@ Run by `signoff sim benches/crossings.toml comparator well_loop well_rail adc_dc
 
 ## sf, 90 C, 1.32 V
 
-Run by `signoff sim benches/crossings.toml comparator well_loop well_rail adc_dc --corner sf_hot --samples 0 -j 2 --out build/crossings/sf_hot_1.32 --at vdd=1.32` at commit 1f5f3c0, which exited non-zero.
+Run by `signoff sim benches/converter/crossings.toml comparator well_loop well_rail adc_dc --corner sf_hot --samples 0 -j 1 --out build/crossings/sf_hot_1.32 --at vdd=1.32` at commit 152bfea, which exited non-zero.
 
 | Row | Figure | Limit | Status |
 |---|---|---|---|
-| Whole converter at typical: eight DC inputs within 2 LSB of the endpoint-fit line (transistors) | 0.8571 LSB | at most 2 | met on the schematic |
-| Eight DC inputs across the range within 2 LSB of the endpoint-fit line, every corner (transistors) | 0.8571 LSB | at most 2 | met on the schematic |
-| Offset error before trim, reported (transistors) | -0.5 LSB | no limit | measured on the schematic (stretch) |
-| Gain error before trim, reported (transistors) | 3.1669 % | no limit | measured on the schematic (stretch) |
-| Phase margin, least over the well loop at points inside its span and over the reference and clamp loops (extracted core) | 81.087 deg | at least 55 | met on the schematic |
-| Time from enable until the well stays within 1 mV, clock running, longest over points inside the span (extracted core) | 35.66 us | at most 50 | met on the schematic |
-| Railed well: distance from the supply, or from the clamp level VDDA - 0.40 V, the larger, test pin idle and selected (extracted core) | 10.148 mV | at most 10 | missed on the schematic |
-| Model codes against transistor codes on the eight DC inputs, largest difference (model and transistors) | 0 LSB | at most 1 | met on the schematic |
-| Analog supply power at typical, 100 kS/s (transistors) | 3.4958 uW | at most 8 | met on the schematic |
-| Analog supply power stretch (transistors) | 3.4958 uW | at most 4 | met on the schematic (stretch) |
+| Whole converter at typical: eight DC inputs within 2 LSB of the endpoint-fit line (transistors) | 0.4286 LSB | at most 2 | met |
+| Eight DC inputs across the range within 2 LSB of the endpoint-fit line, every corner (transistors) | 0.4286 LSB | at most 2 | met |
+| Offset error before trim, reported (transistors) | 0 LSB | no limit | measured (stretch) |
+| Gain error before trim, reported (transistors) | 3.0622 % | no limit | measured (stretch) |
+| Phase margin, least over the well loop at points inside its span and over the reference and clamp loops (extracted core) | 81.087 deg | at least 55 | met |
+| Time from enable until the well stays within 1 mV, clock running, longest over points inside the span (extracted core) | 35.67 us | at most 50 | met |
+| Railed well: distance from the supply, or from the clamp level VDDA - 0.40 V, the larger, test pin idle and selected (extracted core) | 10.147 mV | at most 10 | missed |
+| Model codes against transistor codes on the eight DC inputs, largest difference (model and transistors) | 1 LSB | at most 1 | met |
+| Analog supply power at typical, 100 kS/s (transistors) | 3.5089 uW | at most 8 | met |
+| Analog supply power stretch (transistors) | 3.5089 uW | at most 4 | met (stretch) |
 | Decision time at 0.88 mV input, within the half clock cycle before the controller registers it (extracted core) | 88.396 ns | at most 312 | met |
 | Decisions of the wrong sign at +-0.88 mV and larger inputs, matched devices (extracted core) | 0  | at most 0 | met |
-| Analog supply power at 100 kS/s at every corner, reported (transistors) | 3.4958 uW | no limit | measured on the schematic (stretch) |
+| Analog supply power at 100 kS/s at every corner, reported (transistors) | 3.5089 uW | no limit | measured (stretch) |
 | Tail drain-source voltage over the integration, less its largest saturation voltage at the schematic (0.146 V), well loop on (extracted core) | 389.11 mV | at least 0 | met |
 | Differential change that a decision at +-0.88 mV leaves on the 1.6 pF inputs, from before the clock edge to the end of the reset that follows (extracted core) | 0.0002685 mV | at most 0.1 | met |
 | Tail margin as comp_tail_margin with EN low and the well at VDDA, reported (extracted core) | 388.61 mV | at least 0 | met (stretch) |
@@ -217,7 +221,32 @@ Run by `signoff sim benches/crossings.toml comparator well_loop well_rail adc_dc
 
 ## fs, -40 C, 1.08 V
 
-Run by `signoff sim benches/crossings.toml comparator well_loop well_rail adc_dc --corner fs_cold --samples 0 -j 1 --out build/crossings/fs_cold_1.08 --at vdd=1.08` at commit 426b057, which exited non-zero.
+Run by `signoff sim benches/converter/crossings.toml comparator well_loop well_rail adc_dc --corner fs_cold --samples 0 -j 1 --out build/crossings/fs_cold_1.08 --at vdd=1.08` at commit 152bfea, which exited 0.
+
+| Row | Figure | Limit | Status |
+|---|---|---|---|
+| Whole converter at typical: eight DC inputs within 2 LSB of the endpoint-fit line (transistors) | 0.7143 LSB | at most 2 | met |
+| Eight DC inputs across the range within 2 LSB of the endpoint-fit line, every corner (transistors) | 0.7143 LSB | at most 2 | met |
+| Offset error before trim, reported (transistors) | 0 LSB | no limit | measured (stretch) |
+| Gain error before trim, reported (transistors) | 3.0622 % | no limit | measured (stretch) |
+| Phase margin, least over the well loop at points inside its span and over the reference and clamp loops (extracted core) | 67.379 deg | at least 55 | met |
+| Time from enable until the well stays within 1 mV, clock running, longest over points inside the span (extracted core) | 32.48 us | at most 50 | met |
+| Railed well: distance from the supply, or from the clamp level VDDA - 0.40 V, the larger, test pin idle and selected (extracted core) | 2.708 mV | at most 10 | met |
+| Model codes against transistor codes on the eight DC inputs, largest difference (model and transistors) | 1 LSB | at most 1 | met |
+| Analog supply power at typical, 100 kS/s (transistors) | 2.3861 uW | at most 8 | met |
+| Analog supply power stretch (transistors) | 2.3861 uW | at most 4 | met (stretch) |
+| Decision time at 0.88 mV input, within the half clock cycle before the controller registers it (extracted core) | 99.441 ns | at most 312 | met |
+| Decisions of the wrong sign at +-0.88 mV and larger inputs, matched devices (extracted core) | 0  | at most 0 | met |
+| Analog supply power at 100 kS/s at every corner, reported (transistors) | 2.3861 uW | no limit | measured (stretch) |
+| Tail drain-source voltage over the integration, less its largest saturation voltage at the schematic (0.146 V), well loop on (extracted core) | 136.93 mV | at least 0 | met |
+| Differential change that a decision at +-0.88 mV leaves on the 1.6 pF inputs, from before the clock edge to the end of the reset that follows (extracted core) | 0.0002304 mV | at most 0.1 | met |
+| Tail margin as comp_tail_margin with EN low and the well at VDDA, reported (extracted core) | 84.261 mV | at least 0 | met (stretch) |
+| First-stage current with EN low and the well at VDDA, reported against comp_current_typ (extracted core) | 0.48613 uA | at least 0 | met (stretch) |
+| Decision time at 0.88 mV with EN low and the well at VDDA, reported (extracted core) | 103.13 ns | at most 312 | met (stretch) |
+
+## fs, -40 C, 1.32 V
+
+Run by `signoff sim benches/converter/crossings.toml comparator well_loop well_rail adc_dc --corner fs_cold --samples 0 -j 1 --out build/crossings/fs_cold_1.32 --at vdd=1.32` at commit 152bfea, which exited non-zero.
 
 | Row | Figure | Limit | Status |
 |---|---|---|---|
@@ -225,69 +254,44 @@ Run by `signoff sim benches/crossings.toml comparator well_loop well_rail adc_dc
 | Eight DC inputs across the range within 2 LSB of the endpoint-fit line, every corner (transistors) |  LSB | at most 2 | not measured |
 | Offset error before trim, reported (transistors) |  LSB | no limit | not measured (stretch) |
 | Gain error before trim, reported (transistors) |  % | no limit | not measured (stretch) |
-| Phase margin, least over the well loop at points inside its span and over the reference and clamp loops (extracted core) | 67.386 deg | at least 55 | met on the schematic |
-| Time from enable until the well stays within 1 mV, clock running, longest over points inside the span (extracted core) | 32.48 us | at most 50 | met on the schematic |
-| Railed well: distance from the supply, or from the clamp level VDDA - 0.40 V, the larger, test pin idle and selected (extracted core) | 2.708 mV | at most 10 | met on the schematic |
+| Phase margin, least over the well loop at points inside its span and over the reference and clamp loops (extracted core) | 65.885 deg | at least 55 | met |
+| Time from enable until the well stays within 1 mV, clock running, longest over points inside the span (extracted core) | 33.79 us | at most 50 | met |
+| Railed well: distance from the supply, or from the clamp level VDDA - 0.40 V, the larger, test pin idle and selected (extracted core) | 16.875 mV | at most 10 | missed |
 | Model codes against transistor codes on the eight DC inputs, largest difference (model and transistors) |  LSB | at most 1 | not measured |
 | Analog supply power at typical, 100 kS/s (transistors) |  uW | at most 8 | not measured |
 | Analog supply power stretch (transistors) |  uW | at most 4 | not measured (stretch) |
-| Decision time at 0.88 mV input, within the half clock cycle before the controller registers it (extracted core) | 99.441 ns | at most 312 | met |
-| Decisions of the wrong sign at +-0.88 mV and larger inputs, matched devices (extracted core) | 0  | at most 0 | met |
-| Analog supply power at 100 kS/s at every corner, reported (transistors) |  uW | no limit | not measured (stretch) |
-| Tail drain-source voltage over the integration, less its largest saturation voltage at the schematic (0.146 V), well loop on (extracted core) | 136.93 mV | at least 0 | met |
-| Differential change that a decision at +-0.88 mV leaves on the 1.6 pF inputs, from before the clock edge to the end of the reset that follows (extracted core) | 0.0002304 mV | at most 0.1 | met |
-| Tail margin as comp_tail_margin with EN low and the well at VDDA, reported (extracted core) | 84.261 mV | at least 0 | met (stretch) |
-| First-stage current with EN low and the well at VDDA, reported against comp_current_typ (extracted core) | 0.48613 uA | at least 0 | met (stretch) |
-| Decision time at 0.88 mV with EN low and the well at VDDA, reported (extracted core) | 103.13 ns | at most 312 | met (stretch) |
-
-Runs that gave no figures:
-
-- adc_dc: adc_dc: ngspice failed on the converter run (child process exited abnormally), see /work/main/build/crossings/fs_cold_1.08/spec/adc_dc/fs_cold_vdd_1.08/run.log
-
-## fs, -40 C, 1.32 V
-
-Run by `signoff sim benches/crossings.toml comparator well_loop well_rail adc_dc --corner fs_cold --samples 0 -j 1 --out build/crossings/fs_cold_1.32 --at vdd=1.32` at commit 426b057, which exited non-zero.
-
-| Row | Figure | Limit | Status |
-|---|---|---|---|
-| Whole converter at typical: eight DC inputs within 2 LSB of the endpoint-fit line (transistors) | 0.7143 LSB | at most 2 | met on the schematic |
-| Eight DC inputs across the range within 2 LSB of the endpoint-fit line, every corner (transistors) | 0.7143 LSB | at most 2 | met on the schematic |
-| Offset error before trim, reported (transistors) | -0.5 LSB | no limit | measured on the schematic (stretch) |
-| Gain error before trim, reported (transistors) | 3.1669 % | no limit | measured on the schematic (stretch) |
-| Phase margin, least over the well loop at points inside its span and over the reference and clamp loops (extracted core) | 65.894 deg | at least 55 | met on the schematic |
-| Time from enable until the well stays within 1 mV, clock running, longest over points inside the span (extracted core) | 33.79 us | at most 50 | met on the schematic |
-| Railed well: distance from the supply, or from the clamp level VDDA - 0.40 V, the larger, test pin idle and selected (extracted core) | 16.876 mV | at most 10 | missed on the schematic |
-| Model codes against transistor codes on the eight DC inputs, largest difference (model and transistors) | 1 LSB | at most 1 | met on the schematic |
-| Analog supply power at typical, 100 kS/s (transistors) | 3.1496 uW | at most 8 | met on the schematic |
-| Analog supply power stretch (transistors) | 3.1496 uW | at most 4 | met on the schematic (stretch) |
 | Decision time at 0.88 mV input, within the half clock cycle before the controller registers it (extracted core) | 98.23 ns | at most 312 | met |
 | Decisions of the wrong sign at +-0.88 mV and larger inputs, matched devices (extracted core) | 0  | at most 0 | met |
-| Analog supply power at 100 kS/s at every corner, reported (transistors) | 3.1496 uW | no limit | measured on the schematic (stretch) |
+| Analog supply power at 100 kS/s at every corner, reported (transistors) |  uW | no limit | not measured (stretch) |
 | Tail drain-source voltage over the integration, less its largest saturation voltage at the schematic (0.146 V), well loop on (extracted core) | 293.45 mV | at least 0 | met |
 | Differential change that a decision at +-0.88 mV leaves on the 1.6 pF inputs, from before the clock edge to the end of the reset that follows (extracted core) | 0.0002235 mV | at most 0.1 | met |
 | Tail margin as comp_tail_margin with EN low and the well at VDDA, reported (extracted core) | 289.99 mV | at least 0 | met (stretch) |
 | First-stage current with EN low and the well at VDDA, reported against comp_current_typ (extracted core) | 0.50264 uA | at least 0 | met (stretch) |
 | Decision time at 0.88 mV with EN low and the well at VDDA, reported (extracted core) | 98.298 ns | at most 312 | met (stretch) |
 
+Runs that gave no figures:
+
+- adc_dc: adc_dc: ngspice failed on the converter run (child process exited abnormally), see build/crossings/fs_cold_1.32/spec/adc_dc/fs_cold_vdd_1.32/run.log
+
 ## fs, 90 C, 1.08 V
 
-Run by `signoff sim benches/crossings.toml comparator well_loop well_rail adc_dc --corner fs_hot --samples 0 -j 1 --out build/crossings/fs_hot_1.08 --at vdd=1.08` at commit 426b057, which exited 0.
+Run by `signoff sim benches/converter/crossings.toml comparator well_loop well_rail adc_dc --corner fs_hot --samples 0 -j 1 --out build/crossings/fs_hot_1.08 --at vdd=1.08` at commit 152bfea, which exited 0.
 
 | Row | Figure | Limit | Status |
 |---|---|---|---|
-| Whole converter at typical: eight DC inputs within 2 LSB of the endpoint-fit line (transistors) | 0 LSB | at most 2 | met on the schematic |
-| Eight DC inputs across the range within 2 LSB of the endpoint-fit line, every corner (transistors) | 0 LSB | at most 2 | met on the schematic |
-| Offset error before trim, reported (transistors) | 0 LSB | no limit | measured on the schematic (stretch) |
-| Gain error before trim, reported (transistors) | 3.2715 % | no limit | measured on the schematic (stretch) |
-| Phase margin, least over the well loop at points inside its span and over the reference and clamp loops (extracted core) | 66.254 deg | at least 55 | met on the schematic |
-| Time from enable until the well stays within 1 mV, clock running, longest over points inside the span (extracted core) | 34.01 us | at most 50 | met on the schematic |
-| Railed well: distance from the supply, or from the clamp level VDDA - 0.40 V, the larger, test pin idle and selected (extracted core) | 1.6328 mV | at most 10 | met on the schematic |
-| Model codes against transistor codes on the eight DC inputs, largest difference (model and transistors) | 1 LSB | at most 1 | met on the schematic |
-| Analog supply power at typical, 100 kS/s (transistors) | 2.5731 uW | at most 8 | met on the schematic |
-| Analog supply power stretch (transistors) | 2.5731 uW | at most 4 | met on the schematic (stretch) |
+| Whole converter at typical: eight DC inputs within 2 LSB of the endpoint-fit line (transistors) | 0.7143 LSB | at most 2 | met |
+| Eight DC inputs across the range within 2 LSB of the endpoint-fit line, every corner (transistors) | 0.7143 LSB | at most 2 | met |
+| Offset error before trim, reported (transistors) | 0 LSB | no limit | measured (stretch) |
+| Gain error before trim, reported (transistors) | 3.0622 % | no limit | measured (stretch) |
+| Phase margin, least over the well loop at points inside its span and over the reference and clamp loops (extracted core) | 66.303 deg | at least 55 | met |
+| Time from enable until the well stays within 1 mV, clock running, longest over points inside the span (extracted core) | 34.01 us | at most 50 | met |
+| Railed well: distance from the supply, or from the clamp level VDDA - 0.40 V, the larger, test pin idle and selected (extracted core) | 1.6328 mV | at most 10 | met |
+| Model codes against transistor codes on the eight DC inputs, largest difference (model and transistors) | 1 LSB | at most 1 | met |
+| Analog supply power at typical, 100 kS/s (transistors) | 2.5823 uW | at most 8 | met |
+| Analog supply power stretch (transistors) | 2.5823 uW | at most 4 | met (stretch) |
 | Decision time at 0.88 mV input, within the half clock cycle before the controller registers it (extracted core) | 80.059 ns | at most 312 | met |
 | Decisions of the wrong sign at +-0.88 mV and larger inputs, matched devices (extracted core) | 0  | at most 0 | met |
-| Analog supply power at 100 kS/s at every corner, reported (transistors) | 2.5731 uW | no limit | measured on the schematic (stretch) |
+| Analog supply power at 100 kS/s at every corner, reported (transistors) | 2.5823 uW | no limit | measured (stretch) |
 | Tail drain-source voltage over the integration, less its largest saturation voltage at the schematic (0.146 V), well loop on (extracted core) | 204.76 mV | at least 0 | met |
 | Differential change that a decision at +-0.88 mV leaves on the 1.6 pF inputs, from before the clock edge to the end of the reset that follows (extracted core) | 0.0002355 mV | at most 0.1 | met |
 | Tail margin as comp_tail_margin with EN low and the well at VDDA, reported (extracted core) | 154.62 mV | at least 0 | met (stretch) |
@@ -296,23 +300,23 @@ Run by `signoff sim benches/crossings.toml comparator well_loop well_rail adc_dc
 
 ## fs, 90 C, 1.32 V
 
-Run by `signoff sim benches/crossings.toml comparator well_loop well_rail adc_dc --corner fs_hot --samples 0 -j 1 --out build/crossings/fs_hot_1.32 --at vdd=1.32` at commit 426b057, which exited non-zero.
+Run by `signoff sim benches/converter/crossings.toml comparator well_loop well_rail adc_dc --corner fs_hot --samples 0 -j 1 --out build/crossings/fs_hot_1.32 --at vdd=1.32` at commit 152bfea, which exited non-zero.
 
 | Row | Figure | Limit | Status |
 |---|---|---|---|
-| Whole converter at typical: eight DC inputs within 2 LSB of the endpoint-fit line (transistors) | 0.8571 LSB | at most 2 | met on the schematic |
-| Eight DC inputs across the range within 2 LSB of the endpoint-fit line, every corner (transistors) | 0.8571 LSB | at most 2 | met on the schematic |
-| Offset error before trim, reported (transistors) | -0.5 LSB | no limit | measured on the schematic (stretch) |
-| Gain error before trim, reported (transistors) | 3.1669 % | no limit | measured on the schematic (stretch) |
-| Phase margin, least over the well loop at points inside its span and over the reference and clamp loops (extracted core) | 79.906 deg | at least 55 | met on the schematic |
-| Time from enable until the well stays within 1 mV, clock running, longest over points inside the span (extracted core) | 34.64 us | at most 50 | met on the schematic |
-| Railed well: distance from the supply, or from the clamp level VDDA - 0.40 V, the larger, test pin idle and selected (extracted core) | 10.861 mV | at most 10 | missed on the schematic |
-| Model codes against transistor codes on the eight DC inputs, largest difference (model and transistors) | 1 LSB | at most 1 | met on the schematic |
-| Analog supply power at typical, 100 kS/s (transistors) | 3.3971 uW | at most 8 | met on the schematic |
-| Analog supply power stretch (transistors) | 3.3971 uW | at most 4 | met on the schematic (stretch) |
+| Whole converter at typical: eight DC inputs within 2 LSB of the endpoint-fit line (transistors) | 0.4286 LSB | at most 2 | met |
+| Eight DC inputs across the range within 2 LSB of the endpoint-fit line, every corner (transistors) | 0.4286 LSB | at most 2 | met |
+| Offset error before trim, reported (transistors) | 0 LSB | no limit | measured (stretch) |
+| Gain error before trim, reported (transistors) | 3.0622 % | no limit | measured (stretch) |
+| Phase margin, least over the well loop at points inside its span and over the reference and clamp loops (extracted core) | 79.894 deg | at least 55 | met |
+| Time from enable until the well stays within 1 mV, clock running, longest over points inside the span (extracted core) | 34.64 us | at most 50 | met |
+| Railed well: distance from the supply, or from the clamp level VDDA - 0.40 V, the larger, test pin idle and selected (extracted core) | 10.86 mV | at most 10 | missed |
+| Model codes against transistor codes on the eight DC inputs, largest difference (model and transistors) | 1 LSB | at most 1 | met |
+| Analog supply power at typical, 100 kS/s (transistors) | 3.4104 uW | at most 8 | met |
+| Analog supply power stretch (transistors) | 3.4104 uW | at most 4 | met (stretch) |
 | Decision time at 0.88 mV input, within the half clock cycle before the controller registers it (extracted core) | 81.444 ns | at most 312 | met |
 | Decisions of the wrong sign at +-0.88 mV and larger inputs, matched devices (extracted core) | 0  | at most 0 | met |
-| Analog supply power at 100 kS/s at every corner, reported (transistors) | 3.3971 uW | no limit | measured on the schematic (stretch) |
+| Analog supply power at 100 kS/s at every corner, reported (transistors) | 3.4104 uW | no limit | measured (stretch) |
 | Tail drain-source voltage over the integration, less its largest saturation voltage at the schematic (0.146 V), well loop on (extracted core) | 357.34 mV | at least 0 | met |
 | Differential change that a decision at +-0.88 mV leaves on the 1.6 pF inputs, from before the clock edge to the end of the reset that follows (extracted core) | 0.0002269 mV | at most 0.1 | met |
 | Tail margin as comp_tail_margin with EN low and the well at VDDA, reported (extracted core) | 356.99 mV | at least 0 | met (stretch) |

@@ -171,7 +171,7 @@ Pictures of the redrawn schematics are in `doc/schematics/` (`make schematic_ima
 
 ## Crossings
 
-Each block's shortest testbench ran once at the crossings of the ranges (ss at -40 C and 1.32 V, ff at 90 C and 1.08 V, and the passives against the transistors), and the comparator, the well loop and the whole converter ran at the skew corners (sf and fs, each at -40 C and 90 C and at 1.08 V and 1.32 V). The results are in `doc/crossings.md`, with the commit of each run. These runs held the sampler and the test mux as schematics with estimated wire loads, because they were made before those two were drawn. Every process crossing meets its rows. At ss, -40 C, 1.32 V the well regulates in every rail case of `well_rail`, so that testbench prints no rail figure there. At the skew corners four rail cases with the test pin selected leave the well 10.15 to 16.88 mV from VDDA against the 10 mV row (doc/notes/well_loop-skew-rail.md). At fs, -40 C, 1.08 V the converter's run stops with a timestep too small at 120.7 us, after four of its eight conversions, so that crossing has no converter figures. Both are listed in `signoff/pending`.
+Each block's shortest testbench ran once at the crossings of the ranges (ss at -40 C and 1.32 V, ff at 90 C and 1.08 V, and the passives against the transistors), and the comparator, the well loop and the whole converter ran at the skew corners (sf and fs, each at -40 C and 90 C and at 1.08 V and 1.32 V), all with every block drawn. The results are in `doc/crossings.md`, with the command and commit of each run. Every process crossing meets its rows. At ss, -40 C, 1.32 V the well regulates in every rail case of `well_rail`, so that testbench prints no rail figure there. At three skew crossings at 1.32 V a rail case with the test pin selected leaves the well 10.1 to 16.9 mV from VDDA against the 10 mV row (doc/notes/well_loop-skew-rail.md). At sf, -40 C, 1.08 V and fs, -40 C, 1.32 V the converter's run stops with a timestep too small, so those two crossings have no converter figures. Both are listed in `signoff/pending`.
 
 ## Well bias and test pin
 
