@@ -98,3 +98,5 @@ With the sampler and the test mux drawn, every block of the converter is an extr
 | test_mux | each corner | 82 to 92 CPU-seconds | 85 s on average | none |
 
 No testbench changed by more than 20% that can be told from the load. The two new configurations, `signoff/eurysar_sampler.toml` and `signoff/eurysar_test_mux.toml`, took 32 and 25 CPU-seconds in their own `signoff run`.
+
+The CI run at commit 96caeb0 (clean clone, nothing else running, every block drawn) took 14,674 CPU-seconds for `signoff/eurysar.toml` and 245, 31, 27 and 31 for the configurations of the core, the DAC, the sampler and the test mux, about 250 CPU-minutes, and 39.1 minutes on 8 cores, against 299 CPU-minutes and 47.7 minutes at a594bbb on the same machine.
