@@ -17,3 +17,5 @@ Applied by hand to a copy of the project, with the idle bench run at each corner
 | ff_hot | 3.01 uA | 100 nA |
 
 The fault's own run inside `signoff run signoff/eurysar.toml --only faults -j 1` gave the same three figures and failed idle_mux. That command was stopped while its clean copy ran adc_dc, so it gave no verdict on the faults group.
+
+In the CI run at commit 96caeb0 (`signoff run signoff/eurysar.toml` on a clean clone) the fault was caught by idle_mux at ff_hot, with 3.01 uA against 0.1 uA.
