@@ -5,6 +5,7 @@ package require csv
 package require json
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root doc views.tcl]
 
 # Rows of each table, as run, specification row and label
 set tables {
@@ -308,14 +309,8 @@ proc bench_cells {folder bench} {
     set held ""
     foreach path $paths {
         set file [open $path r]
-        set lines [split [read $file] \n]
+        set cells [views::held [read $file]]
         close $file
-        set cells {}
-        foreach line $lines {
-            if {[regexp {^\* (\w+)(, extracted by \w+)?$} $line -> name extracted]} {
-                lappend cells [list $name [expr {$extracted ne ""}]]
-            }
-        }
         if {[llength $cells] == 0} {
             error "$path names no cell"
         }

@@ -140,6 +140,13 @@ check "an end marker above every table marker fails" {$status != 0 && $text eq [
 lassign [run_case unknown.md {*}[known_runs]] status text output
 check "an unknown table fails" {$status != 0 && $text eq [slurp [file join $cases unknown.md]]}
 
+puts "views of a run's cells"
+source [file join $root doc views.tcl]
+set headings "* The cells of bench idle\n* dac, extracted by Magic\nR1 a b 1\n* sampler\n* comparator_core, extracted by Magic\n"
+check "headings give each block and its view in order" {[views::held $headings] eq {{dac 1} {sampler 0} {comparator_core 1}}}
+check "the title line names no block" {[views::held "* The cells of bench idle\n"] eq {}}
+check "a netlist without headings names none" {[views::held "R1 a b 1\n"] eq {}}
+
 puts "areas of the drawn blocks"
 set dac [file join $root signoff eurysar_dac.toml]
 set area_runs [list -run main $main [file join $cases idle] -run core $core [file join $cases areas core] -run dac $dac [file join $cases areas dac]]

@@ -3,6 +3,7 @@
 
 source [file join [file dirname [info script]] spectrum.tcl]
 source [file join [file dirname [info script]] record.tcl]
+source [file join [file dirname [info script]] .. .. doc views.tcl]
 
 set config benches/converter/sine.toml
 set out build/sine
@@ -119,9 +120,9 @@ while {[llength $waiting] || [llength $running]} {
 proc views {text} {
     set extracted {}
     set schematic {}
-    foreach {- name how} [regexp -all -inline -line {^\* (\w+)(, extracted by Magic)?$} $text] {
-        if {$name eq "The"} continue
-        if {$how ne ""} {
+    foreach cell [views::held $text] {
+        lassign $cell name drawn
+        if {$drawn} {
             lappend extracted $name
         } else {
             lappend schematic $name
