@@ -140,6 +140,39 @@ proc place_member {r member body x} {
     return $width
 }
 
+# Place a run of members from x in one row, with a tap of the row's body at each end and
+# wherever the last tap lies more than tap_pitch behind. Return the x after the run and
+# each member with the x at which it starts.
+proc place_run {r body members x} {
+    global tap_pitch gap
+    set starts {}
+    set last_tap -100.0
+    foreach member [concat TAP $members TAP] {
+        if {$member eq "TAP" || $x - $last_tap > $tap_pitch} {
+            set x [expr {$x + [place_member $r TAP $body $x] + $gap}]
+            set last_tap $x
+            if {$member eq "TAP"} continue
+        }
+        lappend starts $member $x
+        set x [expr {$x + [place_member $r $member $body $x] + $gap}]
+    }
+    return [list $x $starts]
+}
+
+# Measure a placed row: its depth below the row top and its left and right ends
+proc measure_row {r} {
+    global row_instances row_depth row_left row_right cellinfo
+    set row_depth($r) 0.0
+    set row_left($r) 1e9
+    set row_right($r) -1e9
+    foreach instance $row_instances($r) {
+        lassign $instance cell origin top bottom
+        set row_depth($r) [expr {min($row_depth($r), $bottom - $top)}]
+        set row_left($r) [expr {min($row_left($r), $origin + [lindex $cellinfo($cell) 0])}]
+        set row_right($r) [expr {max($row_right($r), $origin + [lindex $cellinfo($cell) 2])}]
+    }
+}
+
 proc free_column {x} {
     global columns column_pitch
     foreach other $columns {

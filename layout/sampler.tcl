@@ -86,16 +86,8 @@ foreach {row wells} $rows {
     set x 2.0
     foreach {body members} $wells {
         set first [llength $row_instances($r)]
-        set last_tap -100.0
-        foreach member [concat TAP $members TAP] {
-            if {$member eq "TAP" || $x - $last_tap > $tap_pitch} {
-                set x [expr {$x + [place_member $r TAP $body $x] + $gap}]
-                set last_tap $x
-                if {$member eq "TAP"} continue
-            }
-            if {$member eq $quiet_from} {set quiet_x [expr {$x - $gap / 2}]}
-            set x [expr {$x + [place_member $r $member $body $x] + $gap}]
-        }
+        lassign [place_run $r $body $members $x] x starts
+        if {[dict exists $starts $quiet_from]} {set quiet_x [expr {[dict get $starts $quiet_from] - $gap / 2}]}
         if {$body ne "VSS"} {
             set left 1e9
             set right -1e9
@@ -108,11 +100,7 @@ foreach {row wells} $rows {
             set x [expr {$x - $gap + $well_gap}]
         }
     }
-    set row_depth($r) 0.0
-    foreach instance $row_instances($r) {
-        lassign $instance cell origin top bottom
-        set row_depth($r) [expr {min($row_depth($r), $bottom - $top)}]
-    }
+    measure_row $r
     incr r
 }
 set row_count $r

@@ -96,26 +96,9 @@ set r 0
 foreach {row body members} $rows {
     set row_instances($r) {}
     set row_terms($r) {}
-    set x 0.0
-    set last_tap -100.0
-    foreach member [concat TAP $members TAP] {
-        if {$member eq "TAP" || $x - $last_tap > $tap_pitch} {
-            set x [expr {$x + [place_member $r TAP $body $x] + $gap}]
-            set last_tap $x
-            if {$member eq "TAP"} continue
-        }
-        set x [expr {$x + [place_member $r $member $body $x] + $gap}]
-        lappend placed $member
-    }
-    set row_depth($r) 0.0
-    set row_left($r) 1e9
-    set row_right($r) -1e9
-    foreach instance $row_instances($r) {
-        lassign $instance cell origin top bottom
-        set row_depth($r) [expr {min($row_depth($r), $bottom - $top)}]
-        set row_left($r) [expr {min($row_left($r), $origin + [lindex $cellinfo($cell) 0])}]
-        set row_right($r) [expr {max($row_right($r), $origin + [lindex $cellinfo($cell) 2])}]
-    }
+    lassign [place_run $r $body $members 0.0] x starts
+    lappend placed {*}[dict keys $starts]
+    measure_row $r
     set row_body($r) $body
     incr r
 }
