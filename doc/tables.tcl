@@ -449,12 +449,9 @@ proc read_areas {folder} {
     return $areas
 }
 
-# Count the instances of each block in the top schematic
-proc instances {cell} {
-    set file [open [file join $::root xschem eurysar.sch]]
-    set text [read $file]
-    close $file
-    return [llength [regexp -all -inline -line "^C \\{$cell\\.sym\\}" $text]]
+# Count the instances of a block in the text of the top schematic
+proc instances {cell top} {
+    return [llength [regexp -all -inline -line "^C \\{$cell\\.sym\\}" $top]]
 }
 
 # Build the table of drawn blocks, one line a block and their sum in the macro
@@ -463,6 +460,9 @@ proc area_table {} {
     set lines [list "| Block | Area (um2) | Instances | In the macro (um2) |" "|---|---|---|---|"]
     set sources {}
     set total 0.0
+    set file [open [file join $::root xschem eurysar.sch]]
+    set top [read $file]
+    close $file
     dict for {run entry} $runs {
         lassign $entry config folder
         set areas [read_areas $folder]
@@ -472,7 +472,7 @@ proc area_table {} {
         lassign [run_place $folder] commit relative
         lappend sources [format "`signoff run %s` at commit %s (run folder `%s`)" $config $commit $relative]
         dict for {cell area} $areas {
-            set count [instances $cell]
+            set count [instances $cell $top]
             if {$count == 0} {
                 error "$cell is drawn but not placed in the top schematic"
             }
