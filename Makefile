@@ -32,37 +32,13 @@ build/xschem/eurysar_top.spice: build/xschem/eurysar.spice
 
 gds: build/gds/comparator_core.gds build/gds/dac.gds build/gds/sampler.gds build/gds/test_mux.gds
 
-# Draw the comparator core. Magic's exit code says nothing about the script, so the GDS is checked.
-build/gds/comparator_core.gds: layout/comparator_core.tcl layout/common.tcl
-	@echo "draw comparator_core"
+# Draw one block with its script. Magic's exit code says nothing about the script, so the GDS is checked.
+build/gds/%.gds: layout/%.tcl layout/common.tcl
+	@echo "draw $*"
 	@mkdir -p build/gds build/layout
 	@rm -f $@
-	@magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/comparator_core.tcl </dev/null >build/layout/magic.log 2>&1 || true
-	@test -s $@ || { echo "Magic wrote no GDS, see build/layout/magic.log"; exit 1; }
-
-# Draw one side of the capacitor DAC
-build/gds/dac.gds: layout/dac.tcl layout/common.tcl
-	@echo "draw dac"
-	@mkdir -p build/gds build/layout
-	@rm -f $@
-	@magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/dac.tcl </dev/null >build/layout/dac.log 2>&1 || true
-	@test -s $@ || { echo "Magic wrote no GDS, see build/layout/dac.log"; exit 1; }
-
-# Draw one sampler
-build/gds/sampler.gds: layout/sampler.tcl layout/common.tcl
-	@echo "draw sampler"
-	@mkdir -p build/gds build/layout
-	@rm -f $@
-	@magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/sampler.tcl </dev/null >build/layout/sampler.log 2>&1 || true
-	@test -s $@ || { echo "Magic wrote no GDS, see build/layout/sampler.log"; exit 1; }
-
-# Draw the test mux
-build/gds/test_mux.gds: layout/test_mux.tcl layout/common.tcl
-	@echo "draw test_mux"
-	@mkdir -p build/gds build/layout
-	@rm -f $@
-	@magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/test_mux.tcl </dev/null >build/layout/test_mux.log 2>&1 || true
-	@test -s $@ || { echo "Magic wrote no GDS, see build/layout/test_mux.log"; exit 1; }
+	@magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc $< </dev/null >build/layout/$*.log 2>&1 || true
+	@test -s $@ || { echo "Magic wrote no GDS, see build/layout/$*.log"; exit 1; }
 
 # Datasheet pictures, outside CI. Each plot reads the run folder named here,
 # and the runs that only the plots need are made when their folder is missing.
