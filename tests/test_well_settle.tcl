@@ -6,7 +6,7 @@ set cases [file join $root tests cases well_settle]
 
 source [file join [file dirname [info script]] check.tcl]
 
-# Run the script on one case and return its exit code and its settle_us figures in order
+# Run the script on one case and return its exit code, its settle_us figures in order and its output
 proc run_case {name} {
     set status 0
     if {[catch {exec tclsh $::script [file join $::cases $name] 2>@1} output options]} {
@@ -18,11 +18,15 @@ proc run_case {name} {
             lappend figures $value
         }
     }
-    return [list $status $figures]
+    return [list $status $figures $output]
 }
 
 proc within {value low high} {
     expr {[string is double -strict $value] && $value >= $low && $value <= $high}
+}
+
+proc says {output line} {
+    expr {[lsearch -exact [split $output \n] $line] >= 0}
 }
 
 puts "known decays"
@@ -51,6 +55,22 @@ check "a well 10 mV off its target prints no figure" {$status == 0 && [llength $
 lassign [run_case clamp_active] status figures
 check "a well held by the clamp prints no figure" {$status == 0 && [llength $figures] == 0}
 
+puts "points left out with their line"
+lassign [run_case not_regulating] status figures output
+check "a well off its target says that the loop does not regulate" {[says $output "settle_us skipped at the three-quarter point: the loop does not regulate at this point"]}
+lassign [run_case clamp_active] status figures output
+check "a well held by the clamp says that the loop does not regulate" {[says $output "settle_us skipped at the three-quarter point: the loop does not regulate at this point"]}
+lassign [run_case mixed] status figures output
+check "a quarter point held by the clamp is left out and the three-quarter point still prints" {$status == 0 && [llength $figures] == 1 && [within [lindex $figures 0] 11.2 11.8] && [says $output "settle_us skipped at the quarter point: the loop does not regulate at this point"]}
+
+puts "stopped steps"
+lassign [run_case stopped] status figures output
+check "a record that ends at 30 us fails" {$status != 0 && [llength $figures] == 0 && [string match "*the transient stopped*" $output]}
+lassign [run_case stopped_point] status figures output
+check "a stopped three-quarter step fails beside a quarter point that settles" {$status != 0 && [llength $figures] == 1 && [within [lindex $figures 0] 40 47]}
+lassign [run_case missing_point] status figures output
+check "a listed point without a record fails beside one that settles" {$status != 0 && [llength $figures] == 1 && [string match "*at the quarter point: no enable step record*" $output]}
+
 puts "bad input"
 lassign [run_case missing] status figures
 check "no record fails" {$status != 0 && [llength $figures] == 0}
@@ -58,6 +78,20 @@ lassign [run_case garbled] status figures
 check "a garbled number fails" {$status != 0 && [llength $figures] == 0}
 lassign [run_case columns] status figures
 check "a short row fails" {$status != 0 && [llength $figures] == 0}
+lassign [run_case not_a_number] status figures
+check "a nan in the record fails" {$status != 0 && [llength $figures] == 0}
+lassign [run_case header_only] status figures
+check "a record without samples fails" {$status != 0 && [llength $figures] == 0}
+lassign [run_case no_list] status figures
+check "a record without the list of stepped points fails" {$status != 0 && [llength $figures] == 0}
+lassign [run_case list_empty] status figures
+check "an empty list of points fails" {$status != 0 && [llength $figures] == 0}
+lassign [run_case list_unknown] status figures
+check "a list with point 4 fails" {$status != 0 && [llength $figures] == 0}
+lassign [run_case list_repeated] status figures
+check "a list that names a point twice fails" {$status != 0 && [llength $figures] == 0}
+lassign [run_case unlisted_record] status figures
+check "a record of a point that was not listed fails" {$status != 0}
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

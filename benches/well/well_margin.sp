@@ -20,8 +20,10 @@ foreach job 1 2 3 4 5
     set vset = 0.9
     set loopname = "clamp"
   end
+  * Fail a point that the sweep misses, because it may still regulate at a VREF outside the sweep.
+  * The error line voids the run in signoff as an ngspice error would.
   if $runit = 0
-    echo "pm_deg skipped for the $loopname: no VREF in the sweep puts the well there"
+    echo "Error: pm_deg not measured for the $loopname, because no VREF in the sweep puts the well there"
   else
     alter @vvref[dc] = $vset
     op
@@ -60,7 +62,7 @@ foreach job 1 2 3 4 5
       end
       if $holds = 0
         set runit = 0
-        echo "pm_deg skipped for the clamp loop: the clamp does not hold the well"
+        echo "pm_deg skipped for the clamp loop: the loop does not regulate at this point (the clamp holds the well at none of the four settings tried)"
       end
     end
   end
@@ -105,7 +107,7 @@ foreach job 1 2 3 4 5
         end
       end
       if $regulates = 0
-        echo "pm_deg skipped for the $loopname, pin $pin: the well does not regulate there"
+        echo "pm_deg skipped for the $loopname, pin $pin: the loop does not regulate at this point"
       else
 
         * log every loop device short of its saturation voltage, from labelled nodes
@@ -178,6 +180,9 @@ foreach job 1 2 3 4 5
         alter @{$iinj}[acmag] = 0
         let tlow = tm[0]
         let thigh = tm[length(tm) - 1]
+
+        * Fail a gain that starts below one or never falls through it, because neither shows that the
+        * loop does not regulate. The well points and the clamp have passed their tests above.
         if tlow > 1
           if thigh < 1
 
@@ -209,10 +214,10 @@ foreach job 1 2 3 4 5
             echo "well: $loopname loop, pin $pin, low-frequency gain $&dcg dB, unity gain at $&fuk kHz"
             echo "pm_deg = $&pm"
           else
-            echo "pm_deg skipped for the $loopname loop, pin $pin: no unity-gain crossing below 100 MHz"
+            echo "Error: pm_deg not measured for the $loopname loop, pin $pin, because the loop gain has no unity-gain crossing below 100 MHz"
           end
         else
-          echo "pm_deg skipped for the $loopname loop, pin $pin: loop gain below one at 10 Hz"
+          echo "Error: pm_deg not measured for the $loopname loop, pin $pin, because the loop gain is below one at 10 Hz"
         end
       end
     end

@@ -46,15 +46,17 @@ foreach scale 1 0.25 3
       end
     end
     if $state = 0
-      echo "rail_mv skipped for IREF x $scale, pin $pin: the well regulates at VDDA - $&drop V, VS - VHT $&inputs V, CLAMP_DRIVE at VDDA - $&clampdrive V"
+      echo "rail_mv skipped for IREF x $scale, pin $pin: the well does not rail (NWELL at VDDA - $&drop V, VS - VHT $&inputs V, CLAMP_DRIVE at VDDA - $&clampdrive V)"
     else
 
       * average the railed well over two clock cycles with the clock running
       * Bound the step at 2 ns, because with 10 ns some mismatch samples at ss_cold stop with a timestep too small.
       tran 12.5n 2.5u 0 2n
+
+      * Fail a stopped transient with an error line, which voids the run in signoff.
       let tend = time[length(time) - 1]
       if tend < 2.49e-6
-        echo "rail_mv skipped for IREF x $scale, pin $pin: the transient stopped at $&tend s"
+        echo "Error: rail_mv not measured for IREF x $scale, pin $pin, because the transient stopped at $&tend s"
       else
         linearize v(nwell) v(xdut.x2.vcl)
         let inwindow = time ge 1.25e-6

@@ -1,6 +1,7 @@
 # Well settling after enable
 
 set enable_time 1e-6
+set step_end 57.4e-6
 set band 1e-3
 set window 2.5e-6
 set target_tolerance 2e-3
@@ -29,7 +30,7 @@ proc read_step {path} {
             error "$path: expected 7 columns, got '$line'"
         }
         foreach value $line {
-            if {![string is double -strict $value]} {
+            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
                 close $file
                 error "$path: not a number in '$line'"
             }
@@ -41,6 +42,25 @@ proc read_step {path} {
         error "$path: no samples"
     }
     return $rows
+}
+
+# Read the points that the deck stepped, each of 1 to 3 once
+proc read_points {path} {
+    if {![file exists $path]} {
+        error "no list of stepped points ([file tail $path]) in [file dirname $path]"
+    }
+    set file [open $path r]
+    set points [string trim [read $file]]
+    close $file
+    if {[llength $points] == 0} {
+        error "$path lists no point"
+    }
+    foreach job $points {
+        if {$job ni {1 2 3} || [llength [lsearch -all -exact $points $job]] > 1} {
+            error "$path: '$points' is not a list of distinct points 1 to 3"
+        }
+    }
+    return $points
 }
 
 # Measure one step: the settled well, its target, the OTA input offset, the clamp drive and the settling time
@@ -87,26 +107,45 @@ proc measure_step {rows fraction} {
     return [list $well $target $offset $drive $settled]
 }
 
+# Print a failure and keep it for the last line, which signoff quotes
+proc fail {text} {
+    puts $text
+    lappend ::failures $text
+}
+
 set folder [expr {[llength $argv] > 0 ? [lindex $argv 0] : ([info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : ".")}]
 set names {1 quarter 2 half 3 three-quarter}
-set files [lsort [glob -nocomplain -directory $folder well_step_*.txt]]
-if {[llength $files] == 0} {
-    puts "settle_us not measured: no enable step record (well_step_*.txt) in $folder"
+if {[catch {read_points [file join $folder well_settle_points.txt]} points]} {
+    puts "settle_us not measured: $points"
     exit 1
+}
+puts "well_settle: judging the step records of points [join $points {, }] in $folder"
+
+# Fail on a record of a point that was not stepped
+set failures {}
+foreach path [lsort [glob -nocomplain -directory $folder well_step_*.txt]] {
+    if {![regexp {well_step_([123])\.txt$} $path -> job] || $job ni $points} {
+        fail "settle_us not measured: $path is not a step record of a listed point"
+    }
 }
 
 # Judge each point that regulates
-set failed 0
-foreach path $files {
-    if {![regexp {well_step_([123])\.txt$} $path -> job]} {
-        puts "well_settle: $path is not a step record of a known point"
-        set failed 1
+foreach job $points {
+    set name [dict get $names $job]
+    set path [file join $folder well_step_$job.txt]
+    if {![file exists $path]} {
+        fail "settle_us not measured at the $name point: no enable step record ([file tail $path])"
         continue
     }
-    set name [dict get $names $job]
     if {[catch {read_step $path} rows]} {
-        puts "settle_us not measured at the $name point: $rows"
-        set failed 1
+        fail "settle_us not measured at the $name point: $rows"
+        continue
+    }
+
+    # Fail a record that ends before the step's 57.5 us, as a stopped transient leaves it
+    set end [lindex $rows end 0]
+    if {$end < $step_end} {
+        fail "settle_us not measured at the $name point: the record ends at $end s, so the transient stopped"
         continue
     }
     lassign [measure_step $rows [expr {$job / 4.0}]] well target offset drive settled
@@ -116,14 +155,16 @@ foreach path $files {
     # Count the point only where the well settles at its target, the OTA inputs sit near their usual
     # offset and the clamp amplifier rests at VDDA
     if {abs($well - $target) > $target_tolerance || $offset < $offset_low || $offset > $offset_high || $drive > $clamp_idle} {
-        puts "settle_us skipped at the $name point: the well does not regulate there"
+        puts "settle_us skipped at the $name point: the loop does not regulate at this point"
         continue
     }
     if {$settled eq ""} {
-        puts "settle_us not measured at the $name point: the well never leaves 1 mV of its settled value"
-        set failed 1
+        fail "settle_us not measured at the $name point: the well never leaves 1 mV of its settled value"
         continue
     }
     puts [format "settle_us = %.4g" $settled]
 }
-exit $failed
+if {[llength $failures] > 0} {
+    puts "well_settle: [llength $failures] failure(s), the first of them: [lindex $failures 0]"
+    exit 1
+}

@@ -63,10 +63,16 @@ alter @ven[pulse] = [ 0 $vddv 1u 200p 200p 1 2 ]
 alter @vsel[dc] = 0
 alter @iiref[dc] = $irefnom
 save v(nwell) v(xdut.x2.vs) v(xdut.x2.vht) v(xdut.x2.vcl) v(vdda) v(clamp_drive)
+
+* list the points for well_settle.tcl, which fails on any of them that leaves no record
+echo $settlepoints > well_settle_points.txt
+
+* Fail a point that the sweep misses, because it may still regulate at a VREF outside the sweep,
+* and a stopped transient. Each prints an error line, which voids the run in signoff.
 foreach job $settlepoints
   set pointname = $pointnames[$job]
   if $founds[$job] = 0
-    echo "settle_us skipped at the $pointname point: no VREF in the sweep puts the well there"
+    echo "Error: settle_us not measured at the $pointname point, because no VREF in the sweep puts the well there"
     continue
   end
   alter @vvref[dc] = $vqs[$job]
@@ -76,7 +82,7 @@ foreach job $settlepoints
   tran 12.5n 57.5u 0 50n
   let tend = time[length(time) - 1]
   if tend < 57.4e-6
-    echo "settle_us skipped at the $pointname point: the transient stopped at $&tend s"
+    echo "Error: settle_us not measured at the $pointname point, because the transient stopped at $&tend s"
     continue
   end
   linearize v(nwell) v(xdut.x2.vs) v(xdut.x2.vht) v(xdut.x2.vcl) v(vdda) v(clamp_drive)

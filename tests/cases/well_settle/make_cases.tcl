@@ -1,14 +1,22 @@
 # Well settling test records
 
-# Write one record on a 125 ns grid to 57.5 us, with the well given by a command of time
-proc write_record {path shape {clamp_drive 1.2}} {
+# Write one record on a 125 ns grid to 57.5 us, or to an earlier sample where the transient stopped,
+# with the well given by a command of time
+proc write_record {path shape {clamp_drive 1.2} {last 460}} {
     set file [open $path w]
     puts $file "time v(nwell) v(xdut.x2.vs) v(xdut.x2.vht) v(xdut.x2.vcl) v(vdda) v(clamp_drive)"
-    for {set k 0} {$k <= 460} {incr k} {
+    for {set k 0} {$k <= $last} {incr k} {
         set time [expr {$k * 125e-9}]
         set nwell [{*}$shape $time]
         puts $file [format "%.6e %.9e %.6e %.6e %.6e %.6e %.6e" $time $nwell 0.82 0.80 0.80 1.2 $clamp_drive]
     }
+    close $file
+}
+
+# Write the list of stepped points as the deck does
+proc write_points {folder text} {
+    set file [open [file join $folder well_settle_points.txt] w]
+    puts $file $text
     close $file
 }
 
@@ -51,7 +59,9 @@ proc offtarget {time} {
 }
 
 set here [file dirname [info script]]
-foreach name {falling rising ripple bumps_large_first bumps_small_first points not_regulating clamp_active missing garbled columns} {
+set named {falling rising ripple bumps_large_first bumps_small_first points not_regulating clamp_active missing garbled columns}
+set added {stopped stopped_point missing_point mixed no_list list_unknown list_repeated list_empty unlisted_record not_a_number header_only}
+foreach name [concat $named $added] {
     file delete -force [file join $here $name]
     file mkdir [file join $here $name]
 }
@@ -78,3 +88,39 @@ foreach {name bad} {garbled "2.0e-05 0.9 abc 0.80 0.80 1.2 1.2" columns "2.0e-05
     close $file
 }
 file mkdir [file join $here missing]
+
+# List the stepped points of each case
+foreach name [concat $named $added] {
+    write_points [file join $here $name] 3
+}
+foreach name {points stopped_point missing_point mixed} {
+    write_points [file join $here $name] "1 3"
+}
+write_points [file join $here list_unknown] "3 4"
+write_points [file join $here list_repeated] "3 3"
+write_points [file join $here list_empty] ""
+file delete [file join $here no_list well_settle_points.txt]
+
+# Write the records of the added cases
+write_record [file join $here stopped well_step_3.txt] {decay 3 5e-6 1} 1.2 240
+write_record [file join $here stopped_point well_step_1.txt] {decay 1 10e-6 1}
+write_record [file join $here stopped_point well_step_3.txt] {decay 3 2e-6 1} 1.2 240
+write_record [file join $here missing_point well_step_3.txt] {decay 3 2e-6 1}
+write_record [file join $here mixed well_step_1.txt] {decay 1 10e-6 1} 0.8
+write_record [file join $here mixed well_step_3.txt] {decay 3 2e-6 1}
+foreach name {no_list list_unknown list_repeated list_empty unlisted_record not_a_number} {
+    write_record [file join $here $name well_step_3.txt] {decay 3 5e-6 1}
+}
+write_record [file join $here unlisted_record well_step_1.txt] {decay 1 10e-6 1}
+set file [open [file join $here header_only well_step_3.txt] w]
+puts $file "time v(nwell) v(xdut.x2.vs) v(xdut.x2.vht) v(xdut.x2.vcl) v(vdda) v(clamp_drive)"
+close $file
+
+# Put a nan, as ngspice prints one, in the last record
+set path [file join $here not_a_number well_step_3.txt]
+set file [open $path r]
+set lines [split [string trimright [read $file] \n] \n]
+close $file
+set file [open $path w]
+puts $file [join [lreplace $lines 300 300 "3.7375e-05 nan 0.82 0.80 0.80 1.2 1.2"] \n]
+close $file
