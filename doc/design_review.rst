@@ -263,3 +263,8 @@ The first cut converted at all three corners on schematics. Closing the corners 
      - Minor
      - None in the design. With the areas mended by hand the ff_hot droop is 0.157 LSB in the ``sampler`` testbench and 0.177 LSB in ``hold``, both within 0.25 LSB (doc/notes/sampler-layout-extraction.md).
      - Listed in signoff/pending as a fault of the extraction that signoff runs.
+   * - C32
+     - When a transient stopped, the well testbenches printed a skip and went on. ``well_rail`` and ``well_loop`` left out the rail case, the enable step left out its point, and ``well_settle.tcl`` judged the records that were left and failed only when none were. The phase margin was also skipped where the VREF sweep missed a point or the loop gain had no unity-gain crossing, though neither shows that the loop does not regulate.
+     - Serious
+     - Each of these cases prints an error line, which voids the run in signoff. A point is left out only where the loop does not regulate there, or where the well does not rail, and its line says so. The enable steps list their points, and ``well_settle.tcl`` fails on a listed point without a complete record (note *Well testbenches and stopped transients*).
+     - tests/test_well_settle.tcl. ``well_rail`` at tt and ``well_settle`` at ss_cold give their earlier figures, ``well_loop`` at tt gives the datasheet's, and copies of the decks with shortened transients are reported as failed runs.
