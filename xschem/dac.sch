@@ -439,7 +439,7 @@ C {sg13g2_pr/cap_cmim.sym} 0 1580 0 0 {name=C63 model=cap_cmim w=4.0e-6 l=4.0e-6
 C {lab_pin.sym} 0 1550 0 1 {name=l301 lab=TOP}
 C {lab_pin.sym} 0 1610 0 1 {name=l302 lab=PLATE4}
 T {bridge, sub array and termination} -120 1680 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1780 0 0 {name=C64 model=cap_cmim w=4.21e-6 l=4.21e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1780 0 0 {name=C64 model=cap_cmim w=4.22e-6 l=4.22e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1750 0 1 {name=l303 lab=TOP}
 C {lab_pin.sym} 0 1810 0 1 {name=l304 lab=SUB}
 T {(16 Cu + sub-node parasitic) / 15, from the dac bench weights on the extraction} 40 1720 0 0 0.2 0.2 {}
