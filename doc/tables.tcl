@@ -20,6 +20,7 @@ set tables {
         {core core_current "Comparator first-stage current, drawn core alone"}
         {main comp_kick "Comparator input change left by a 0.88 mV decision"}
         {dac dac_top_parasitic "DAC top-plate parasitic, drawn DAC alone"}
+        {dac dac_dnl "DAC DNL of each side, matched, drawn DAC alone"}
         {sampler sampler_layout_junction "Sampler junction forward bias, drawn sampler alone"}
         {mux mux_pin_error "Test pin error at the clamp level, drawn mux alone"}
         {main comp_noise "Comparator input noise, estimate from .noise"}
@@ -58,6 +59,7 @@ set tables {
         {main hold_droop "Hold droop over 6.25 us, comparator clocking"}
         {main top_parasitic "Top-plate parasitic against 64 Cu"}
         {dac dac_top_parasitic "Top-plate parasitic, drawn DAC alone with a 12 fF load"}
+        {dac dac_dnl "DNL of each DAC side over every code step, matched, drawn DAC alone"}
         {main sampler_junction "Sampler junction forward bias over a full input swing"}
         {sampler sampler_layout_junction "Sampler junction forward bias, drawn sampler alone with a 1.7 pF load"}
         {mux mux_pin_error "Test pin error at the clamp level, drawn mux alone, 10 MOhm and 20 pF load"}
