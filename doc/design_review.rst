@@ -268,3 +268,18 @@ The first cut converted at all three corners on schematics. Closing the corners 
      - Serious
      - Each of these cases prints an error line, which voids the run in signoff. A point is left out only where the loop does not regulate there, or where the well does not rail, and its line says so. The enable steps list their points, and ``well_settle.tcl`` fails on a listed point without a complete record (note *Well testbenches and stopped transients*).
      - tests/test_well_settle.tcl. ``well_rail`` at tt and ``well_settle`` at ss_cold give their earlier figures, ``well_loop`` at tt gives the datasheet's, and copies of the decks with shortened transients are reported as failed runs.
+   * - C33
+     - The drawn DAC gave a matched DNL of 0.35 LSB on each side, against 0.05 LSB on the schematic. Each bit's line ran only as high as its highest unit in a column, so the top-plate coupling per unit spread from 0.62 to 0.77 fF by bit, twelve sub units stood on an open edge and PLATE0 coupled 2.1 fF into the sub node. One LSB of DNL at 10 bits is four at 12 bits.
+     - Serious
+     - ``layout/dac.tcl`` gives every active unit the same surroundings: a 9 x 7 common-centroid main array with no odd place, a line of its own under every unit up to a common height, VSS lines beside each column's lines, VSS bars on the ring rows, a dummy ring around the sub array and the bridge, and the sub node's switch under its drop with no bottom-plate track beside SUB. The bridge is 4.22 um, from both sides' weights on the extraction (doc/notes/dac-layout-matching.md).
+     - ``dac_dnl`` on both sides at three corners in ``signoff/eurysar_dac.toml`` (0.040, 0.084 and 0.068 LSB against 0.1), ``model_dac_dnl``, ``dac_top_parasitic``, ``top_parasitic``, LVS with the planted fault ``dac_unit_bit``, and ``dac_bridge_unit`` on ``model_dac_dnl``.
+   * - C34
+     - The redraw adds 3.3 fF from the top plate to VSS on each side (VSS lines and ring bars), so ``top_parasitic`` rises from 3.32% to 3.57% at ff_hot and leaves the macro's top-plate wiring 0.43% of its 4% row.
+     - Minor
+     - None yet. The DAC's share is listed in signoff/pending.
+     - ``top_parasitic`` and ``dac_top_parasitic`` at three corners.
+   * - C35
+     - The sine records of doc/sine.md held the sampler and the test mux as schematics, and their command column named a script that no longer exists.
+     - Minor
+     - The records are made again on the redrawn DAC with every block extracted, by ``make sine``, which writes its own command into the record.
+     - ``make sine`` (doc/sine.md).

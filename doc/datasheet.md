@@ -167,7 +167,7 @@ In the comparator core the input pair is common-centroid with dummies, and the r
 
 ![DAC layout, one side](plots/layout_dac.png)
 
-The 63 main units of each DAC side are common-centroid in an 8 x 8 array inside a ring of dummy units, and the sub array sits beside it with the bridge above its corner, so that the sub node stays away from the main top plate. The switches and buffers sit in two rows below both arrays.
+The 63 main units of each DAC side are common-centroid in a 9 x 7 array inside a ring of dummy units, with bit 4 at the centre. Every unit has a bottom-plate line of its own under its column, all lines of an array end at one height, and a VSS line runs beside each column's lines, so that every unit sees the same metal around it and its bit gains the same top-plate coupling (0.628 to 0.634 fF a unit). The ring rows carry VSS bars shaped like the top-plate bars. The sub array and the bridge sit in a ring of their own to the right, and the sub node drops to its reset switch at the end of the two rows of switches and buffers below both arrays (doc/notes/dac-layout-matching.md).
 
 ![Sampler layout, one side](plots/layout_sampler.png)
 

@@ -1,5 +1,7 @@
 # DAC: schematic against extraction
 
+This note describes the first drawn DAC. The DAC has since been redrawn for matching (doc/notes/dac-layout-matching.md).
+
 The drawn DAC (layout/dac.tcl, build/gds/dac.gds) is one side of 107.5 x 99.1 um. The 63 main units sit in an 8 x 8 array inside a ring of 36 dummy units, the sub array of 16 units sits beside it with the bridge above its corner, and the 44 switch and buffer transistors sit in two rows below both arrays. Each row of main units has a TopMetal1 bar for the top plate, and one TopMetal2 strap joins the bars and carries TOP to the bridge and to its label. Each unit's bottom plate comes down through a Metal5 tab and a Via4 onto a Metal4 line under its column, which lands on its bit's Metal3 track above the switches. The sub node is a TopMetal1 comb over the sub array only, so it stays beside the ring and away from the main top plate. The dummies and the odd place of the main array have both plates on VSS and drop out of LVS. The picture is doc/plots/layout_dac.png.
 
 Every bench now simulates the extraction, because the `dac` cell has its layout key in signoff/eurysar.toml, and the schematic has lost its estimated wire loads (C81 to C93). `signoff run signoff/eurysar_dac.toml` passes DRC, LVS and its one row, and catches its planted fault.

@@ -1,5 +1,7 @@
 # Layout: bit weights pulled by the odd main unit and its neighbours
 
+This note describes the first drawn DAC. The DAC has since been redrawn for matching (doc/notes/dac-layout-matching.md).
+
 ## Failure
 
 The main array has 64 places for 63 units. The first layout filled the place next to the centre with a unit whose plates were both on TOP, so that it sat under the row's top-plate bar. On the extracted DAC the dac bench at tt gave weight_d5 15.802 and weight_d4 7.853 against 15.55 and 7.78 from weight_d9, because that unit's bottom plate coupled about 0.4 fF to each neighbouring bottom plate, and both bit 5 units and the bit 4 unit were its neighbours. From those weights, the code step at which bit 6 turns on came out 0.67 LSB short of one LSB. Moving the unit to a corner made it worse for bit 5, whose line then ran under the TOP plate.
