@@ -12,3 +12,12 @@ proc check {name condition} {
         puts "FAIL  $name"
     }
 }
+
+# Run a script on one input and return its exit code and its output
+proc run_script {script input} {
+    set status 0
+    if {[catch {exec tclsh $script $input 2>@1} output options]} {
+        set status [lindex [dict get $options -errorcode] end]
+    }
+    return [list $status $output]
+}

@@ -8,10 +8,7 @@ source [file join [file dirname [info script]] check.tcl]
 
 # Run the script on one case and return its exit code, its output and the coupling per unit of each bit
 proc run_case {name} {
-    set status 0
-    if {[catch {exec tclsh $::script [file join $::cases $name] 2>@1} output options]} {
-        set status [lindex [dict get $options -errorcode] end]
-    }
+    lassign [run_script $::script [file join $::cases $name]] status output
     set per_unit {}
     foreach line [split $output \n] {
         if {[regexp {^(\d)\s+PLATE\d\s+(TOP|SUB)\s+\d+\s+\S+\s+(\S+)$} $line -> bit node value]} {
