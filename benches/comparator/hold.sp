@@ -36,7 +36,8 @@ Rclock clock_source comp_clk 100
 
 * breakpoints through each decision
 * The latch resolving after a rising edge can collapse the time step. These edges, every 5 ns
-* from 4 to 39 ns after each rising edge, restart the step there at little cost.
+* from 4 to 79 ns after each rising edge, restart the step there at little cost. The slow
+* decisions at ss_cold resolve later than 39 ns, where a step once collapsed.
 Vbreak0 break0 0 pulse(0 1 {thold1-3.5*period+4n} 1.25n 1.25n 1.25n {period})
 Rbreak0 break0 0 1k
 Vbreak1 break1 0 pulse(0 1 {thold1-3.5*period+9n} 1.25n 1.25n 1.25n {period})
@@ -53,6 +54,22 @@ Vbreak6 break6 0 pulse(0 1 {thold1-3.5*period+34n} 1.25n 1.25n 1.25n {period})
 Rbreak6 break6 0 1k
 Vbreak7 break7 0 pulse(0 1 {thold1-3.5*period+39n} 1.25n 1.25n 1.25n {period})
 Rbreak7 break7 0 1k
+Vbreak8 break8 0 pulse(0 1 {thold1-3.5*period+44n} 1.25n 1.25n 1.25n {period})
+Rbreak8 break8 0 1k
+Vbreak9 break9 0 pulse(0 1 {thold1-3.5*period+49n} 1.25n 1.25n 1.25n {period})
+Rbreak9 break9 0 1k
+Vbreak10 break10 0 pulse(0 1 {thold1-3.5*period+54n} 1.25n 1.25n 1.25n {period})
+Rbreak10 break10 0 1k
+Vbreak11 break11 0 pulse(0 1 {thold1-3.5*period+59n} 1.25n 1.25n 1.25n {period})
+Rbreak11 break11 0 1k
+Vbreak12 break12 0 pulse(0 1 {thold1-3.5*period+64n} 1.25n 1.25n 1.25n {period})
+Rbreak12 break12 0 1k
+Vbreak13 break13 0 pulse(0 1 {thold1-3.5*period+69n} 1.25n 1.25n 1.25n {period})
+Rbreak13 break13 0 1k
+Vbreak14 break14 0 pulse(0 1 {thold1-3.5*period+74n} 1.25n 1.25n 1.25n {period})
+Rbreak14 break14 0 1k
+Vbreak15 break15 0 pulse(0 1 {thold1-3.5*period+79n} 1.25n 1.25n 1.25n {period})
+Rbreak15 break15 0 1k
 
 * inputs at the droop case, 25 mV and 0.875 V, then mirrored for the second hold
 Vinp inp_source 0 pwl(0 0 0.5u 0.875 {thold1+7.5u} 0.875 {thold1+7.5u+rise} 0.025)

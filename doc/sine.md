@@ -10,12 +10,12 @@ The residue is the rms error of the codes beyond the best-fit sine (offset, ampl
 
 | Corner | Record | Conversions | SNDR (dB) | SFDR (dB) | Residue (LSB rms) |
 |---|---|---|---|---|---|
-| tt | Transistors | 64 | 62.28 | 70.54 | 0.271 |
-| tt | Model | 64 | 62.22 | 70.77 | 0.273 |
-| ss_cold | Transistors | 64 | 61.41 | 69.74 | 0.299 |
-| ss_cold | Model | 64 | 61.72 | 71.21 | 0.289 |
-| ff_hot | Transistors | 64 | 61.68 | 72.64 | 0.291 |
-| ff_hot | Model | 64 | 61.71 | 70.93 | 0.290 |
+| tt | Transistors | 64 | 61.20 | 70.00 | 0.308 |
+| tt | Model | 64 | 61.39 | 71.13 | 0.301 |
+| ss_cold | Transistors | 64 | 64.10 | 71.87 | 0.220 |
+| ss_cold | Model | 64 | 63.45 | 71.54 | 0.237 |
+| ff_hot | Transistors | 64 | 63.04 | 68.83 | 0.249 |
+| ff_hot | Model | 64 | 63.04 | 68.83 | 0.249 |
 
 ## Model against transistors
 
@@ -23,22 +23,22 @@ Each difference is the model's code less the transistors' code at the same conve
 
 | Corner | Mean (LSB) | Rms (LSB) | Largest (LSB) | Equal | Input (mV) | Aim met |
 |---|---|---|---|---|---|---|
-| tt | -0.016 | 0.125 | -1 | 63 of 64 | 0.023 | yes |
-| ss_cold | +0.016 | 0.125 | +1 | 63 of 64 | 0.023 | yes |
-| ff_hot | +0.016 | 0.125 | +1 | 63 of 64 | 0.023 | yes |
+| tt | +0.016 | 0.125 | +1 | 63 of 64 | 0.023 | yes |
+| ss_cold | -0.016 | 0.125 | -1 | 63 of 64 | 0.023 | yes |
+| ff_hot | +0.000 | 0.000 | +0 | 64 of 64 | 0.023 | yes |
 
 ## Runs
 
-This file was written by `tclsh benches/converter/sine.tcl --report --out build/sine_64` at commit 47438fe. Each record was made by the command below.
+This file was written by `tclsh benches/converter/sine.tcl -j 3 tt ss_cold ff_hot` at commit 3aaf680. Each record was made by the command below.
 
 | Corner | Record | Command | Commit | Blocks | CPU (s) |
 |---|---|---|---|---|---|
-| tt | Transistors | `tclsh benches/sine.tcl -j 3 --out build/sine_64` | 426b057 | extracted comparator_core, dac; schematic sampler, test_mux | 3558 |
-| tt | Model | `tclsh benches/sine.tcl -j 3 --out build/sine_64` | 426b057 | extracted comparator_core, dac; schematic sampler | 163 |
-| ss_cold | Transistors | `tclsh benches/sine.tcl -j 3 --out build/sine_64` | 426b057 | extracted comparator_core, dac; schematic sampler, test_mux | 3558 |
-| ss_cold | Model | `tclsh benches/sine.tcl -j 3 --out build/sine_64` | 426b057 | extracted comparator_core, dac; schematic sampler | 188 |
-| ff_hot | Transistors | `tclsh benches/sine.tcl -j 3 --out build/sine_64` | 426b057 | extracted comparator_core, dac; schematic sampler, test_mux | 3576 |
-| ff_hot | Model | `tclsh benches/sine.tcl -j 3 --out build/sine_64` | 426b057 | extracted comparator_core, dac; schematic sampler | 167 |
+| tt | Transistors | `tclsh benches/converter/sine.tcl -j 3 tt ss_cold ff_hot` | 7f61c95 | extracted comparator_core, dac, sampler, test_mux | 1496 |
+| tt | Model | `tclsh benches/converter/sine.tcl -j 3 tt ss_cold ff_hot` | 7f61c95 | extracted comparator_core, dac, sampler | 46 |
+| ss_cold | Transistors | `tclsh benches/converter/sine.tcl -j 3 tt ss_cold ff_hot` | 7f61c95 | extracted comparator_core, dac, sampler, test_mux | 1522 |
+| ss_cold | Model | `tclsh benches/converter/sine.tcl -j 3 tt ss_cold ff_hot` | 7f61c95 | extracted comparator_core, dac, sampler | 49 |
+| ff_hot | Transistors | `tclsh benches/converter/sine.tcl -j 3 tt ss_cold ff_hot` | 7f61c95 | extracted comparator_core, dac, sampler, test_mux | 1471 |
+| ff_hot | Model | `tclsh benches/converter/sine.tcl -j 3 tt ss_cold ff_hot` | 7f61c95 | extracted comparator_core, dac, sampler | 41 |
 
 ## Failures
 
