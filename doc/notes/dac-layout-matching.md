@@ -83,3 +83,7 @@ The redraw adds about 3.3 fF from TOP to VSS on one side: 4.4 fF from the VSS li
 ## Fill
 
 The chip's metal fill must not land on the arrays unevenly, so the arrays and the top-plate metal are to carry the kit's no-fill layers (datatype 23 on each drawn layer), and the macro follows the same rule. The kit's Magic technology, which the layout scripts use, has only one fill-blocking layer, written to 160/0, which the kit's fill scripts do not read. The no-fill layers are therefore not drawn yet, and the item is listed in signoff/pending (`dac_no_fill`).
+
+## Crossings
+
+The `dac` testbench ran on the redrawn DAC at the four process crossings at commit 0b8c662, with `signoff sim benches/converter/crossings.toml dac --samples 0` and `--corner ss_cold --at vdd=1.32`, `--corner ff_hot --at vdd=1.08` and `--corner ss_cold_passives_best,ff_hot_passives_worst`. Every row was met. The sub node's lowest level was -0.038 V (ss, -40 C, 1.32 V, against -0.1 V), the top-plate parasitic at most 3.21% (ff, 90 C, 1.08 V) and the settling error at most 0.00076 LSB. These runs are not yet in doc/crossings.md, which `make crossings` writes.
