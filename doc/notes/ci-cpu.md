@@ -100,3 +100,29 @@ With the sampler and the test mux drawn, every block of the converter is an extr
 No testbench changed by more than 20% that can be told from the load. The two new configurations, `signoff/eurysar_sampler.toml` and `signoff/eurysar_test_mux.toml`, took 32 and 25 CPU-seconds in their own `signoff run`.
 
 The CI run at commit 96caeb0 (clean clone, nothing else running, every block drawn) took 14,674 CPU-seconds for `signoff/eurysar.toml` and 245, 31, 27 and 31 for the configurations of the core, the DAC, the sampler and the test mux, about 250 CPU-minutes, and 39.1 minutes on 8 cores, against 299 CPU-minutes and 47.7 minutes at a594bbb on the same machine.
+
+## Each testbench's share of one run
+
+The CI run at commit 0b8c662 (`.ci/run` on a clean clone in /tmp/ci_final, nothing else running, 8 cores) took 14.8 minutes and 5,465 CPU-seconds in all. Its five `signoff run` commands took 5,269, 126, 25, 17 and 15 CPU-seconds (user and system) for `signoff/eurysar.toml` and the configurations of the core, the DAC, the sampler and the test mux, about 91 CPU-minutes. Every simulation runs on one thread and signoff runs eight at once, so each run's time from the first to the last file of its run folder stands for its CPU time. These times add up to 5,493 seconds against the 5,452 CPU-seconds that /usr/bin/time gave for the five commands.
+
+| Testbench | Runs | Seconds | Share |
+|---|---|---|---|
+| adc_dc | 6 | 2,305 | 42.0% |
+| adc_model | 33 | 882 | 16.1% |
+| well_loop | 3 | 709 | 12.9% |
+| well_rail | 15 | 379 | 6.9% |
+| well_settle | 5 | 305 | 5.6% |
+| comparator | 21 | 236 | 4.3% |
+| hold | 3 | 179 | 3.3% |
+| core (eurysar_core) | 3 | 107 | 1.9% |
+| sar_flow | 1 | 98 | 1.8% |
+| test_mux | 3 | 92 | 1.7% |
+| comp_noise | 3 | 89 | 1.6% |
+| planted faults, all configurations | 7 | 50 | 0.9% |
+| dac | 3 | 20 | 0.4% |
+| sampler | 3 | 12 | 0.2% |
+| idle | 3 | 11 | 0.2% |
+| dac_dnl (eurysar_dac) | 6 | 9 | 0.2% |
+| the other testbenches |  | 10 | 0.2% |
+
+A machine that is 2.5 times slower takes about 2.5 times each figure, so compare shares rather than seconds. The whole-converter runs (adc_dc and adc_model) take 58% and the well benches 25%. The redrawn DAC added the `dac_dnl` testbench, 0.2% of the run. The earlier runs of this note were made on other machines and give no per-testbench figures of this kind, so no testbench's change of time is claimed here.

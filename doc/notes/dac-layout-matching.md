@@ -67,6 +67,10 @@ Bit weights of the redrawn DAC in LSB, from `dac_dnl` (P side, SUBREF at VSS, an
 
 The two sides agree within 0.003 LSB. What is left is the sub array's gain, which moves by 0.11 LSB over the corners: the sub node's 18 fF of wiring does not follow the MIM's area capacitance from wcs to bcs, so the bridge that suits tt is a little small at ff_hot and a little large at ss_cold. The 4.22 um bridge splits that between the extremes.
 
+## Mismatch
+
+In the clean-clone CI run at commit 0b8c662, `adc_model` gave a differential DAC DNL from the block runs' weights of 0.031, 0.079 and 0.077 LSB at tt, ss_cold and ff_hot with matched devices, and at most 0.338, 0.288 and 0.410 LSB over its ten mismatch samples a corner (sample 6 at each). With the systematic part gone, the unit capacitors' own mismatch sets what is left.
+
 ## Attempts
 
 | Attempt | `dac_dnl` worst side, tt / ss_cold / ff_hot |
