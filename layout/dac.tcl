@@ -133,9 +133,8 @@ make_tap ptap ptap
 # Units: x, y, net of the bottom plate, kind and, for an active unit, its line's x
 set units {}
 proc add_unit {x y net kind {line ""}} {
-    global units unit_at
+    global units
     lappend units [list $x $y $net $kind $line]
-    set unit_at([format %.3f,%.3f $x $y]) $net
 }
 for {set c 0} {$c <= 10} {incr c} {
     for {set r 0} {$r <= 8} {incr r} {
@@ -225,7 +224,7 @@ foreach net [array names net_landing] {
 # SUB takes its column first, with the places beside it kept free, because any bottom-plate
 # column there would couple into the sub node and weigh on that bit
 set guarded SUB
-foreach net [concat $guarded [lsort [lsearch -all -inline -not -exact [array names net_halves] SUB]]] {
+foreach net [concat $guarded [lsort [lsearch -all -inline -not -exact [array names net_halves] $guarded]]] {
     if {[llength $net_halves($net)] < 2} continue
     set xs [lsort -real $net_xs($net)]
     set target [expr {round([lindex $xs [expr {[llength $xs] / 2}]] / $column_pitch) * $column_pitch}]
