@@ -10,6 +10,11 @@ set settlepoints = ( 1 2 3 )
 .endc
 
 .include $ROOT/benches/well/well_steps.sp
+
+.control
+set railscales = ( 1 0.25 3 )
+.endc
+
 .include $ROOT/benches/well/well_rails.sp
 
 .control

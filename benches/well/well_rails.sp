@@ -14,7 +14,7 @@ alter @vvref[dc] = 0.9
 alter @ven[dc] = $vddv
 alter @ven[pulse] = [ $vddv $vddv 0 200p 200p 1 2 ]
 save v(nwell) v(xdut.x2.vs) v(xdut.x2.vht) v(xdut.x2.vcl) v(clamp_drive) v(vdda)
-foreach scale 1 0.25 3
+foreach scale $railscales
   foreach sel 0 1
     let irefval = $scale * $irefnom
     let selv = $sel * $vddv
