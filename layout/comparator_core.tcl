@@ -68,6 +68,13 @@ set transistors {
     MC4   pmos  2     8     1  CLAMP_DRIVE x2_CD     VDDA       VDDA
     MCO   pmos  0.3   0.13  1  CLAMP_DRIVE EN        VDDA       VDDA
     MCP   pmos  2     0.5   1  NWELL      CLAMP_GATE VDDA       VDDA
+    MB1   pmos  5     1     1  x2_BY      x2_OD      VDDA       VDDA
+    MB2   nmos  0.5   4     1  x2_BY      x2_NB      VSS        VSS
+    MB3   nmos  0.15  16    1  x2_BY      x2_BY      VSS        VSS
+    MB4   nmos  0.15  16    1  x2_BZ      x2_BY      VSS        VSS
+    MB5   pmos  1.25  1     1  x2_BZ      x2_BZ      VDDA       VDDA
+    MB6   pmos  120   1     12 WELL_DRIVE x2_BZ      VDDA       VDDA
+    MB7   pmos  0.3   8     1  x2_BZ      VBP        VDDA       NWELL
 }
 
 # Resistor strings: name, bar width, body, first net, then section length, bars and
@@ -99,11 +106,11 @@ set capacitors {
 # a shorted dummy of the input pair, and taps are added wherever the last one is far.
 set rows {
     shared_well  NWELL {TAP M23 M16 M15 M9 M7 TAP M30 MR1 DUM M3.1 M4.1}
-                       {M2 M27 M29 MRS MRT M1.1 MD.1 MD.2 M1.2 MPL}
+                       {M2 M27 M29 MRS MRT M1.1 MD.1 MD.2 M1.2 MPL MB7}
     latch        VSS   {TAP M24 M18 M17 M11 M13 M5}
                        {M28 M32 M33 M34 MIN MNBO MAO MVS}
-    supply_well  VDDA  {} {MIP MNWU MPLS MCO MCP MA3 MA4 MC3 MC4 MO3 MO4}
-    bias         VSS   {} {MNB MAT MA1 MA2 MF MCT MC1 MC2 MO1 MO2 MOT}
+    supply_well  VDDA  {} {MIP MNWU MPLS MCO MCP MA3 MA4 MC3 MC4 MB1 MO3 MO4 MB6 MB5}
+    bias         VSS   {} {MNB MAT MA1 MA2 MF MCT MC1 MC2 MO1 MO2 MOT MB2 MB3 MB4}
     resistors    VSS   {} {RBP RZ RA RV RB}
 }
 

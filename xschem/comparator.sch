@@ -283,3 +283,5 @@ C {lab_pin.sym} 2100 -200 0 0 {name=l41 lab=VSS}
 C {lab_pin.sym} 2580 -320 0 1 {name=l42 lab=NWELL}
 C {lab_pin.sym} 2300 -320 0 1 {name=l43 lab=NWELL}
 C {lab_pin.sym} 220 -150 0 1 {name=l90 lab=VS}
+C {lab_pin.sym} 1600 -250 1 0 {name=l100 lab=Q}
+C {lab_pin.sym} 2000 -270 1 0 {name=l101 lab=QB}

@@ -101,7 +101,29 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 3520 100 0 0 {name=MCO l=0.13u w=0.3u ng=1 m=1 mo
 C {sg13g2_pr/sg13_lv_pmos.sym} 3960 100 0 0 {name=MCP l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 3660 400 0 0 {name=CCC model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 3660 280 0 0 {name=RZ w=0.5e-6 l=42e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1 text_size_3=0}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4360 100 0 0 {name=MB1 l=1u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4360 460 0 0 {name=MB2 l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4600 460 0 1 {name=MB3 l=16u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4720 460 0 0 {name=MB4 l=16u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4760 100 0 1 {name=MB5 l=1u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4860 100 0 0 {name=MB6 l=1u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4600 250 0 0 {name=MB7 l=8u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {enable} 0 -60 0 0 0.3 0.3 {}
+T {rail boost} 4560 -60 0 0 0.3 0.3 {}
+T {an eighth of MO3,
+copies MO1's current} 4400 150 0 0 0.2 0.2 {}
+T {half a unit, so that the boost
+starts once MO1 carries 0.44
+of the OTA tail} 4080 370 0 0 0.2 0.2 {}
+T {long and narrow, so that the
+rectifier leaks little at fast,
+hot corners} 4520 590 0 0 0.2 0.2 {}
+T {about 10 nA, a dead zone that
+keeps MB5 off while the
+rectifier only leaks} 4770 330 0 0 0.2 0.2 {}
+T {96 times MB5, holds the railed
+well against MO2's share of the
+tail and the test load} 4980 60 0 0 0.2 0.2 {}
 T {tail mirror diode} 400 -60 0 0 0.3 0.3 {}
 T {NMOS bias leg} 900 -60 0 0 0.3 0.3 {}
 T {replica at one eighth} 1080 -60 0 0 0.3 0.3 {}
@@ -437,3 +459,49 @@ C {lab_pin.sym} 1940 1120 0 1 {name=l42 lab=VHT}
 C {lab_pin.sym} 2120 1240 0 1 {name=l43 lab=VCL}
 C {lab_pin.sym} -20 760 0 0 {name=l44 lab=VDDA}
 C {lab_pin.sym} -20 1400 0 0 {name=l45 lab=VSS}
+N 3980 0 4380 0 {}
+N 4380 0 4620 0 {}
+N 4620 0 4740 0 {}
+N 4740 0 4880 0 {}
+N 3280 560 4380 560 {}
+N 4380 560 4580 560 {}
+N 4580 560 4740 560 {}
+N 4380 70 4380 0 {}
+N 4380 100 4380 70 {}
+N 4380 130 4380 400 {}
+N 4380 400 4380 430 {}
+N 4380 460 4380 490 {}
+N 4380 490 4380 560 {}
+N 4380 400 4580 400 {}
+N 4580 400 4580 430 {}
+N 4580 400 4660 400 {}
+N 4660 400 4660 460 {}
+N 4620 460 4660 460 {}
+N 4660 460 4700 460 {}
+N 4580 460 4580 490 {}
+N 4580 490 4580 560 {}
+N 4740 460 4740 490 {}
+N 4740 490 4740 560 {}
+N 4740 430 4740 320 {}
+N 4740 320 4740 160 {}
+N 4740 160 4740 130 {}
+N 4740 160 4810 160 {}
+N 4810 160 4810 100 {}
+N 4780 100 4810 100 {}
+N 4810 100 4840 100 {}
+N 4740 100 4740 70 {}
+N 4740 70 4740 0 {}
+N 4880 100 4880 70 {}
+N 4880 70 4880 0 {}
+N 4880 130 4880 220 {}
+N 4620 220 4620 0 {}
+N 4620 280 4620 320 {}
+N 4620 320 4740 320 {}
+C {lab_pin.sym} 4340 100 0 0 {name=l90 lab=OD}
+C {lab_pin.sym} 4340 460 0 0 {name=l91 lab=NB}
+C {lab_pin.sym} 3240 530 0 1 {name=l92 lab=NB}
+C {lab_pin.sym} 4880 220 0 1 {name=l93 lab=WELL_DRIVE}
+C {lab_pin.sym} 4380 250 0 1 {name=l94 lab=BY}
+C {lab_pin.sym} 4740 220 0 1 {name=l95 lab=BZ}
+C {lab_pin.sym} 4580 250 0 0 {name=l96 lab=VBP}
+C {lab_pin.sym} 4620 250 0 1 {name=l97 lab=NWELL}

@@ -6,8 +6,8 @@ eurysar well bias device operating points
 
 .control
 set wb = n.xdut.x2
-set pdevs = ( md mrt mpl mo4 ma4 mc4 mcp )
-set ndevs = ( mot mo1 mo2 mat ma1 ma2 mf mct mc1 mc2 )
+set pdevs = ( md mrt mpl mo4 ma4 mc4 mcp mb1 mb5 mb6 mb7 )
+set ndevs = ( mot mo1 mo2 mat ma1 ma2 mf mct mc1 mc2 mb2 mb3 mb4 )
 
 * list each device at the half point, then with the well railed
 foreach job 1 2 3

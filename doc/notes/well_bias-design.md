@@ -10,6 +10,7 @@ The well bias holds the replica's common-source node VS at VHT = VDDA - h by mov
 | Replica | MRT, MRS, MR1, MR2 | Tail 0.5/2 um, switch 0.25/0.13 um, pair halves 0.25/1 um, each one eighth of the comparator's device. Gates at VCM, drains at VSS, wells on NWELL |
 | NMOS bias | MPL, MNB | 0.6/2 um PMOS in NWELL (about 90 nA), into a 1/4 um NMOS unit that every NMOS tail copies |
 | Well OTA | MOT, MO1 to MO4 | Tail of 9 units (about 1.0 uA at tt). Inputs 4/1 um. Load 40/1 um diode and 80/1 um output, so that the output sources twice the diode current and holds the railed well against the test load |
+| Rail boost | MB1 to MB7 | MB1 5/1 um copies an eighth of MO1's current into MB2, half an NMOS unit, so that the excess flows only while MO1 carries more than 0.44 of the tail. MB3 and MB4 0.15/16 um rectify and mirror it into MB5 1.25/1 um, and MB6 120/1 um, 96 times MB5, adds it as pull-up on WELL_DRIVE. MB7 0.3/8 um from VBP (about 10 nA) keeps MB5 off while the rectifier only leaks. The boost holds a railed well within a few mV of VDDA where the OTA is only partly steered (see well_loop-high-supply-rail.md) and is off wherever the well regulates |
 | Well capacitor | CNW | 70 x 70 um cap_cmim (about 7.5 pF) from NWELL to VDDA, the dominant pole and the store for the comparator's charge steps |
 | Reference | MA1 to MA4, MAT, MF, CREF | NMOS pair 4/4 um, PMOS loads 2/8 um, tail of three units, so that the reference is up within 5 us of enable (see well_loop-reference-startup.md). MF 2/2 um forces VCM across R1. CREF 25 x 25 um sets the loop's dominant pole |
 | Resistors | RA, RB, RV | rhigh, 0.5 um wide. R1 is 18 units of 42 um (about 2.25 MOhm, 0.2 uA at VREF = 0.9 V). The VDDA string puts VHT at 15.5 units and VCL at 16 units. The VCM divider has four 190 um units a half |
@@ -19,7 +20,7 @@ The VHT tap sits at h = (15.5/18)·VCM = 0.3875 V at VREF = 0.9 V. With the OTA'
 
 ## Enable
 
-EN low turns off the replica (MRS), the NMOS bias leg (MPLS and MNBO), the reference (MAO pulls REF_DRIVE to VSS), the clamp (MCO pulls CLAMP_DRIVE to VDDA) and the VCM divider (MVS), and MNWU parks NWELL at VDDA. The mirror diode keeps carrying IREF, because the pin's current is set outside. At enable, VHT and VCL start at VDDA, so the OTA and the clamp both pull NWELL up until the reference has current, and the OTA can pull the well down only after the reference is up.
+EN low turns off the replica (MRS), the NMOS bias leg (MPLS and MNBO), the reference (MAO pulls REF_DRIVE to VSS), the clamp (MCO pulls CLAMP_DRIVE to VDDA) and the VCM divider (MVS), and MNWU parks NWELL at VDDA. The mirror diode keeps carrying IREF, because the pin's current is set outside. At enable, VHT and VCL start at VDDA, so the OTA, the rail boost and the clamp all pull NWELL up until the reference has current, and the OTA can pull the well down only after the reference is up. With EN low the OTA tail is off, so MB1 and the boost carry no current.
 
 ## Loops
 
@@ -44,4 +45,5 @@ The currents below are drain currents at the half point, from well_devices on th
 | Reference amplifier | 278 nA |
 | Reference current | 181 nA |
 | Clamp amplifier | 117 nA |
-| Total from VDDA | 2.23 uA, 2.7 uW |
+| Rail boost (MB1) | 44 nA |
+| Total from VDDA | 2.27 uA, 2.7 uW |
