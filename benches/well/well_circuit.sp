@@ -40,9 +40,9 @@ Icl 0 clamp_gate dc 0 ac 0
 Xdut inp inn clk outp outn vcm vref iref en nwell well_drive ref_drive ref_gate clamp_drive clamp_gate vtail vdda 0 comparator_core
 Coutp outp 0 5f
 Coutn outn 0 5f
-* start the comparator's SR latch in a stored state, because from its balanced operating point the
-* latch regenerates during the first transient and can collapse the timestep there
-.nodeset v(xdut.x1.q)=0 v(xdut.x1.qb)=1
+* start every transient with the comparator's SR latch holding a decision, because from its balanced
+* operating point the latch regenerates in the first tens of ns and can collapse the timestep there
+.ic v(xdut.x1.q)=0
 Cvcm vcm 0 50f
 Xmux nwell test_out test_sel en vdda 0 test_mux
 Rload test_out 0 10Meg
