@@ -28,4 +28,4 @@ Where the loop regulates, VS sits about 20 mV above VHT, because the OTA's outpu
 
 A rail boost beside the OTA adds pull-up current only while MO1 carries more than 0.44 of the tail. MB1, an eighth of MO3, copies MO1's current into a sink of half an NMOS unit (MB2). The excess flows into the long, narrow diode MB3, and MB4 mirrors it into the PMOS diode MB5. MB6, 96 times MB5, pulls WELL_DRIVE toward VDDA. MB7, about 10 nA from VBP, keeps MB5 off while the rectifier only leaks. Where the well regulates the boost is off, so the regulating points, phase margins and settling stay as they were. The boost draws about 0.25 uA when the well sits hard at the supply (`idle_core` 2.78 uA at ff_hot).
 
-The figures on the extracted core and mux (`signoff sim signoff/eurysar.toml well_rail_nominal --corner tt,ss_cold --at vdd=1.32 --at temp=-40,90`) are 3.69 / 5.16 mV at ss, 1.32 V, 90 C, 4.27 / 5.75 mV at tt, 1.32 V, -40 C and 0.99 / 1.82 mV at tt, 1.32 V, 90 C. The rows `well_rail_high_supply_hot` and `well_rail_high_supply_cold` judge them in CI. With slow transistors at 1.32 V and -40 C the well regulates (VDDA - 0.13 V), so that crossing has no rail to judge.
+In the CI run at commit f75fba3 (extracted core and mux) the rows `well_rail_high_supply_hot` and `well_rail_high_supply_cold` read 3.69 / 5.16 mV at ss, 1.32 V, 90 C, 4.28 / 5.76 mV at tt, 1.32 V, -40 C and 0.99 / 1.82 mV at tt, 1.32 V, 90 C. At ff_hot `well_rail` now reads at most 2.20 mV, against 7.39 mV before. With slow transistors at 1.32 V and -40 C the well regulates (VDDA - 0.13 V), so that crossing has no rail to judge.

@@ -10,4 +10,4 @@ A `.nodeset` of 0 and 1 V on the latch nodes Q and QB carried that sample throug
 
 ## Fix
 
-`benches/well/well_circuit.sp` holds Q at 0 V with `.ic`, which ngspice applies to the operating point of every transient and releases at its start, and the comparator schematic labels Q and QB so that the extraction keeps their names. The latch holds only the last decision, so the well does not depend on its state. In the reruns every transient started with OUTP at 0 V and OUTN at the supply. The five ss_cold samples of `well_settle` settled in 38.73 to 40.60 us, and `well_loop` at the three corners and `well_rail` over its fifteen mismatch samples gave the figures of the runs with the `.nodeset`.
+`benches/well/well_circuit.sp` holds Q at 0 V with `.ic`, which ngspice applies to the operating point of every transient and releases at its start, and the comparator schematic labels Q and QB so that the extraction keeps their names. The latch holds only the last decision, so the well does not depend on its state. In the reruns every transient started with OUTP at 0 V and OUTN at the supply. The five ss_cold samples of `well_settle` settled in 38.73 to 40.60 us, and `well_loop` at the three corners and `well_rail` over its fifteen mismatch samples gave the figures of the runs with the `.nodeset`. In `make crossings` at commit f75fba3 the `well_rail` run at ss, -40 C, 1.08 V with passives best case gave all six rail cases (1.80 to 4.12 mV).

@@ -21,6 +21,6 @@ At these points the replica's common-source node sits only 30 to 55 mV above the
 
 The OTA tail MOT was raised from 9 to 12 units in a scratch copy, which the drawn core takes without growing (DRC and LVS passed). At fs, 90 C, 1.32 V the selected-pin error with IREF x 1 fell only from 10.21 to 9.83 mV, the quartered case from 10.86 to 8.41 mV, and the idle error rose from 6.47 to 6.93 mV, because the OTA stays half steered at the same VS - VHT. The change was not taken.
 
-## Open
+## Fix
 
-The cases stay listed in signoff/pending as `crossing_well_rail_skew`. A remedy needs more OTA gain near the rail, so that the output device is fully off there, and has not been simulated.
+The rail boost beside the OTA (doc/notes/well_loop-high-supply-rail.md) adds pull-up current once MO1 carries more than 0.44 of the tail, which holds a well that rests at VDDA with the OTA half steered. In `make crossings` at commit f75fba3 the largest rail case of `well_rail` was 3.15 mV at fs, 90 C, 1.32 V, 4.67 mV at fs, -40 C, 1.32 V and 3.69 mV at sf, 90 C, 1.32 V, and no rail case of the eight skew crossings passed 4.67 mV (doc/crossings.md).
