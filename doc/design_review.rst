@@ -227,7 +227,7 @@ The first cut converted at all three corners on schematics. Closing the corners 
      - The crossings held both device types at one process corner, so a PMOS pull-up against NMOS inputs, a PMOS pair with an NMOS latch and the inverter-style DAC switches were never run with one type slow and the other fast.
      - Minor
      - ``make crossings`` runs ``comparator``, ``well_loop``, ``well_rail`` and ``adc_dc`` at sf and fs, each at -40 C and 90 C and at 1.08 V and 1.32 V, with passives typical.
-     - doc/crossings.md, with every block drawn. Rail cases with the pin selected miss the 10 mV of ``well_rail`` at three skew crossings at 1.32 V (10.1 to 16.9 mV), and ``adc_dc`` stops with a timestep too small at sf, -40 C, 1.08 V and at fs, -40 C, 1.32 V. Both are listed in signoff/pending.
+     - doc/crossings.md, with every block drawn. Every skew crossing meets its rows, and no rail case passes 4.7 mV.
    * - C25
      - At ss, -40 C, 1.32 V the DAC's sub-array node dipped to -0.106 V for about 0.3 ns when ten bits switched at once, because the weak sub-bit PMOS switches let the sub plates follow the falling top plate.
      - Minor
@@ -283,3 +283,8 @@ The first cut converted at all three corners on schematics. Closing the corners 
      - Minor
      - The records are made again on the redrawn DAC with every block extracted, by ``make sine``, which writes its own command into the record.
      - ``make sine`` (doc/sine.md).
+   * - C36
+     - At 1.32 V with slow or typical transistors the partly steered OTA left the railed well 10 to 17 mV below VDDA.
+     - Serious
+     - A rail boost adds pull-up once MO1 carries 0.44 of the tail.
+     - ``well_rail_high_supply_hot``, ``well_rail_high_supply_cold``.

@@ -29,6 +29,8 @@ set tables {
         {main well_settle_mismatch "Well settling after enable"}
         {main well_rail "Railed well error, test pin idle and selected"}
         {main well_rail_mismatch "Railed well error"}
+        {main well_rail_high_supply_hot "Railed well error at 1.32 V and 90 C, nominal IREF"}
+        {main well_rail_high_supply_cold "Railed well error at 1.32 V and -40 C, nominal IREF"}
         {main test_pin "Test pin error against NWELL"}
         {main sndr "SNDR at -0.5 dBFS"}
         {main model_agreement "Model against transistor codes"}
@@ -55,6 +57,8 @@ set tables {
         {main well_settle_mismatch "Well settling from EN to within 1 mV"}
         {main well_rail "Railed well error, test pin idle and selected"}
         {main well_rail_mismatch "Railed well error, test pin idle and selected"}
+        {main well_rail_high_supply_hot "Railed well error at 1.32 V and 90 C, nominal IREF, test pin idle and selected"}
+        {main well_rail_high_supply_cold "Railed well error at 1.32 V and -40 C, nominal IREF, test pin idle and selected"}
         {main test_pin "Test pin error, 10 MOhm and 20 pF load"}
         {main hold_droop "Hold droop over 6.25 us, comparator clocking"}
         {main top_parasitic "Top-plate parasitic against 64 Cu"}

@@ -126,3 +126,32 @@ The CI run at commit 0b8c662 (`.ci/run` on a clean clone in /tmp/ci_final, nothi
 | the other testbenches |  | 10 | 0.2% |
 
 A machine that is 2.5 times slower takes about 2.5 times each figure, so compare shares rather than seconds. The whole-converter runs (adc_dc and adc_model) take 58% and the well benches 25%. The redrawn DAC added the `dac_dnl` testbench, 0.2% of the run. The earlier runs of this note were made on other machines and give no per-testbench figures of this kind, so no testbench's change of time is claimed here.
+
+## The rail boost, on a slower machine
+
+The CI run at commit f75fba3 (`.ci/run` on a clean clone in /work/ci1, nothing else running, 8 cores) took 32.4 minutes and 12,367 CPU-seconds, about 206 CPU-minutes. Its five `signoff run` commands took 11,962, 275, 49, 29 and 24 CPU-seconds (user and system) for `signoff/eurysar.toml` and the configurations of the core, the DAC, the sampler and the test mux.
+
+Most of the increase over the run at 0b8c662 is the machine. The DAC, sampler and test-mux configurations, which the rail boost does not touch, took 1.96, 1.7 and 1.6 times their earlier CPU time, and the `dac` testbench alone at ff_hot took 12.4 CPU-seconds against about 6.7 in the earlier run. The rest is the boost. Its seven devices extract as 18 (MB6's twelve fingers are twelve devices), so the core's extraction grew from 92 to 110 MOS. The two runs of the `comparator` testbench at tt took 41.8 to 43.7 CPU-seconds against 35.2 to 38.4 for the core without the boost, in three repeats on this machine with four other cores busy. ngspice's `rusage` for its loop-on run gave the same 6,333 accepted time points with both cores, and 16.1 s of device load against 13.3 s. `well_rail` at tt took 24.2 against 22.3 CPU-seconds. The new testbench `well_rail_nominal` took 60 CPU-seconds (0.5% of the run). The 30 minute aim is missed on this machine, and a run that took 32.4 minutes here would take about 17 on the machine of the 0b8c662 run.
+
+| Testbench | Runs | Seconds | Share |
+|---|---|---|---|
+| adc_dc | 6 | 4,774 | 38.6% |
+| adc_model | 33 | 1,927 | 15.6% |
+| well_loop | 3 | 1,744 | 14.1% |
+| well_rail | 15 | 893 | 7.2% |
+| well_settle | 5 | 813 | 6.6% |
+| comparator | 21 | 642 | 5.2% |
+| hold | 3 | 400 | 3.2% |
+| core (eurysar_core) | 3 | 238 | 1.9% |
+| test_mux | 3 | 194 | 1.6% |
+| comp_noise | 3 | 161 | 1.3% |
+| sar_flow | 1 | 123 | 1.0% |
+| planted faults, all configurations | 6 | 117 | 0.9% |
+| well_rail_nominal | 3 | 60 | 0.5% |
+| dac | 3 | 36 | 0.3% |
+| sampler | 3 | 22 | 0.2% |
+| dac_dnl (eurysar_dac) | 6 | 21 | 0.2% |
+| idle | 3 | 20 | 0.2% |
+| the other testbenches |  | 18 | 0.1% |
+
+The shares are of the 12,367 CPU-seconds of the run, and each run's time is taken from the first to the last file of its run folder, as above.
