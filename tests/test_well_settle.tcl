@@ -68,6 +68,16 @@ check "a stopped three-quarter step fails beside a quarter point that settles" {
 lassign [run_case missing_point] status figures output
 check "a listed point without a record fails beside one that settles" {$status != 0 && [llength $figures] == 1 && [string match "*at the quarter point: no enable step record*" $output]}
 
+puts "length of the steps"
+lassign [run_case longer] status figures
+check "an 80 us step with its end in the folder settles at 28.5 us" {$status == 0 && [llength $figures] == 1 && [within [lindex $figures 0] 28.3 28.8]}
+lassign [run_case short_of_end] status figures output
+check "a record that ends at 57.5 us of an 80 us step fails" {$status != 0 && [llength $figures] == 0 && [string match "*the transient stopped*" $output]}
+lassign [run_case no_end] status figures
+check "a folder without the step end fails" {$status != 0 && [llength $figures] == 0}
+lassign [run_case end_garbled] status figures
+check "a step end that is not a number fails" {$status != 0 && [llength $figures] == 0}
+
 puts "bad input"
 lassign [run_case missing] status figures
 check "no record fails" {$status != 0 && [llength $figures] == 0}

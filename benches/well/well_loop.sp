@@ -6,6 +6,8 @@ eurysar well loop: stability, start-up and rails
 .include $ROOT/benches/well/well_margin.sp
 
 .control
+* steps from EN at 1 us to stepend, in us
+set stepend = 57.5
 set settlepoints = ( 1 2 3 )
 .endc
 

@@ -1,7 +1,6 @@
 # Well settling after enable
 
 set enable_time 1e-6
-set step_end 57.4e-6
 set band 1e-3
 set window 2.5e-6
 set target_tolerance 2e-3
@@ -63,6 +62,20 @@ proc read_points {path} {
     return $points
 }
 
+# Read the end of the steps in us, as the deck wrote it
+proc read_end {path} {
+    if {![file exists $path]} {
+        error "no step end ([file tail $path]) in [file dirname $path]"
+    }
+    set file [open $path r]
+    set end [string trim [read $file]]
+    close $file
+    if {![string is double -strict $end] || $end <= 0} {
+        error "$path: '$end' is not a step end in us"
+    }
+    return [expr {$end * 1e-6}]
+}
+
 # Measure one step: the settled well, its target, the OTA input offset, the clamp drive and the settling time
 proc measure_step {rows fraction} {
     global enable_time band window
@@ -119,6 +132,10 @@ if {[catch {read_points [file join $folder well_settle_points.txt]} points]} {
     puts "settle_us not measured: $points"
     exit 1
 }
+if {[catch {read_end [file join $folder well_settle_end.txt]} step_end]} {
+    puts "settle_us not measured: $step_end"
+    exit 1
+}
 puts "well_settle: judging the step records of points [join $points {, }] in $folder"
 
 # Fail on a record of a point that was not stepped
@@ -142,9 +159,9 @@ foreach job $points {
         continue
     }
 
-    # Fail a record that ends before the step's 57.5 us, as a stopped transient leaves it
+    # Fail a record that ends more than 0.1 us before the step's end, as a stopped transient leaves it
     set end [lindex $rows end 0]
-    if {$end < $step_end} {
+    if {$end < $step_end - 0.1e-6} {
         fail "settle_us not measured at the $name point: the record ends at $end s, so the transient stopped"
         continue
     }

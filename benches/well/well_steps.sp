@@ -60,12 +60,26 @@ end
 * step EN with the clock running, at each point listed in settlepoints
 alter @ven[dc] = 0
 alter @ven[pulse] = [ 0 $vddv 1u 200p 200p 1 2 ]
-alter @vsel[dc] = 0
+* with the test pin idle, or selected where the deck sets pinselected
+if $?pinselected
+  alter @vsel[dc] = $vddv
+  echo "well: enable steps with the test pin selected"
+else
+  alter @vsel[dc] = 0
+  echo "well: enable steps with the test pin idle"
+end
 alter @iiref[dc] = $irefnom
 save v(nwell) v(xdut.x2.vs) v(xdut.x2.vht) v(xdut.x2.vcl) v(vdda) v(clamp_drive)
 
-* list the points for well_settle.tcl, which fails on any of them that leaves no record
+* list the points and the step's end for well_settle.tcl, which fails on any point that leaves no record
 echo $settlepoints > well_settle_points.txt
+echo $stepend > well_settle_end.txt
+let stepval = $stepend * 1e-6
+set stepstop = "$&stepval"
+let stepval = $stepend * 1e-6 - 0.1e-6
+set steplast = "$&stepval"
+let stepval = $stepend * 1e-6 - 2.5e-6
+set ripstart = "$&stepval"
 
 * Fail a point that the sweep misses, because it may still regulate at a VREF outside the sweep,
 * and a stopped transient. Each prints an error line, which voids the run in signoff.
@@ -79,14 +93,14 @@ foreach job $settlepoints
   echo "well: enable step at VREF = $vqs[$job] V, well aimed at the $pointname point"
 
   * Bound the step at 50 ns only, because the breakpoints already hold it short through each decision.
-  tran 12.5n 57.5u 0 50n
+  tran 12.5n $stepstop 0 50n
   let tend = time[length(time) - 1]
-  if tend < 57.4e-6
+  if tend < $steplast
     echo "Error: settle_us not measured at the $pointname point, because the transient stopped at $&tend s"
     continue
   end
   linearize v(nwell) v(xdut.x2.vs) v(xdut.x2.vht) v(xdut.x2.vcl) v(vdda) v(clamp_drive)
-  let inwindow = time ge 55e-6
+  let inwindow = time ge $ripstart
   let ripmv = (vecmax(v(nwell) * inwindow - 10 * (1 - inwindow)) - vecmin(v(nwell) * inwindow + 10 * (1 - inwindow))) * 1e3
   echo "well: ripple on NWELL over the last four cycles $&ripmv mV peak to peak"
 

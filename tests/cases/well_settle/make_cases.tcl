@@ -1,6 +1,6 @@
 # Well settling test records
 
-# Write one record on a 125 ns grid to 57.5 us, or to an earlier sample where the transient stopped,
+# Write one record on a 125 ns grid to 57.5 us, or to another last sample where the transient stopped or ran longer,
 # with the well given by a command of time
 proc write_record {path shape {clamp_drive 1.2} {last 460}} {
     set file [open $path w]
@@ -16,6 +16,13 @@ proc write_record {path shape {clamp_drive 1.2} {last 460}} {
 # Write the list of stepped points as the deck does
 proc write_points {folder text} {
     set file [open [file join $folder well_settle_points.txt] w]
+    puts $file $text
+    close $file
+}
+
+# Write the end of the steps in us as the deck does
+proc write_end {folder text} {
+    set file [open [file join $folder well_settle_end.txt] w]
     puts $file $text
     close $file
 }
@@ -60,7 +67,8 @@ proc offtarget {time} {
 
 set here [file dirname [info script]]
 set named {falling rising ripple bumps_large_first bumps_small_first points not_regulating clamp_active missing garbled columns}
-set added {stopped stopped_point missing_point mixed no_list list_unknown list_repeated list_empty unlisted_record not_a_number header_only}
+set added {stopped stopped_point missing_point mixed no_list list_unknown list_repeated list_empty unlisted_record not_a_number header_only
+           longer short_of_end no_end end_garbled}
 foreach name [concat $named $added] {
     file delete -force [file join $here $name]
     file mkdir [file join $here $name]
@@ -101,6 +109,15 @@ write_points [file join $here list_repeated] "3 3"
 write_points [file join $here list_empty] ""
 file delete [file join $here no_list well_settle_points.txt]
 
+# Give each case the end of its steps: 57.5 us, 80 us for the longer steps, and none or a word for two
+foreach name [concat $named $added] {
+    write_end [file join $here $name] 57.5
+}
+write_end [file join $here longer] 80
+write_end [file join $here short_of_end] 80
+write_end [file join $here end_garbled] abc
+file delete [file join $here no_end well_settle_end.txt]
+
 # Write the records of the added cases
 write_record [file join $here stopped well_step_3.txt] {decay 3 5e-6 1} 1.2 240
 write_record [file join $here stopped_point well_step_1.txt] {decay 1 10e-6 1}
@@ -112,6 +129,10 @@ foreach name {no_list list_unknown list_repeated list_empty unlisted_record not_
     write_record [file join $here $name well_step_3.txt] {decay 3 5e-6 1}
 }
 write_record [file join $here unlisted_record well_step_1.txt] {decay 1 10e-6 1}
+write_record [file join $here longer well_step_3.txt] {decay 3 5e-6 1} 1.2 640
+foreach name {short_of_end no_end end_garbled} {
+    write_record [file join $here $name well_step_3.txt] {decay 3 5e-6 1}
+}
 set file [open [file join $here header_only well_step_3.txt] w]
 puts $file "time v(nwell) v(xdut.x2.vs) v(xdut.x2.vht) v(xdut.x2.vcl) v(vdda) v(clamp_drive)"
 close $file
