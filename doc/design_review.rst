@@ -286,5 +286,10 @@ The first cut converted at all three corners on schematics. Closing the corners 
    * - C36
      - At 1.32 V with slow or typical transistors the partly steered OTA left the railed well 10 to 17 mV below VDDA.
      - Serious
-     - A rail boost adds pull-up once MO1 carries 0.44 of the tail.
+     - A rail boost adds pull-up once MO1 carries more of the tail than in regulation.
      - ``well_rail_high_supply_hot``, ``well_rail_high_supply_cold``.
+   * - C37
+     - With the test pin selected the well settled 53 to 62 us after enable.
+     - Serious
+     - While TEST_SEL is high a soft-started switch triples the OTA's tail.
+     - ``well_settle_selected`` and its two crossing rows, ``test_select_undershoot``.

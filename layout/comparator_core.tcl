@@ -49,6 +49,12 @@ set transistors {
     MNB   nmos  1     4     1  x2_NB      x2_NB      VSS        VSS
     MNBO  nmos  0.3   0.13  1  x2_NB      x2_ENB     VSS        VSS
     MOT   nmos  9     4     9  x2_OT      x2_NB      VSS        VSS
+    MOTX  nmos  18    4     6  x2_OT      x2_NB      x2_TSW     VSS
+    MTS   nmos  2     0.13  1  x2_TSW     x2_TG      VSS        VSS
+    MSP   pmos  0.5   0.13  1  x2_SELB    TEST_SEL   VDDA       VDDA
+    MSN   nmos  0.3   0.13  1  x2_SELB    TEST_SEL   VSS        VSS
+    MRC   pmos  0.15  12    1  x2_TG      VBP        VDDA       NWELL
+    MRD   nmos  0.3   0.13  1  x2_TG      x2_SELB    VSS        VSS
     MO1   nmos  4     1     1  x2_OD      x2_VHT     x2_OT      VSS
     MO2   nmos  4     1     1  WELL_DRIVE x2_VS      x2_OT      VSS
     MO3   pmos  40    1     4  x2_OD      x2_OD      VDDA       VDDA
@@ -70,6 +76,7 @@ set transistors {
     MCP   pmos  2     0.5   1  NWELL      CLAMP_GATE VDDA       VDDA
     MB1   pmos  5     1     1  x2_BY      x2_OD      VDDA       VDDA
     MB2   nmos  0.5   4     1  x2_BY      x2_NB      VSS        VSS
+    MB2X  nmos  1.5   4     1  x2_BY      x2_NB      x2_TSW     VSS
     MB3   nmos  0.15  16    1  x2_BY      x2_BY      VSS        VSS
     MB4   nmos  0.15  16    1  x2_BZ      x2_BY      VSS        VSS
     MB5   pmos  1.25  1     1  x2_BZ      x2_BZ      VDDA       VDDA
@@ -98,6 +105,7 @@ set capacitors {
     CVCM  20   20   VCM         VSS
     CREF  25   25   REF_DRIVE   VSS
     CCC   50   50   x2_CZ       NWELL
+    CTS   18   18   x2_TG       VSS
     CNW   70   70   NWELL       VDDA
 }
 
@@ -106,11 +114,11 @@ set capacitors {
 # a shorted dummy of the input pair, and taps are added wherever the last one is far.
 set rows {
     shared_well  NWELL {TAP M23 M16 M15 M9 M7 TAP M30 MR1 DUM M3.1 M4.1}
-                       {M2 M27 M29 MRS MRT M1.1 MD.1 MD.2 M1.2 MPL MB7}
+                       {M2 M27 M29 MRS MRT M1.1 MD.1 MD.2 M1.2 MPL MB7 MRC}
     latch        VSS   {TAP M24 M18 M17 M11 M13 M5}
                        {M28 M32 M33 M34 MIN MNBO MAO MVS}
-    supply_well  VDDA  {} {MIP MNWU MPLS MCO MCP MA3 MA4 MC3 MC4 MB1 MO3 MO4 MB6 MB5}
-    bias         VSS   {} {MNB MAT MA1 MA2 MF MCT MC1 MC2 MO1 MO2 MOT MB2 MB3 MB4}
+    supply_well  VDDA  {} {MIP MNWU MPLS MCO MCP MA3 MA4 MC3 MC4 MB1 MO3 MO4 MB6 MB5 MSP}
+    bias         VSS   {} {MNB MAT MA1 MA2 MF MCT MC1 MC2 MO1 MO2 MOT MOTX MTS MRD MSN MB2X MB2 MB3 MB4}
     resistors    VSS   {} {RBP RZ RA RV RB}
 }
 
@@ -136,7 +144,7 @@ set pieces {M1 2 MD 2 M3 2 M4 2}
 set probed {x1_D1 x1_D2 x1_TAILB x1_TS x2_AD x2_AT x2_CD x2_CT x2_OD x2_OT x2_RT
             x2_VCL x2_VHT x2_VR1 x2_VS}
 
-set ports {INP INN CLK OUTP OUTN VCM VREF IREF EN NWELL WELL_DRIVE REF_DRIVE REF_GATE
+set ports {INP INN CLK OUTP OUTN VCM VREF IREF EN TEST_SEL NWELL WELL_DRIVE REF_DRIVE REF_GATE
            CLAMP_DRIVE CLAMP_GATE VTAIL VDDA VSS}
 
 # Spacing rules used by the wiring (um)

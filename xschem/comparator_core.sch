@@ -13,6 +13,7 @@ C {opin.sym} -700 -200 0 0 {name=p6 lab=VCM}
 C {ipin.sym} -700 -160 0 0 {name=p7 lab=VREF}
 C {iopin.sym} -700 -120 0 0 {name=p8 lab=IREF}
 C {ipin.sym} -700 -80 0 0 {name=p9 lab=EN}
+C {ipin.sym} -700 320 0 0 {name=p19 lab=TEST_SEL}
 C {iopin.sym} -700 -40 0 0 {name=p10 lab=NWELL}
 C {opin.sym} -700 0 0 0 {name=p11 lab=WELL_DRIVE}
 C {opin.sym} -700 40 0 0 {name=p12 lab=REF_DRIVE}
@@ -47,3 +48,4 @@ C {lab_pin.sym} 100 480 0 0 {name=l20 lab=CLAMP_DRIVE}
 C {lab_pin.sym} -100 500 0 0 {name=l21 lab=CLAMP_GATE}
 C {lab_pin.sym} -100 520 0 0 {name=l22 lab=VDDA}
 C {lab_pin.sym} -100 540 0 0 {name=l23 lab=VSS}
+C {lab_pin.sym} -100 560 0 0 {name=l24 lab=TEST_SEL}

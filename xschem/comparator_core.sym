@@ -8,9 +8,10 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 80 -20 80 240 {}
-L 4 80 240 -80 240 {}
-L 4 -80 240 -80 -20 {}
+L 4 80 -20 80 260 {}
+L 4 80 260 -80 260 {}
+L 4 -80 260 -80 -20 {}
+L 4 -100 240 -80 240 {}
 L 4 -100 0 -80 0 {}
 L 4 -100 20 -80 20 {}
 L 4 -100 40 -80 40 {}
@@ -38,6 +39,7 @@ B 5 97.5 37.5 102.5 42.5 {name=VCM dir=out}
 B 5 -102.5 57.5 -97.5 62.5 {name=VREF dir=in}
 B 5 -102.5 77.5 -97.5 82.5 {name=IREF dir=inout}
 B 5 -102.5 97.5 -97.5 102.5 {name=EN dir=in}
+B 5 -102.5 237.5 -97.5 242.5 {name=TEST_SEL dir=in}
 B 5 -102.5 117.5 -97.5 122.5 {name=NWELL dir=inout}
 B 5 97.5 57.5 102.5 62.5 {name=WELL_DRIVE dir=out}
 B 5 97.5 77.5 102.5 82.5 {name=REF_DRIVE dir=out}
@@ -65,5 +67,6 @@ T {CLAMP_GATE} -75 153 0 0 0.15 0.15 {}
 T {VTAIL} -75 173 0 0 0.15 0.15 {}
 T {VDDA} -75 193 0 0 0.15 0.15 {}
 T {VSS} -75 213 0 0 0.15 0.15 {}
+T {TEST_SEL} -75 233 0 0 0.15 0.15 {}
 T {@symname} -40 -40 0 0 0.2 0.2 {}
-T {@name} -40 245 0 0 0.2 0.2 {}
+T {@name} -40 265 0 0 0.2 0.2 {}

@@ -96,6 +96,7 @@ C {lab_pin.sym} 100 60 0 0 {name=l59 lab=CLAMP_GATE}
 C {lab_pin.sym} 100 80 0 0 {name=l60 lab=VDDA}
 C {lab_pin.sym} 100 100 0 0 {name=l61 lab=VDDA}
 C {lab_pin.sym} 100 120 0 0 {name=l62 lab=VSS}
+C {lab_pin.sym} 100 140 0 0 {name=l62a lab=TEST_SEL}
 T {loop port pairs joined here, opened by the well_loop testbench} 120 -300 0 0 0.2 0.2 {}
 C {test_mux.sym} 200 500 0 0 {name=xtest_mux}
 C {lab_pin.sym} 100 440 0 0 {name=l63 lab=NWELL}

@@ -112,9 +112,10 @@ T {enable} 0 -60 0 0 0.3 0.3 {}
 T {rail boost} 4560 -60 0 0 0.3 0.3 {}
 T {an eighth of MO3,
 copies MO1's current} 4400 150 0 0 0.2 0.2 {}
-T {half a unit, so that the boost
-starts once MO1 carries 0.44
-of the OTA tail} 4080 370 0 0 0.2 0.2 {}
+T {MB2 half a unit, so that the boost starts
+only once MO1 carries more than in regulation;
+MB2X, three times MB2, with the tripled tail,
+since the test load raises MO1's share} 3980 590 0 0 0.2 0.2 {}
 T {long and narrow, so that the
 rectifier leaks little at fast,
 hot corners} 4520 590 0 0 0.2 0.2 {}
@@ -147,7 +148,16 @@ T {pair half, W/8} 1150 395 0 0 0.2 0.2 {}
 T {wide for a low vdsat} 1350 40 0 0 0.2 0.2 {}
 T {twice MO3 to hold the railed well
 against the test load} 1740 250 0 0 0.2 0.2 {}
-T {9 units, 0.9 uA tail for the test load} 1700 430 0 0 0.2 0.2 {}
+T {9 units, 0.9 uA tail} 1640 570 0 0 0.2 0.2 {}
+T {18 units more while TEST_SEL is high,
+so that the loop keeps its unity-gain
+frequency with the pin's 20 pF on the well} 1920 420 0 0 0.2 0.2 {}
+T {tail switch, about 1 mV at 2 uA} 1920 500 0 0 0.2 0.2 {}
+T {soft start of the test tail} 1480 590 0 0 0.3 0.3 {}
+T {MRC, 1/160 of MD (a few nA), charges
+CTS (0.5 pF) at about 3 mV/us, so that the
+test tail comes in over about 50 us and the
+clamp can follow it; SELB resets it at once} 1860 620 0 0 0.2 0.2 {}
 T {dominant pole,
 absorbs comparator kicks} 2000 240 0 0 0.2 0.2 {}
 T {large pair for offset} 2000 300 0 0 0.2 0.2 {}
@@ -332,7 +342,8 @@ N 760 560 980 560 {}
 N 980 560 1120 560 {}
 N 1120 560 1320 560 {}
 N 1320 560 1620 560 {}
-N 1620 560 2280 560 {}
+N 1620 560 1880 560 {}
+N 1880 560 2280 560 {}
 N 2280 560 2760 560 {}
 N 2760 560 2860 560 {}
 N 2860 560 3280 560 {}
@@ -505,3 +516,47 @@ C {lab_pin.sym} 4380 250 0 1 {name=l94 lab=BY}
 C {lab_pin.sym} 4740 220 0 1 {name=l95 lab=BZ}
 C {lab_pin.sym} 4580 250 0 0 {name=l96 lab=VBP}
 C {lab_pin.sym} 4620 250 0 1 {name=l97 lab=NWELL}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1860 440 0 0 {name=MOTX l=4u w=18u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1860 510 0 0 {name=MTS l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4240 460 0 0 {name=MB2X l=4u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {ipin.sym} 1480 670 0 0 {name=p14 lab=TEST_SEL}
+C {lab_pin.sym} 1840 510 0 0 {name=l104 lab=TG}
+C {lab_pin.sym} 1840 440 0 0 {name=l98 lab=NB}
+C {lab_pin.sym} 1880 440 0 1 {name=l99 lab=VSS}
+C {lab_pin.sym} 1880 470 0 1 {name=l100 lab=TSW}
+C {lab_pin.sym} 4220 460 0 0 {name=l101 lab=NB}
+C {lab_pin.sym} 4260 460 0 1 {name=l102 lab=VSS}
+C {lab_pin.sym} 4260 490 0 1 {name=l103 lab=TSW}
+N 1880 410 1880 400 {}
+N 1720 400 1880 400 {}
+N 1880 470 1880 480 {}
+N 1880 510 1880 540 {}
+N 1880 540 1880 560 {}
+N 4260 430 4260 400 {}
+N 4260 400 4380 400 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 640 0 0 {name=MSP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 710 0 0 {name=MSN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 640 0 0 {name=MRC l=12u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 710 0 0 {name=MRD l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1820 700 0 0 {name=CTS model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1580 610 0 1 {name=l105 lab=VDDA}
+C {lab_pin.sym} 1580 640 0 1 {name=l106 lab=VDDA}
+C {lab_pin.sym} 1580 740 0 1 {name=l107 lab=VSS}
+C {lab_pin.sym} 1580 710 0 1 {name=l108 lab=VSS}
+C {lab_wire.sym} 1600 680 0 1 {name=l109 lab=SELB}
+C {lab_pin.sym} 1720 610 0 1 {name=l110 lab=VDDA}
+C {lab_pin.sym} 1680 640 0 0 {name=l111 lab=VBP}
+C {lab_pin.sym} 1720 640 0 1 {name=l112 lab=NWELL}
+C {lab_pin.sym} 1720 740 0 1 {name=l113 lab=VSS}
+C {lab_pin.sym} 1720 710 0 1 {name=l114 lab=VSS}
+C {lab_pin.sym} 1820 730 0 1 {name=l115 lab=VSS}
+C {lab_wire.sym} 1780 670 0 1 {name=l116 lab=TG}
+N 1480 670 1540 670 {}
+N 1540 640 1540 670 {}
+N 1540 670 1540 710 {}
+N 1580 670 1580 680 {}
+N 1580 680 1620 680 {}
+N 1620 680 1620 710 {}
+N 1620 710 1680 710 {}
+N 1720 670 1720 680 {}
+N 1720 670 1820 670 {}

@@ -8,9 +8,10 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 80 -20 80 160 {}
-L 4 80 160 -80 160 {}
-L 4 -80 160 -80 -20 {}
+L 4 80 -20 80 180 {}
+L 4 80 180 -80 180 {}
+L 4 -80 180 -80 -20 {}
+L 4 -100 160 -80 160 {}
 L 4 -100 0 -80 0 {}
 L 4 -100 20 -80 20 {}
 L 4 -100 40 -80 40 {}
@@ -27,6 +28,7 @@ L 4 100 80 80 80 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=IREF dir=inout}
 B 5 -102.5 17.5 -97.5 22.5 {name=VREF dir=in}
 B 5 -102.5 37.5 -97.5 42.5 {name=EN dir=in}
+B 5 -102.5 157.5 -97.5 162.5 {name=TEST_SEL dir=in}
 B 5 97.5 -2.5 102.5 2.5 {name=VCM dir=out}
 B 5 97.5 17.5 102.5 22.5 {name=VBP dir=out}
 B 5 -102.5 57.5 -97.5 62.5 {name=NWELL dir=inout}
@@ -50,5 +52,6 @@ T {CLAMP_DRIVE} 75 73 0 1 0.15 0.15 {}
 T {CLAMP_GATE} -75 93 0 0 0.15 0.15 {}
 T {VDDA} -75 113 0 0 0.15 0.15 {}
 T {VSS} -75 133 0 0 0.15 0.15 {}
+T {TEST_SEL} -75 153 0 0 0.15 0.15 {}
 T {@symname} -40 -40 0 0 0.2 0.2 {}
-T {@name} -40 165 0 0 0.2 0.2 {}
+T {@name} -40 185 0 0 0.2 0.2 {}

@@ -37,7 +37,7 @@ xsp inp topp sample vcm vdda_sampler 0 sampler
 xsn inn topn sample vcm vdda_sampler 0 sampler
 xdp topp high 0 0 0 0 0 0 0 0 0 sample 0 vref vdda_dac 0 dac
 xdn topn 0 high high high high high high high high high sample vref vref vdda_dac 0 dac
-xcore topp topn comp_clk comp comp_n vcm vref iref en nwell nwell ref_gate ref_gate clamp_gate clamp_gate
+xcore topp topn comp_clk comp comp_n vcm vref iref en test_sel nwell nwell ref_gate ref_gate clamp_gate clamp_gate
 + vdda_core vdda_core 0 comparator_core
 xmux nwell test_out test_sel en vdda_mux 0 test_mux
 Ctopp topp 0 10f

@@ -18,7 +18,7 @@ Vcm cm 0 {vref/2}
 Vstep step_source cm pwl(0 0 0.1u 0 0.1002u 20m)
 Rinp step_source inp 1k
 Rinn cm inn 1k
-xdut inp inn clk outp outn vcm vref iref en nwell nwell ref_gate ref_gate clamp_gate clamp_gate
+xdut inp inn clk outp outn vcm vref iref en 0 nwell nwell ref_gate ref_gate clamp_gate clamp_gate
 + vdda vdda 0 comparator_core
 Coutp outp 0 5f
 Coutn outn 0 5f
@@ -31,7 +31,7 @@ Vin in_source cm dc 0 ac 1
 Rin_p in_source inp_noise 1k noisy=0
 Rin_n cm inn_noise 1k noisy=0
 Vclock_noise clk_noise 0 {vdd}
-xnoise inp_noise inn_noise clk_noise outp_noise outn_noise vcm_noise vref iref_noise en nwell_noise nwell_noise
+xnoise inp_noise inn_noise clk_noise outp_noise outn_noise vcm_noise vref iref_noise en 0 nwell_noise nwell_noise
 + ref_gate_noise ref_gate_noise clamp_gate_noise clamp_gate_noise vdda vdda 0 comparator_core
 Vd1 xnoise.x1.d1 0 0.2
 Vd2 xnoise.x1.d2 0 0.2

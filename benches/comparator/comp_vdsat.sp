@@ -15,7 +15,7 @@ vcm cm 0 {vref/2}
 vstep step_src cm pwl(0 0 0.1u 0 0.1002u 20m)
 rinp step_src inp 1k
 rinn cm inn 1k
-xdut inp inn clk outp outn vcm vref iref en nwell nwell ref_gate ref_gate clamp_gate clamp_gate
+xdut inp inn clk outp outn vcm vref iref en 0 nwell nwell ref_gate ref_gate clamp_gate clamp_gate
 + vdda vdda 0 comparator_core
 coutp outp 0 5f
 coutn outn 0 5f

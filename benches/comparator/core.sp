@@ -28,7 +28,7 @@ cinp inp 0 1.6p
 cinn inn 0 1.6p
 
 * join the loops as the top level does
-xdut inp inn clk outp outn vcm vref iref en nwell nwell ref_gate ref_gate clamp_gate clamp_gate
+xdut inp inn clk outp outn vcm vref iref en vss nwell nwell ref_gate ref_gate clamp_gate clamp_gate
 + vtail vdda vss comparator_core
 
 * load the outputs with the controller's inputs

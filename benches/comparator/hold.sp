@@ -82,7 +82,7 @@ xsp inp topp sample vcm vdda 0 sampler
 xsn inn topn sample vcm vdda 0 sampler
 xdp topp vdda 0 0 0 0 0 0 0 0 0 rst 0 vref vdda 0 dac
 xdn topn 0 vdda vdda vdda vdda vdda vdda vdda vdda vdda rst vref vref vdda 0 dac
-xcore topp topn comp_clk outp outn vcm vref iref en nwell nwell ref_gate ref_gate clamp_gate clamp_gate
+xcore topp topn comp_clk outp outn vcm vref iref en 0 nwell nwell ref_gate ref_gate clamp_gate clamp_gate
 + vdda vdda 0 comparator_core
 Ctopp topp 0 10f
 Ctopn topn 0 10f

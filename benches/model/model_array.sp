@@ -137,7 +137,7 @@ Iiref iref 0 pwl(0 0 {ramp} 0.5u)
 Ciref iref 0 2p
 Ven en 0 pwl(0 0 {ramp} {vdd})
 Vclock clk 0 0
-xdut topp topn clk outp outn vcm_core vref iref en nwell nwell
+xdut topp topn clk outp outn vcm_core vref iref en 0 nwell nwell
 + ref_gate ref_gate clamp_gate clamp_gate vdda vdda 0 comparator_core
 Coutp outp 0 5f
 Coutn outn 0 5f

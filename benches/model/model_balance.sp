@@ -22,7 +22,7 @@ Vin in_source cm dc 0 ac 1
 Rin_p in_source inp 1k noisy=0
 Rin_n cm inn 1k noisy=0
 Vclock clk 0 {vdd}
-xdut inp inn clk outp outn vcm vref iref en nwell nwell
+xdut inp inn clk outp outn vcm vref iref en 0 nwell nwell
 + ref_gate ref_gate clamp_gate clamp_gate vdda vdda 0 comparator_core
 Vd1 xdut.x1.d1 0 {level}
 Vd2 xdut.x1.d2 0 {level}

@@ -33,7 +33,7 @@ Chold_n inn 0 {hold}
 * core clocked as by the controller, edges at 50 ns and 675 ns
 Vclock clock_source 0 pulse(0 {vdd} 50n 200p 200p 312.3n 625n)
 Rclock clock_source clk 100
-xdut inp inn clk outp outn vcm vref iref en nwell nwell ref_gate ref_gate clamp_gate clamp_gate
+xdut inp inn clk outp outn vcm vref iref en 0 nwell nwell ref_gate ref_gate clamp_gate clamp_gate
 + vdda vdda 0 comparator_core
 Coutp outp 0 5f
 Coutn outn 0 5f

@@ -20,7 +20,7 @@ Vcm cm 0 {vref/2}
 Vstep step_source cm 20m
 Rinp step_source inp 1k
 Rinn cm inn 1k
-xdut inp inn clk outp outn vcm vref iref en nwell nwell ref_gate ref_gate clamp_gate clamp_gate
+xdut inp inn clk outp outn vcm vref iref en 0 nwell nwell ref_gate ref_gate clamp_gate clamp_gate
 + vdda vdda 0 comparator_core
 Coutp outp 0 5f
 Coutn outn 0 5f

@@ -37,7 +37,7 @@ Vcl clamp_drive clamp_gate dc 0 ac 0
 Icl 0 clamp_gate dc 0 ac 0
 
 * device under test, its loads and the test pin
-Xdut inp inn clk outp outn vcm vref iref en nwell well_drive ref_drive ref_gate clamp_drive clamp_gate vtail vdda 0 comparator_core
+Xdut inp inn clk outp outn vcm vref iref en test_sel nwell well_drive ref_drive ref_gate clamp_drive clamp_gate vtail vdda 0 comparator_core
 Coutp outp 0 5f
 Coutn outn 0 5f
 * start every transient with the comparator's SR latch holding a decision, because from its balanced
