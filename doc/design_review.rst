@@ -289,7 +289,7 @@ The first cut converted at all three corners on schematics. Closing the corners 
      - A rail boost adds pull-up once MO1 carries more of the tail than in regulation.
      - ``well_rail_high_supply_hot``, ``well_rail_high_supply_cold``.
    * - C37
-     - With the test pin selected the well settled 53 to 62 us after enable.
+     - With the pin selected the well settled 53 to 62 us after enable.
      - Serious
-     - While TEST_SEL is high a soft-started switch triples the OTA's tail.
-     - ``well_settle_selected`` and its two crossing rows, ``test_select_undershoot``.
+     - While TEST_SEL is high a soft-started switch more than triples the OTA's tail; its pair doubles.
+     - ``well_settle_selected`` and its two crossing rows, ``test_select_undershoot``, ``well_rail_mismatch``.

@@ -27,6 +27,9 @@ set tables {
         {main well_pm "Well loop phase margin, least"}
         {main well_settle "Well settling after enable, longest"}
         {main well_settle_mismatch "Well settling after enable"}
+        {main well_settle_selected "Well settling after enable, test pin selected"}
+        {main well_settle_selected_cold_high "Well settling after enable at 1.32 V and -40 C, test pin selected"}
+        {main well_settle_selected_hot_low "Well settling after enable at 1.08 V and 90 C, test pin selected"}
         {main well_rail "Railed well error, test pin idle and selected"}
         {main well_rail_mismatch "Railed well error"}
         {main well_rail_high_supply_hot "Railed well error at 1.32 V and 90 C, nominal IREF"}
@@ -55,6 +58,9 @@ set tables {
         {main well_pm "Well loop phase margin, least over points and loops"}
         {main well_settle "Well settling from EN to within 1 mV, ripple included"}
         {main well_settle_mismatch "Well settling from EN to within 1 mV"}
+        {main well_settle_selected "Well settling from EN to within 1 mV, test pin selected into 10 MOhm and 20 pF, three-quarter point"}
+        {main well_settle_selected_cold_high "Well settling as above at 1.32 V and -40 C, slow transistors"}
+        {main well_settle_selected_hot_low "Well settling as above at 1.08 V and 90 C, fast transistors"}
         {main well_rail "Railed well error, test pin idle and selected"}
         {main well_rail_mismatch "Railed well error, test pin idle and selected"}
         {main well_rail_high_supply_hot "Railed well error at 1.32 V and 90 C, nominal IREF, test pin idle and selected"}

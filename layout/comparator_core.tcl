@@ -55,8 +55,8 @@ set transistors {
     MSN   nmos  0.3   0.13  1  x2_SELB    TEST_SEL   VSS        VSS
     MRC   pmos  0.15  12    1  x2_TG      VBP        VDDA       NWELL
     MRD   nmos  0.3   0.13  1  x2_TG      x2_SELB    VSS        VSS
-    MO1   nmos  4     1     1  x2_OD      x2_VHT     x2_OT      VSS
-    MO2   nmos  4     1     1  WELL_DRIVE x2_VS      x2_OT      VSS
+    MO1   nmos  8     1     2  x2_OD      x2_VHT     x2_OT      VSS
+    MO2   nmos  8     1     2  WELL_DRIVE x2_VS      x2_OT      VSS
     MO3   pmos  40    1     4  x2_OD      x2_OD      VDDA       VDDA
     MO4   pmos  80    1     8  WELL_DRIVE x2_OD      VDDA       VDDA
     MVS   nmos  1     0.13  1  x2_VDIV    EN         VSS        VSS
@@ -76,7 +76,8 @@ set transistors {
     MCP   pmos  2     0.5   1  NWELL      CLAMP_GATE VDDA       VDDA
     MB1   pmos  5     1     1  x2_BY      x2_OD      VDDA       VDDA
     MB2   nmos  0.5   4     1  x2_BY      x2_NB      VSS        VSS
-    MB2X  nmos  1.5   4     1  x2_BY      x2_NB      x2_TSW     VSS
+    MB2X  nmos  1.5   4     1  x2_BY      x2_NB      x2_TSW2    VSS
+    MTS2  nmos  0.5   0.13  1  x2_TSW2    x2_TG      VSS        VSS
     MB3   nmos  0.15  16    1  x2_BY      x2_BY      VSS        VSS
     MB4   nmos  0.15  16    1  x2_BZ      x2_BY      VSS        VSS
     MB5   pmos  1.25  1     1  x2_BZ      x2_BZ      VDDA       VDDA
@@ -118,7 +119,7 @@ set rows {
     latch        VSS   {TAP M24 M18 M17 M11 M13 M5}
                        {M28 M32 M33 M34 MIN MNBO MAO MVS}
     supply_well  VDDA  {} {MIP MNWU MPLS MCO MCP MA3 MA4 MC3 MC4 MB1 MO3 MO4 MB6 MB5 MSP}
-    bias         VSS   {} {MNB MAT MA1 MA2 MF MCT MC1 MC2 MO1 MO2 MOT MOTX MTS MRD MSN MB2X MB2 MB3 MB4}
+    bias         VSS   {} {MNB MAT MA1 MA2 MF MCT MC1 MC2 MO1 MO2 MOT MOTX MTS MRD MSN MB2X MTS2 MB2 MB3 MB4}
     resistors    VSS   {} {RBP RZ RA RV RB}
 }
 

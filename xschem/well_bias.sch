@@ -32,8 +32,8 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 960 220 0 0 {name=MPLS l=0.13u w=0.5u ng=1 m=1 mo
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 460 0 1 {name=MNB l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 740 460 0 0 {name=MNBO l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 460 0 0 {name=MOT l=4u w=9u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 340 0 0 {name=MO1 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 340 0 0 {name=MO2 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 340 0 0 {name=MO1 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 340 0 0 {name=MO2 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1540 100 0 1 {name=MO3 l=1u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 100 0 0 {name=MO4 l=1u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1980 100 2 1 {name=CNW model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
@@ -114,8 +114,10 @@ T {an eighth of MO3,
 copies MO1's current} 4400 150 0 0 0.2 0.2 {}
 T {MB2 half a unit, so that the boost starts
 only once MO1 carries more than in regulation;
-MB2X, three times MB2, with the tripled tail,
-since the test load raises MO1's share} 3980 590 0 0 0.2 0.2 {}
+MB2X, three times MB2, with the test tail,
+since the test load raises MO1's share;
+MTS2 its own switch, so that no current
+runs from OT into BY while the pin is idle} 3980 640 0 0 0.2 0.2 {}
 T {long and narrow, so that the
 rectifier leaks little at fast,
 hot corners} 4520 590 0 0 0.2 0.2 {}
@@ -148,16 +150,9 @@ T {pair half, W/8} 1150 395 0 0 0.2 0.2 {}
 T {wide for a low vdsat} 1350 40 0 0 0.2 0.2 {}
 T {twice MO3 to hold the railed well
 against the test load} 1740 250 0 0 0.2 0.2 {}
-T {9 units, 0.9 uA tail} 1640 570 0 0 0.2 0.2 {}
-T {18 units more while TEST_SEL is high,
-so that the loop keeps its unity-gain
-frequency with the pin's 20 pF on the well} 1920 420 0 0 0.2 0.2 {}
-T {tail switch, about 1 mV at 2 uA} 1920 500 0 0 0.2 0.2 {}
-T {soft start of the test tail} 1480 590 0 0 0.3 0.3 {}
-T {MRC, 1/160 of MD (a few nA), charges
-CTS (0.5 pF) at about 3 mV/us, so that the
-test tail comes in over about 50 us and the
-clamp can follow it; SELB resets it at once} 1860 620 0 0 0.2 0.2 {}
+T {9 units, 0.9 uA tail} 1700 430 0 0 0.2 0.2 {}
+T {pair 8/1, in weak inversion
+also with the test tail} 1840 340 0 0 0.2 0.2 {}
 T {dominant pole,
 absorbs comparator kicks} 2000 240 0 0 0.2 0.2 {}
 T {large pair for offset} 2000 300 0 0 0.2 0.2 {}
@@ -342,8 +337,7 @@ N 760 560 980 560 {}
 N 980 560 1120 560 {}
 N 1120 560 1320 560 {}
 N 1320 560 1620 560 {}
-N 1620 560 1880 560 {}
-N 1880 560 2280 560 {}
+N 1620 560 2280 560 {}
 N 2280 560 2760 560 {}
 N 2760 560 2860 560 {}
 N 2860 560 3280 560 {}
@@ -516,47 +510,64 @@ C {lab_pin.sym} 4380 250 0 1 {name=l94 lab=BY}
 C {lab_pin.sym} 4740 220 0 1 {name=l95 lab=BZ}
 C {lab_pin.sym} 4580 250 0 0 {name=l96 lab=VBP}
 C {lab_pin.sym} 4620 250 0 1 {name=l97 lab=NWELL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1860 440 0 0 {name=MOTX l=4u w=18u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1860 510 0 0 {name=MTS l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4240 460 0 0 {name=MB2X l=4u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {ipin.sym} 1480 670 0 0 {name=p14 lab=TEST_SEL}
-C {lab_pin.sym} 1840 510 0 0 {name=l104 lab=TG}
-C {lab_pin.sym} 1840 440 0 0 {name=l98 lab=NB}
-C {lab_pin.sym} 1880 440 0 1 {name=l99 lab=VSS}
-C {lab_pin.sym} 1880 470 0 1 {name=l100 lab=TSW}
-C {lab_pin.sym} 4220 460 0 0 {name=l101 lab=NB}
-C {lab_pin.sym} 4260 460 0 1 {name=l102 lab=VSS}
-C {lab_pin.sym} 4260 490 0 1 {name=l103 lab=TSW}
-N 1880 410 1880 400 {}
-N 1720 400 1880 400 {}
-N 1880 470 1880 480 {}
-N 1880 510 1880 540 {}
-N 1880 540 1880 560 {}
-N 4260 430 4260 400 {}
-N 4260 400 4380 400 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 640 0 0 {name=MSP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 710 0 0 {name=MSN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 640 0 0 {name=MRC l=12u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 710 0 0 {name=MRD l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1820 700 0 0 {name=CTS model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1580 610 0 1 {name=l105 lab=VDDA}
-C {lab_pin.sym} 1580 640 0 1 {name=l106 lab=VDDA}
-C {lab_pin.sym} 1580 740 0 1 {name=l107 lab=VSS}
-C {lab_pin.sym} 1580 710 0 1 {name=l108 lab=VSS}
-C {lab_wire.sym} 1600 680 0 1 {name=l109 lab=SELB}
-C {lab_pin.sym} 1720 610 0 1 {name=l110 lab=VDDA}
-C {lab_pin.sym} 1680 640 0 0 {name=l111 lab=VBP}
-C {lab_pin.sym} 1720 640 0 1 {name=l112 lab=NWELL}
-C {lab_pin.sym} 1720 740 0 1 {name=l113 lab=VSS}
-C {lab_pin.sym} 1720 710 0 1 {name=l114 lab=VSS}
-C {lab_pin.sym} 1820 730 0 1 {name=l115 lab=VSS}
-C {lab_wire.sym} 1780 670 0 1 {name=l116 lab=TG}
-N 1480 670 1540 670 {}
-N 1540 640 1540 670 {}
-N 1540 670 1540 710 {}
-N 1580 670 1580 680 {}
-N 1580 680 1620 680 {}
-N 1620 680 1620 710 {}
-N 1620 710 1680 710 {}
-N 1720 670 1720 680 {}
-N 1720 670 1820 670 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 460 0 0 {name=MB2X l=4u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4180 460 0 0 {name=l101 lab=NB}
+C {lab_pin.sym} 4220 460 0 1 {name=l102 lab=VSS}
+N 4220 490 4120 490 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4100 520 0 0 {name=MTS2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4080 520 0 0 {name=l140 lab=TG}
+C {lab_pin.sym} 4120 520 0 1 {name=l141 lab=VSS}
+C {lab_pin.sym} 4120 550 0 1 {name=l142 lab=VSS}
+N 4220 430 4220 400 {}
+N 4220 400 4380 400 {}
+T {test tail} 2320 600 0 0 0.3 0.3 {}
+T {18 units more while TEST_SEL is high,
+so that the loop keeps its unity-gain
+frequency with the pin's 20 pF on the well} 2980 650 0 0 0.2 0.2 {}
+T {tail switch, a few mV at 3 uA} 2980 820 0 0 0.2 0.2 {}
+T {MRC, 1/160 of MD (a few nA), charges CTS (0.5 pF) at about 3 mV/us,
+so that the test tail comes in over about 50 us and the clamp can follow it;
+SELB resets it at once} 2320 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2820 700 0 0 {name=MOTX l=4u w=18u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2820 830 0 0 {name=MTS l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2420 700 0 0 {name=MSP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2420 900 0 0 {name=MSN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2580 700 0 0 {name=MRC l=12u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2580 900 0 0 {name=MRD l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2700 860 0 0 {name=CTS model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {ipin.sym} 2320 800 0 0 {name=p14 lab=TEST_SEL}
+C {lab_pin.sym} 2840 640 0 1 {name=l98 lab=OT}
+C {lab_pin.sym} 2800 700 0 0 {name=l99 lab=NB}
+C {lab_pin.sym} 2840 700 0 1 {name=l100 lab=VSS}
+C {lab_wire.sym} 2840 765 0 1 {name=l104 lab=TSW}
+C {lab_pin.sym} 2840 900 0 1 {name=l105 lab=VSS}
+C {lab_pin.sym} 2440 640 0 1 {name=l106 lab=VDDA}
+C {lab_pin.sym} 2440 700 0 1 {name=l107 lab=VDDA}
+C {lab_pin.sym} 2440 930 0 1 {name=l108 lab=VSS}
+C {lab_wire.sym} 2480 800 0 1 {name=l109 lab=SELB}
+C {lab_pin.sym} 2600 640 0 1 {name=l110 lab=VDDA}
+C {lab_pin.sym} 2560 700 0 0 {name=l111 lab=VBP}
+C {lab_pin.sym} 2600 700 0 1 {name=l112 lab=NWELL}
+C {lab_pin.sym} 2600 930 0 1 {name=l113 lab=VSS}
+C {lab_pin.sym} 2700 890 0 1 {name=l115 lab=VSS}
+C {lab_wire.sym} 2650 830 0 1 {name=l116 lab=TG}
+N 2840 670 2840 640 {}
+N 2840 730 2840 800 {}
+N 2840 860 2840 900 {}
+N 2840 830 2840 860 {}
+N 2440 670 2440 640 {}
+N 2440 730 2440 800 {}
+N 2440 800 2440 870 {}
+N 2440 900 2440 930 {}
+N 2320 800 2400 800 {}
+N 2400 700 2400 800 {}
+N 2400 800 2400 900 {}
+N 2440 800 2520 800 {}
+N 2520 800 2520 900 {}
+N 2520 900 2560 900 {}
+N 2600 670 2600 640 {}
+N 2600 730 2600 830 {}
+N 2600 830 2600 870 {}
+N 2600 900 2600 930 {}
+N 2600 830 2700 830 {}
+N 2700 830 2800 830 {}
