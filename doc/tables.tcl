@@ -25,8 +25,8 @@ set tables {
         {mux mux_pin_error "Test pin error at the clamp level, drawn mux alone"}
         {main comp_noise "Comparator input noise, estimate from .noise"}
         {main well_pm "Well loop phase margin, least"}
-        {main well_settle "Well settling after enable, longest"}
-        {main well_settle_mismatch "Well settling after enable"}
+        {main well_settle "Well settling after enable, test pin idle, longest"}
+        {main well_settle_mismatch "Well settling after enable, test pin idle"}
         {main well_settle_selected "Well settling after enable, test pin selected"}
         {main well_settle_selected_cold_high "Well settling after enable at 1.32 V and -40 C, test pin selected"}
         {main well_settle_selected_hot_low "Well settling after enable at 1.08 V and 90 C, test pin selected"}
@@ -56,8 +56,8 @@ set tables {
         {main comp_noise "Comparator input noise, estimate from .noise"}
         {main comp_tail_margin "Tail margin over saturation during integration"}
         {main well_pm "Well loop phase margin, least over points and loops"}
-        {main well_settle "Well settling from EN to within 1 mV, ripple included"}
-        {main well_settle_mismatch "Well settling from EN to within 1 mV"}
+        {main well_settle "Well settling from EN to within 1 mV, ripple included, test pin idle, VREF set for the quarter, half and three-quarter points, comparator clocked on a fixed 20 mV input"}
+        {main well_settle_mismatch "Well settling from EN to within 1 mV, test pin idle, VREF set for the three-quarter point, comparator clocked on a fixed 20 mV input"}
         {main well_settle_selected "Well settling from EN to within 1 mV, test pin selected into 10 MOhm and 20 pF, three-quarter point"}
         {main well_settle_selected_cold_high "Well settling as above at 1.32 V and -40 C, slow transistors"}
         {main well_settle_selected_hot_low "Well settling as above at 1.08 V and 90 C, fast transistors"}
@@ -66,7 +66,7 @@ set tables {
         {main well_rail_high_supply_hot "Railed well error at 1.32 V and 90 C, nominal IREF, test pin idle and selected"}
         {main well_rail_high_supply_cold "Railed well error at 1.32 V and -40 C, nominal IREF, test pin idle and selected"}
         {main test_pin "Test pin error, 10 MOhm and 20 pF load"}
-        {main hold_droop "Hold droop over 6.25 us, comparator clocking"}
+        {main hold_droop "Hold droop over 6.25 us, comparator clocking, inputs held at 25 mV and 0.875 V"}
         {main top_parasitic "Top-plate parasitic against 64 Cu"}
         {dac dac_top_parasitic "Top-plate parasitic, drawn DAC alone with a 12 fF load"}
         {dac dac_dnl "DNL of each DAC side over every code step, matched, drawn DAC alone"}

@@ -30,7 +30,7 @@ In this release every analog block is drawn (the comparator core with its well b
 | Temperature | -40 to 90 C |
 | Differential full scale | ±VREF (±0.9 V), 1 LSB = 2·VREF/1024 = 1.758 mV |
 | Clock | 1.6 MHz, 16 cycles a conversion, 100 kS/s |
-| Enable to first valid result | 128 cycles (80 us) |
+| Enable to first valid result | two cycles to synchronise EN, the 128-cycle settling wait (80 us), then the end of the conversion under way |
 
 ## Conversion
 
