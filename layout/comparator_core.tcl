@@ -53,6 +53,7 @@ set transistors {
     MTS   nmos  2     0.13  1  x2_TSW     x2_TG      VSS        VSS
     MSP   pmos  0.5   0.13  1  x2_SELB    TEST_SEL   VDDA       VDDA
     MSN   nmos  0.3   0.13  1  x2_SELB    TEST_SEL   VSS        VSS
+    MPU1  pmos  0.3   0.13  1  x2_TSW     TEST_SEL   VDDA       VDDA
     MRC   pmos  0.15  12    1  x2_TG      VBP        VDDA       NWELL
     MRD   nmos  0.3   0.13  1  x2_TG      x2_SELB    VSS        VSS
     MO1   nmos  8     1     2  x2_OD      x2_VHT     x2_OT      VSS
@@ -78,6 +79,7 @@ set transistors {
     MB2   nmos  0.5   4     1  x2_BY      x2_NB      VSS        VSS
     MB2X  nmos  1.5   4     1  x2_BY      x2_NB      x2_TSW2    VSS
     MTS2  nmos  0.5   0.13  1  x2_TSW2    x2_TG      VSS        VSS
+    MSH2  nmos  0.3   0.13  1  x2_TSW2    x2_SELB    x2_BY      VSS
     MB3   nmos  0.15  16    1  x2_BY      x2_BY      VSS        VSS
     MB4   nmos  0.15  16    1  x2_BZ      x2_BY      VSS        VSS
     MB5   pmos  1.25  1     1  x2_BZ      x2_BZ      VDDA       VDDA
@@ -118,8 +120,8 @@ set rows {
                        {M2 M27 M29 MRS MRT M1.1 MD.1 MD.2 M1.2 MPL MB7 MRC}
     latch        VSS   {TAP M24 M18 M17 M11 M13 M5}
                        {M28 M32 M33 M34 MIN MNBO MAO MVS}
-    supply_well  VDDA  {} {MIP MNWU MPLS MCO MCP MA3 MA4 MC3 MC4 MB1 MO3 MO4 MB6 MB5 MSP}
-    bias         VSS   {} {MNB MAT MA1 MA2 MF MCT MC1 MC2 MO1 MO2 MOT MOTX MTS MRD MSN MB2X MTS2 MB2 MB3 MB4}
+    supply_well  VDDA  {} {MIP MNWU MPLS MCO MCP MA3 MA4 MC3 MC4 MB1 MO3 MO4 MB6 MB5 MSP MPU1}
+    bias         VSS   {} {MNB MAT MA1 MA2 MF MCT MC1 MC2 MO1 MO2 MOT MOTX MTS MRD MSN MB2X MTS2 MSH2 MB2 MB3 MB4}
     resistors    VSS   {} {RBP RZ RA RV RB}
 }
 

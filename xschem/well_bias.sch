@@ -552,7 +552,8 @@ C {lab_pin.sym} 2600 930 0 1 {name=l113 lab=VSS}
 C {lab_pin.sym} 2700 890 0 1 {name=l115 lab=VSS}
 C {lab_wire.sym} 2650 830 0 1 {name=l116 lab=TG}
 N 2840 670 2840 640 {}
-N 2840 730 2840 800 {}
+N 2840 730 2840 765 {}
+N 2840 765 2840 800 {}
 N 2840 860 2840 900 {}
 N 2840 830 2840 860 {}
 N 2440 670 2440 640 {}
@@ -571,3 +572,22 @@ N 2600 830 2600 870 {}
 N 2600 900 2600 930 {}
 N 2600 830 2700 830 {}
 N 2700 830 2800 830 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3400 700 0 0 {name=MPU1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3380 700 0 0 {name=l143 lab=TEST_SEL}
+C {lab_pin.sym} 3420 700 0 1 {name=l144 lab=VDDA}
+C {lab_pin.sym} 3420 640 0 1 {name=l145 lab=VDDA}
+N 3420 670 3420 640 {}
+N 3420 730 3420 765 {}
+N 3420 765 2840 765 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 960 0 0 {name=MSH2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3380 960 0 0 {name=l146 lab=SELB}
+C {lab_pin.sym} 3420 960 0 1 {name=l147 lab=VSS}
+C {lab_pin.sym} 3420 905 0 1 {name=l148 lab=TSW2}
+C {lab_pin.sym} 3420 1015 0 1 {name=l149 lab=BY}
+N 3420 930 3420 905 {}
+N 3420 990 3420 1015 {}
+C {lab_wire.sym} 4170 490 0 0 {name=l150 lab=TSW2}
+T {while the pin is idle MPU1 holds TSW
+at VDDA and MSH2 ties TSW2 to BY,
+so that MOTX and MB2X pass nothing
+and neither node floats} 3480 780 0 0 0.2 0.2 {}

@@ -155,3 +155,33 @@ Most of the increase over the run at 0b8c662 is the machine. The DAC, sampler an
 | the other testbenches |  | 18 | 0.1% |
 
 The shares are of the 12,367 CPU-seconds of the run, and each run's time is taken from the first to the last file of its run folder, as above.
+
+## The test tail
+
+The CI run at commit a35a2bd (`.ci/run` on a clean clone in /work/ci5, nothing else running, 8 cores) took 24.9 minutes and 9,648 CPU-seconds, about 161 CPU-minutes. Its five `signoff run` commands took 9,356, 187, 37, 27 and 23 CPU-seconds (user and system) for `signoff/eurysar.toml` and the configurations of the core, the DAC, the sampler and the test mux. The testbenches that the test tail does not touch ran faster than at f75fba3 (`dac` 28 against 36, `sampler` 19 against 22 and `dac_dnl` 18 against 21 CPU-seconds), so this machine was about 1.2 times faster, and seconds are not compared across the two runs.
+
+The new testbench `well_select` steps EN with the pin selected at three corners and two crossings, each for 80 us, so that a settling past the 50 us limit still gets a figure. It took 768 CPU-seconds, 8.0% of the run. The test mux testbench now holds the pin selected for 250 us so that the test tail's ramp ends inside it, and its share rose from 1.6% to 1.9%. The core's extraction grew from 110 to 127 MOS (the test tail's ten transistors, of which MOTX extracts as six, and the OTA pair's second fingers), and the shares of the testbenches that hold the core fell or stayed level (`well_loop` 14.1% to 11.2%, `comparator` 5.2% to 4.0%), partly because `well_select` adds to the whole.
+
+| Testbench | Runs | Seconds | Share |
+|---|---|---|---|
+| adc_dc | 6 | 3,652 | 37.9% |
+| adc_model | 33 | 1,463 | 15.2% |
+| well_loop | 3 | 1,081 | 11.2% |
+| well_select | 5 | 768 | 8.0% |
+| well_settle | 5 | 636 | 6.6% |
+| well_rail | 15 | 621 | 6.4% |
+| comparator | 21 | 389 | 4.0% |
+| hold | 3 | 295 | 3.1% |
+| planted faults, all configurations | 23 | 273 | 2.8% |
+| test_mux | 3 | 187 | 1.9% |
+| core (eurysar_core) | 3 | 168 | 1.7% |
+| comp_noise | 3 | 135 | 1.4% |
+| sar_flow | 1 | 104 | 1.1% |
+| well_rail_nominal | 3 | 55 | 0.6% |
+| dac | 3 | 28 | 0.3% |
+| idle | 3 | 21 | 0.2% |
+| sampler | 3 | 19 | 0.2% |
+| dac_dnl (eurysar_dac) | 6 | 18 | 0.2% |
+| the other testbenches, DRC and extraction |  | 51 | 0.5% |
+
+The shares are of the 9,648 CPU-seconds of the run, and each run's time is taken from the first to the last file of its run folder, as above; here the faults' runs are counted by folder, one a corner. The times add up to 9,964 seconds.

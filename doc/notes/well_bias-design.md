@@ -10,7 +10,7 @@ The well bias holds the replica's common-source node VS at VHT = VDDA - h by mov
 | Replica | MRT, MRS, MR1, MR2 | Tail 0.5/2 um, switch 0.25/0.13 um, pair halves 0.25/1 um, each one eighth of the comparator's device. Gates at VCM, drains at VSS, wells on NWELL |
 | NMOS bias | MPL, MNB | 0.6/2 um PMOS in NWELL (about 90 nA), into a 1/4 um NMOS unit that every NMOS tail copies |
 | Well OTA | MOT, MO1 to MO4 | Tail of 9 units (about 1.0 uA at tt). Inputs 8/1 um in two fingers, so that the pair stays in weak inversion with the test tail and its offset stays small. Load 40/1 um diode and 80/1 um output, so that the output sources twice the diode current and holds the railed well against the test load |
-| Test tail | MOTX, MTS, MB2X, MTS2, MSP, MSN, MRC, MRD, CTS | MOTX, 18 units in six 3 um fingers, joins MOT through the switch MTS (2/0.13 um) while TEST_SEL is high, so that the tail (2.3 uA more at tt, since wide fingers carry more a um) and the OTA's transconductance grow with the well's capacitance and the loop keeps its unity-gain frequency with the pin's 20 pF. MB2X 1.5/4 um, three times MB2, joins the boost's sink through its own switch MTS2 (0.5/0.13 um) on the same gate, because the test load raises MO1's share of the tail. A switch shared with MOTX would pass current from OT through MOTX and MB2X into BY while the pin is idle. MTS's gate TG ramps up: MRC 0.15/12 um from VBP charges CTS (18 x 18 um, about 0.5 pF) by a few nA, so that the test tail comes in over about 50 us, 0.1 to 0.2 ms after TEST_SEL rises, slowly enough for the clamp to follow where it holds the well. The inverter MSP and MSN gives SELB, and MRD resets TG at once when TEST_SEL falls (see well_select-settling.md) |
+| Test tail | MOTX, MTS, MB2X, MTS2, MPU1, MSH2, MSP, MSN, MRC, MRD, CTS | MOTX, 18 units in six 3 um fingers, joins MOT through the switch MTS (2/0.13 um) while TEST_SEL is high, so that the tail (2.3 uA more at tt, since wide fingers carry more a um) and the OTA's transconductance grow with the well's capacitance and the loop keeps its unity-gain frequency with the pin's 20 pF. MB2X 1.5/4 um, three times MB2, joins the boost's sink through its own switch MTS2 (0.5/0.13 um) on the same gate, because the test load raises MO1's share of the tail. A switch shared with MOTX would pass current from OT through MOTX and MB2X into BY while the pin is idle. While the pin is idle MPU1 (0.3/0.13 um PMOS, gate on TEST_SEL) holds TSW at VDDA, which keeps MOTX off, and MSH2 (0.3/0.13 um NMOS, gate on SELB) ties TSW2 to BY, so that MB2X has no voltage across it, since a floating node there stopped the whole converter's transient. TSW2 held at VDDA instead would let MB2X pass 25 nA into BY at ss_cold. MTS's gate TG ramps up: MRC 0.15/12 um from VBP charges CTS (18 x 18 um, about 0.5 pF) by a few nA, so that the test tail comes in over about 50 us, 0.1 to 0.2 ms after TEST_SEL rises, slowly enough for the clamp to follow where it holds the well. The inverter MSP and MSN gives SELB, and MRD resets TG at once when TEST_SEL falls (see well_select-settling.md) |
 | Rail boost | MB1 to MB7 | MB1 5/1 um copies an eighth of MO1's current into MB2, half an NMOS unit, so that the excess flows only while MO1 carries more of the tail than where the well regulates. MB3 and MB4 0.15/16 um rectify and mirror it into MB5 1.25/1 um, and MB6 120/1 um, 96 times MB5, adds it as pull-up on WELL_DRIVE. MB7 0.3/8 um from VBP (about 10 nA) keeps MB5 off while the rectifier only leaks, and while MB1's copy exceeds MB2 by a few nA where the well regulates, as at ss, 1.32 V, -40 C. The boost holds a railed well within a few mV of VDDA where the OTA is only partly steered (see well_loop-high-supply-rail.md) and is off wherever the well regulates |
 | Well capacitor | CNW | 70 x 70 um cap_cmim (about 7.5 pF) from NWELL to VDDA, the dominant pole and the store for the comparator's charge steps |
 | Reference | MA1 to MA4, MAT, MF, CREF | NMOS pair 4/4 um, PMOS loads 2/8 um, tail of three units, so that the reference is up within 5 us of enable (see well_loop-reference-startup.md). MF 2/2 um forces VCM across R1. CREF 25 x 25 um sets the loop's dominant pole |

@@ -35,7 +35,7 @@ The boost's currents come from operating points of the schematic with the pin se
 
 ## Fix
 
-While TEST_SEL is high, MTS (2/0.13 um) switches MOTX, 18 more tail units in six 3 um fingers, beside MOT, so that the OTA's tail and transconductance grow with the capacitance and the loop keeps its unity-gain frequency. MOTX carries 2.3 uA at tt, 2.4 times MOT's 0.98 uA, because its wide fingers carry more current a um than MOT's 1 um ones (schematic operating point at the half point). MB2X, three times MB2, joins the boost's sink through its own switch MTS2 (0.5/0.13 um) on the same gate, so that the boost's sink grows four times while the tail grows 3.4 times, because the test load raises MO1's share of the tail. MTS's gate TG is charged from VBP through MRC (0.15/12 um) into CTS (18 x 18 um), so that the test tail comes in over tens of us after TEST_SEL rises, and the inverter MSP, MSN and MRD reset TG at once when it falls. The OTA's pair is 8/1 um, twice its earlier width, so that it stays in weak inversion with the larger tail. The core therefore draws about 2.3 uA more at tt while the pin is selected. TEST_SEL is a new port of `comparator_core` and `well_bias`, joined to the pin at the top level, and the core grows from 25,377 to 28,748 um², mostly because CTS needs a shelf of its own.
+While TEST_SEL is high, MTS (2/0.13 um) switches MOTX, 18 more tail units in six 3 um fingers, beside MOT, so that the OTA's tail and transconductance grow with the capacitance and the loop keeps its unity-gain frequency. MOTX carries 2.3 uA at tt, 2.4 times MOT's 0.98 uA, because its wide fingers carry more current a um than MOT's 1 um ones (schematic operating point at the half point). MB2X, three times MB2, joins the boost's sink through its own switch MTS2 (0.5/0.13 um) on the same gate, so that the boost's sink grows four times while the tail grows 3.4 times, because the test load raises MO1's share of the tail. While the pin is idle MPU1 (0.3/0.13 um) holds TSW at VDDA and MSH2 (0.3/0.13 um) ties TSW2 to BY, so that MOTX and MB2X pass nothing and neither node floats. MTS's gate TG is charged from VBP through MRC (0.15/12 um) into CTS (18 x 18 um), so that the test tail comes in over tens of us after TEST_SEL rises, and the inverter MSP, MSN and MRD reset TG at once when it falls. The OTA's pair is 8/1 um, twice its earlier width, so that it stays in weak inversion with the larger tail. The core therefore draws about 2.3 uA more at tt while the pin is selected. TEST_SEL is a new port of `comparator_core` and `well_bias`, joined to the pin at the top level, and the core grows from 25,377 to 28,973 um², mostly because CTS needs a shelf of its own.
 
 ## Mismatch
 
@@ -45,6 +45,6 @@ The CI run at commit 47a9518 (clean clone, the test tail with one switch and the
 - `well_settle_mismatch`: no figure at ss_cold, sample 2. The rail boost came on where the well regulates, its rectifier node BZ fell from VDDA to VDDA - 0.29 V over 60 us, and the well settled only about 70 us after enable (a 150 us copy of the run).
 - `dc_inl_mismatch`: at tt, sample 2, `adc_dc` stopped with a timestep too small at 50.7 us.
 
-Operating points of the same extraction with its device sizes edited, over 40 mismatch draws, gave the causes. With one switch, MOTX and MB2X joined OT to BY through the floating TSW while the pin was idle, and 13 nA ran into BY at ff, 1.08 V, 90 C, where MB5 then carried 0.33 nA where the well regulates. With its own switch for MB2X, 0.11 nA. With IREF tripled at tt the 4/1 um pair, driven by the larger tail, left the well up to 36.1 mV from the clamp with the pin selected (7 of 40 draws above 10 mV) and 10.25 mV with it idle; at 8/1 um, 8.82 and 8.77 mV. Both changes are in the fix above. In the same draws the boost still came on where the well regulates in 1 of 40 at the three-quarter point at ss_cold and in 2 of 40 at ss, 1.32 V, -40 C, with the test tail or without it: that is the boost's own margin, listed in signoff/pending.
+Operating points of the same extraction with its device sizes edited, over 40 mismatch draws, gave the causes. With one switch, MOTX and MB2X joined OT to BY through the floating TSW while the pin was idle, and 13 nA ran into BY at ff, 1.08 V, 90 C, where MB5 then carried 0.33 nA where the well regulates. With its own switch for MB2X, 0.11 nA. With IREF tripled at tt the 4/1 um pair, driven by the larger tail, left the well up to 36.1 mV from the clamp with the pin selected (7 of 40 draws above 10 mV) and 10.25 mV with it idle; at 8/1 um, 8.82 and 8.77 mV. Both changes are in the fix above. After them, `make crossings` stopped `adc_dc` at sf, -40 C, 1.32 V with a timestep too small at 15.05 us, as `adc_dc` had at tt, sample 2. A 20 us copy of that run passed with 100 MOhm from TSW and TSW2 to VDDA, and also to VSS, and stopped at 15.05 us without them, so the floating switched sources were the cause. Held at VDDA, TSW2 let MB2X pass 25 nA from VDDA into BY at ss_cold (operating point of the extraction), so MSH2 ties it to BY instead, and MPU1 holds TSW at VDDA. In the same draws the boost still came on where the well regulates in 1 of 40 at the three-quarter point at ss_cold and in 2 of 40 at ss, 1.32 V, -40 C, with the test tail or without it: that is the boost's own margin, listed in signoff/pending.
 
 In operating points of the extraction with both changes (tt, ss_cold, ff_hot, 1.32 V at -40 C and 90 C and 1.08 V at 90 C, VREF from 0.5 to 0.9 V, pin idle and selected), MB5 carries at most 0.11 nA wherever the well regulates (ff, 1.08 V, 90 C). On the extraction (`signoff sim`, one run a corner) `well_select` gives 29.96 us at tt, 35.59 us at ss_cold, 25.64 us at ff_hot, 36.84 us at ss, 1.32 V, -40 C and 24.38 us at ff, 1.08 V, 90 C. `test_select_undershoot` reads -3.00 mV at ss_cold. In a run of the one-switch version TG rose at about 3.4 mV/us there and the test tail came in 140 to 200 us after TEST_SEL rose; the ramp has not changed since. The test_mux testbench holds the pin selected for 250 us, so that the ramp ends inside it. With the pin selected the railed well at 1.32 V stops 6.46 mV (ss, 90 C) and 6.18 mV (tt, -40 C) below VDDA, 3.51 and 4.08 mV with it idle, against 5.16 and 5.76 mV with the pin selected before the test tail, because the larger tail sinks more through the partly steered MO2. `well_settle_mismatch` reads 38.74 to 44.35 us, and `well_rail_mismatch` at most 9.34 mV (ss_cold, sample 2, IREF tripled, pin idle, where NWELL sits 1.7 mV from VCL).
