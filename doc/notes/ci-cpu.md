@@ -158,30 +158,32 @@ The shares are of the 12,367 CPU-seconds of the run, and each run's time is take
 
 ## The test tail
 
-The CI run at commit a35a2bd (`.ci/run` on a clean clone in /work/ci5, nothing else running, 8 cores) took 24.9 minutes and 9,648 CPU-seconds, about 161 CPU-minutes. Its five `signoff run` commands took 9,356, 187, 37, 27 and 23 CPU-seconds (user and system) for `signoff/eurysar.toml` and the configurations of the core, the DAC, the sampler and the test mux. The testbenches that the test tail does not touch ran faster than at f75fba3 (`dac` 28 against 36, `sampler` 19 against 22 and `dac_dnl` 18 against 21 CPU-seconds), so this machine was about 1.2 times faster, and seconds are not compared across the two runs.
+The CI run at commit 46b044d (`.ci/run` on a clean clone in /work/ci6, nothing else running, 8 cores) took 27.6 minutes and 10,950 CPU-seconds, about 182 CPU-minutes. Its five `signoff run` commands took 10,634, 210, 38, 23 and 21 CPU-seconds (user and system) for `signoff/eurysar.toml` and the configurations of the core, the DAC, the sampler and the test mux. The testbenches that the test tail does not touch ran faster than at f75fba3 (`dac` 28 against 36, `sampler` 19 against 22 and `dac_dnl` 14 against 21 CPU-seconds), so this machine was about 1.3 times faster, and seconds are not compared across the two runs.
 
-The new testbench `well_select` steps EN with the pin selected at three corners and two crossings, each for 80 us, so that a settling past the 50 us limit still gets a figure. It took 768 CPU-seconds, 8.0% of the run. The test mux testbench now holds the pin selected for 250 us so that the test tail's ramp ends inside it, and its share rose from 1.6% to 1.9%. The core's extraction grew from 110 to 127 MOS (the test tail's ten transistors, of which MOTX extracts as six, and the OTA pair's second fingers), and the shares of the testbenches that hold the core fell or stayed level (`well_loop` 14.1% to 11.2%, `comparator` 5.2% to 4.0%), partly because `well_select` adds to the whole.
+The new testbench `well_select` steps EN with the pin selected at three corners and two crossings, each for 80 us, so that a settling past the 50 us limit still gets a figure. It took 823 CPU-seconds, 7.5% of the run. The test mux testbench now holds the pin selected for 250 us so that the test tail's ramp ends inside it, and its share rose from 1.6% to 2.2%. The core's extraction grew from 110 to 127 MOS (the test tail's ten transistors, of which MOTX extracts as six, and the OTA pair's second fingers).
+
+An earlier CI run on the same machine, at commit a35a2bd, before MPU1 and MSH2 held the switched sources, took 9,648 CPU-seconds and 24.9 minutes. The testbenches that hold the core took 13% to 31% more at 46b044d (`adc_dc` 4,203 against 3,652, `well_loop` 1,420 against 1,081, `test_mux` 240 against 187 and `comparator` 465 against 389 CPU-seconds), while `dac` and `sampler` took the same. Why the two small devices cost that much was not found; the time points of the runs were not compared.
 
 | Testbench | Runs | Seconds | Share |
 |---|---|---|---|
-| adc_dc | 6 | 3,652 | 37.9% |
-| adc_model | 33 | 1,463 | 15.2% |
-| well_loop | 3 | 1,081 | 11.2% |
-| well_select | 5 | 768 | 8.0% |
-| well_settle | 5 | 636 | 6.6% |
-| well_rail | 15 | 621 | 6.4% |
-| comparator | 21 | 389 | 4.0% |
-| hold | 3 | 295 | 3.1% |
-| planted faults, all configurations | 23 | 273 | 2.8% |
-| test_mux | 3 | 187 | 1.9% |
-| core (eurysar_core) | 3 | 168 | 1.7% |
-| comp_noise | 3 | 135 | 1.4% |
-| sar_flow | 1 | 104 | 1.1% |
-| well_rail_nominal | 3 | 55 | 0.6% |
+| adc_dc | 6 | 4,203 | 38.4% |
+| adc_model | 33 | 1,699 | 15.5% |
+| well_loop | 3 | 1,420 | 13.0% |
+| well_select | 5 | 823 | 7.5% |
+| well_rail | 15 | 689 | 6.3% |
+| well_settle | 5 | 594 | 5.4% |
+| comparator | 21 | 465 | 4.2% |
+| hold | 3 | 284 | 2.6% |
+| planted faults, all configurations | 23 | 242 | 2.2% |
+| test_mux | 3 | 240 | 2.2% |
+| core (eurysar_core) | 3 | 187 | 1.7% |
+| comp_noise | 3 | 159 | 1.5% |
+| sar_flow | 1 | 103 | 0.9% |
+| well_rail_nominal | 3 | 51 | 0.5% |
 | dac | 3 | 28 | 0.3% |
-| idle | 3 | 21 | 0.2% |
 | sampler | 3 | 19 | 0.2% |
-| dac_dnl (eurysar_dac) | 6 | 18 | 0.2% |
-| the other testbenches, DRC and extraction |  | 51 | 0.5% |
+| idle | 3 | 16 | 0.1% |
+| dac_dnl (eurysar_dac) | 6 | 14 | 0.1% |
+| the other testbenches, DRC and extraction |  | 49 | 0.4% |
 
-The shares are of the 9,648 CPU-seconds of the run, and each run's time is taken from the first to the last file of its run folder, as above; here the faults' runs are counted by folder, one a corner. The times add up to 9,964 seconds.
+The shares are of the 10,950 CPU-seconds of the run, and each run's time is taken from the first to the last file of its run folder, as above; here the faults' runs are counted by folder, one a corner. The times add up to 11,285 seconds.

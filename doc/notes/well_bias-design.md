@@ -27,11 +27,11 @@ EN low turns off the replica (MRS), the NMOS bias leg (MPLS and MNBO), the refer
 
 | Loop | Port pair | Opened in well_loop | Margin at tt, pin idle / selected |
 |---|---|---|---|
-| Well OTA | WELL_DRIVE, NWELL | a quarter, a half and three quarters of the way from VDDA to VCL, pin idle and selected | 112 to 122 / 108 to 120 deg |
+| Well OTA | WELL_DRIVE, NWELL | a quarter, a half and three quarters of the way from VDDA to VCL, pin idle and selected | 109 to 120 / 105 to 118 deg |
 | Reference | REF_DRIVE, REF_GATE | at VREF = 0.9 V | 79 deg (the pin is not in this loop) |
-| Clamp | CLAMP_DRIVE, CLAMP_GATE | with the well at the clamp, pin idle and selected | 70 / 83 deg |
+| Clamp | CLAMP_DRIVE, CLAMP_GATE | with the well at the clamp, pin idle and selected | 69 / 81 deg |
 
-The margins come from `signoff sim` of well_loop on the extracted core and mux, with the OTA's pair at 8/1 um and the test tail's two switches. The well loop's low-frequency gain is only about 10 dB, because NWELL moves VS with a body-effect gain of about 0.2. The loop therefore leaves a few mV between the OTA's inputs, which shifts the regulating point and does nothing to the rails.
+The margins come from `well_loop` at tt in the CI run at commit 46b044d, on the extracted core and mux. The well loop's low-frequency gain is only about 10 dB, because NWELL moves VS with a body-effect gain of about 0.2. The loop therefore leaves a few mV between the OTA's inputs, which shifts the regulating point and does nothing to the rails.
 
 ## Power at tt
 

@@ -47,4 +47,6 @@ The CI run at commit 47a9518 (clean clone, the test tail with one switch and the
 
 Operating points of the same extraction with its device sizes edited, over 40 mismatch draws, gave the causes. With one switch, MOTX and MB2X joined OT to BY through the floating TSW while the pin was idle, and 13 nA ran into BY at ff, 1.08 V, 90 C, where MB5 then carried 0.33 nA where the well regulates. With its own switch for MB2X, 0.11 nA. With IREF tripled at tt the 4/1 um pair, driven by the larger tail, left the well up to 36.1 mV from the clamp with the pin selected (7 of 40 draws above 10 mV) and 10.25 mV with it idle; at 8/1 um, 8.82 and 8.77 mV. Both changes are in the fix above. After them, `make crossings` stopped `adc_dc` at sf, -40 C, 1.32 V with a timestep too small at 15.05 us, as `adc_dc` had at tt, sample 2. A 20 us copy of that run passed with 100 MOhm from TSW and TSW2 to VDDA, and also to VSS, and stopped at 15.05 us without them, so the floating switched sources were the cause. Held at VDDA, TSW2 let MB2X pass 25 nA from VDDA into BY at ss_cold (operating point of the extraction), so MSH2 ties it to BY instead, and MPU1 holds TSW at VDDA. In the same draws the boost still came on where the well regulates in 1 of 40 at the three-quarter point at ss_cold and in 2 of 40 at ss, 1.32 V, -40 C, with the test tail or without it: that is the boost's own margin, listed in signoff/pending.
 
-In operating points of the extraction with both changes (tt, ss_cold, ff_hot, 1.32 V at -40 C and 90 C and 1.08 V at 90 C, VREF from 0.5 to 0.9 V, pin idle and selected), MB5 carries at most 0.11 nA wherever the well regulates (ff, 1.08 V, 90 C). On the extraction (`signoff sim`, one run a corner) `well_select` gives 29.96 us at tt, 35.59 us at ss_cold, 25.64 us at ff_hot, 36.84 us at ss, 1.32 V, -40 C and 24.38 us at ff, 1.08 V, 90 C. `test_select_undershoot` reads -3.00 mV at ss_cold. In a run of the one-switch version TG rose at about 3.4 mV/us there and the test tail came in 140 to 200 us after TEST_SEL rose; the ramp has not changed since. The test_mux testbench holds the pin selected for 250 us, so that the ramp ends inside it. With the pin selected the railed well at 1.32 V stops 6.46 mV (ss, 90 C) and 6.18 mV (tt, -40 C) below VDDA, 3.51 and 4.08 mV with it idle, against 5.16 and 5.76 mV with the pin selected before the test tail, because the larger tail sinks more through the partly steered MO2. `well_settle_mismatch` reads 38.74 to 44.35 us, and `well_rail_mismatch` at most 9.34 mV (ss_cold, sample 2, IREF tripled, pin idle, where NWELL sits 1.7 mV from VCL).
+Operating points of the extraction of 47a9518 with the pair widened and MB2X's switch split by editing its netlist (tt, ss_cold, ff_hot, 1.32 V at -40 C and 90 C and 1.08 V at 90 C, VREF from 0.5 to 0.9 V, pin idle and selected) gave at most 0.11 nA in MB5 wherever the well regulates (ff, 1.08 V, 90 C). In the CI run at commit 46b044d, which has all of the fix, `well_select` gives 29.34 us at tt, 34.34 us at ss_cold, 25.01 us at ff_hot, 34.96 us at ss, 1.32 V, -40 C and 23.76 us at ff, 1.08 V, 90 C, and `test_select_undershoot` reads -3.00 mV at ss_cold. In a run of the one-switch version TG rose at about 3.4 mV/us there and the test tail came in 140 to 200 us after TEST_SEL rose; the ramp has not changed since. The test_mux testbench holds the pin selected for 250 us, so that the ramp ends inside it. With the pin selected the railed well at 1.32 V stops 6.46 mV (ss, 90 C) and 6.18 mV (tt, -40 C) below VDDA, 3.51 and 4.08 mV with it idle, against 5.16 and 5.76 mV with the pin selected before the test tail, because the larger tail sinks more through the partly steered MO2. `well_settle_mismatch` reads 34.99 to 40.63 us and `well_rail_mismatch` at most 4.55 mV, on draws that differ again from those of 47a9518.
+
+`make crossings` at 46b044d met every row at the process crossings and at six of the eight skew crossings. At fs, 90 C, 1.08 V, with IREF tripled and the pin selected, the well sat 21.7 mV below VCL (`well_rail` 19.21 mV against 10 mV), and at fs, -40 C, 1.32 V `well_loop` found no clamped well and gave no figure. Both are listed in signoff/pending; neither was analysed further.
