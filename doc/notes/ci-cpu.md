@@ -162,7 +162,7 @@ The CI run at commit 46b044d (`.ci/run` on a clean clone in /work/ci6, nothing e
 
 The new testbench `well_select` steps EN with the pin selected at three corners and two crossings, each for 80 us, so that a settling past the 50 us limit still gets a figure. It took 823 CPU-seconds, 7.5% of the run. The test mux testbench now holds the pin selected for 250 us so that the test tail's ramp ends inside it, and its share rose from 1.6% to 2.2%. The core's extraction grew from 110 to 127 MOS (the test tail's ten transistors, of which MOTX extracts as six, and the OTA pair's second fingers).
 
-An earlier CI run on the same machine, at commit a35a2bd, before MPU1 and MSH2 held the switched sources, took 9,648 CPU-seconds and 24.9 minutes. The testbenches that hold the core took 13% to 31% more at 46b044d (`adc_dc` 4,203 against 3,652, `well_loop` 1,420 against 1,081, `test_mux` 240 against 187 and `comparator` 465 against 389 CPU-seconds), while `dac` and `sampler` took the same. Why the two small devices cost that much was not found; the time points of the runs were not compared.
+An earlier CI run on the same machine, at commit a35a2bd, before MPU1 and MSH2 held the switched sources, took 9,648 CPU-seconds and 24.9 minutes. The testbenches that hold the core took 13% to 31% more at 46b044d (`adc_dc` 4,203 against 3,652, `well_loop` 1,420 against 1,081, `test_mux` 240 against 187 and `comparator` 465 against 389 CPU-seconds), while `dac` and `sampler` took the same. The CI run at commit 1e2f0cb, which changes only documents after 46b044d, took 12,057 CPU-seconds and 31.0 minutes on the same machine, 10% more again, so part of the difference is the machine's own variation; whether MPU1 and MSH2 add any cost was not found, and the time points of the runs were not compared.
 
 | Testbench | Runs | Seconds | Share |
 |---|---|---|---|
