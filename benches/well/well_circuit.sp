@@ -17,7 +17,8 @@ Vclk clk_src 0 pulse(0 {vdd} 312.5n 200p 200p 312.3n 625n)
 Rclk clk_src clk 500
 Ven en_src 0 dc 0 pulse(0 {vdd} 1u 200p 200p 1 2)
 Ren en_src en 500
-Vsel sel_src 0 dc 0
+* transients read Vsel's pulse and DC and AC work its dc value, so a bench that selects the pin sets both
+Vsel sel_src 0 dc 0 pulse(0 0 1u 200p 200p 1 2)
 Rsel sel_src test_sel 500
 
 * DAC-sized top plates 20 mV apart about the common mode, so that no decision is metastable

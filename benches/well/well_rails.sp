@@ -20,6 +20,7 @@ foreach scale $railscales
     let selv = $sel * $vddv
     alter @iiref[dc] = $&irefval
     alter @vsel[dc] = $&selv
+    alter @vsel[pulse] = [ $&selv $&selv 0 200p 200p 1 2 ]
     if $sel = 0
       set pin = idle
     else
@@ -78,4 +79,5 @@ foreach scale $railscales
 end
 alter @iiref[dc] = $irefnom
 alter @vsel[dc] = 0
+alter @vsel[pulse] = [ 0 0 0 200p 200p 1 2 ]
 .endc

@@ -8,6 +8,7 @@ eurysar well loop settling with the test pin selected
 * selected while the points are found too, because its load moves the well by tens of mV
 set pinselected
 alter @vsel[dc] = $vddv
+alter @vsel[pulse] = [ $vddv $vddv 0 200p 200p 1 2 ]
 .endc
 
 .include $ROOT/benches/well/well_points.sp

@@ -166,13 +166,18 @@ foreach job $points {
         continue
     }
     lassign [measure_step $rows [expr {$job / 4.0}]] well target offset drive settled
-    puts [format "well_settle: %s point, NWELL settles at %.5f V, %.2f mV from its target, VS - VHT %.1f mV, CLAMP_DRIVE at VDDA - %.3f V" \
+    puts [format "well_settle: %s point, NWELL ends at %.5f V, %.2f mV from its target, VS - VHT %.1f mV, CLAMP_DRIVE at VDDA - %.3f V" \
         $name $well [expr {($well - $target) * 1e3}] [expr {$offset * 1e3}] $drive]
 
-    # Count the point only where the well settles at its target, the OTA inputs sit near their usual
-    # offset and the clamp amplifier rests at VDDA
-    if {abs($well - $target) > $target_tolerance || $offset < $offset_low || $offset > $offset_high || $drive > $clamp_idle} {
+    # Count the point only where the OTA inputs sit near their usual offset and the clamp amplifier
+    # rests at VDDA. There the well must end at its target, or it was still moving at the step's end.
+    if {$offset < $offset_low || $offset > $offset_high || $drive > $clamp_idle} {
         puts "settle_us skipped at the $name point: the loop does not regulate at this point"
+        continue
+    }
+    if {abs($well - $target) > $target_tolerance} {
+        fail [format "settle_us not measured at the %s point: the loop regulates, but the well ends %.2f mV from its target, so it had not settled %.1f us after enable" \
+            $name [expr {($well - $target) * 1e3}] [expr {($end - $enable_time) * 1e6}]]
         continue
     }
     if {$settled eq ""} {

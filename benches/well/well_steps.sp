@@ -60,12 +60,22 @@ end
 * step EN with the clock running, at each point listed in settlepoints
 alter @ven[dc] = 0
 alter @ven[pulse] = [ 0 $vddv 1u 200p 200p 1 2 ]
-* with the test pin idle, or selected where the deck sets pinselected
+* with the test pin idle, selected where the deck sets pinselected, or selected together with EN from
+* an operating point with it idle where the deck also sets pinwithen, so that the test tail's soft start
+* begins from rest at the step
 if $?pinselected
-  alter @vsel[dc] = $vddv
-  echo "well: enable steps with the test pin selected"
+  if $?pinwithen
+    alter @vsel[dc] = 0
+    alter @vsel[pulse] = [ 0 $vddv 1u 200p 200p 1 2 ]
+    echo "well: enable steps with the test pin selected together with EN"
+  else
+    alter @vsel[dc] = $vddv
+    alter @vsel[pulse] = [ $vddv $vddv 0 200p 200p 1 2 ]
+    echo "well: enable steps with the test pin selected"
+  end
 else
   alter @vsel[dc] = 0
+  alter @vsel[pulse] = [ 0 0 0 200p 200p 1 2 ]
   echo "well: enable steps with the test pin idle"
 end
 alter @iiref[dc] = $irefnom

@@ -15,13 +15,14 @@ A deck fails a run by printing a line that begins with `Error:`. signoff voids a
 | well_margin.sp | a well point fails its regulation test, or the clamp holds the well at none of its four settings | `pm_deg skipped ...: the loop does not regulate at this point` |
 | well_margin.sp | no VREF in the sweep puts the well at the point | error line |
 | well_margin.sp | loop gain below one at 10 Hz, or no unity-gain crossing below 100 MHz | error line |
-| well_settle.tcl | the settled well misses its target, the OTA inputs leave their usual offset or the clamp amplifier drives | `settle_us skipped ...: the loop does not regulate at this point`, exit 0 |
+| well_settle.tcl | the OTA inputs leave their usual offset or the clamp amplifier drives | `settle_us skipped ...: the loop does not regulate at this point`, exit 0 |
+| well_settle.tcl | the OTA inputs sit at their usual offset and the clamp rests, but the well ends more than 2 mV from its target, so it was still moving at the step's end | exit 1 |
 | well_settle.tcl | the list of stepped points is missing, empty or garbled, a listed point has no record, a record ends before 57.4 us or holds a bad row, or a record belongs to an unlisted point | exit 1 |
 | well_devices.tcl | signoff sim fails, or a corner has no log or stops before its last line | exit 1 |
 
 The VREF sweep runs from 0.5 to 1.3 V and looks for the first VREF at which the well passes its target. A point that it misses can still regulate at a VREF outside the sweep, so a miss does not show that the loop fails to regulate there. The loop gain is read only after the well point or the clamp has passed its regulation test, so a gain that starts below one or never falls through it is a failed measurement, not a point to leave out.
 
-The enable steps write `well_settle_points.txt` with the points they step (3 in `well_settle`, 1 2 3 in `well_loop`). Before, `well_settle.tcl` judged whichever records it found and failed only when there were none.
+The enable steps write `well_settle_points.txt` with the points they step (3 in `well_settle`, `well_select` and `well_select_en`, 1 2 3 in `well_loop`). Before, `well_settle.tcl` judged whichever records it found and failed only when there were none.
 
 A transient that stops with ngspice's own "Timestep too small" was already void in signoff. The bench's own check now fails as well, so a transient that ends early without that message is no longer a skip.
 
