@@ -293,3 +293,8 @@ The first cut converted at all three corners on schematics. Closing the corners 
      - Serious
      - While TEST_SEL is high a soft-started switch more than triples the OTA's tail; its pair doubles.
      - ``well_settle_selected`` and its two crossing rows, ``test_select_undershoot``, ``well_rail_mismatch``.
+   * - C38
+     - With TEST_SEL raised with EN, the test tail came in 0.2 ms late and the well missed 50 us.
+     - Serious
+     - While the tails are off or starting, MFP charges the switch gate at once.
+     - ``well_settle_select_en`` and its crossing rows.

@@ -30,6 +30,9 @@ set tables {
         {main well_settle_selected "Well settling after enable, test pin selected"}
         {main well_settle_selected_cold_high "Well settling after enable at 1.32 V and -40 C, test pin selected"}
         {main well_settle_selected_hot_low "Well settling after enable at 1.08 V and 90 C, test pin selected"}
+        {main well_settle_select_en "Well settling after enable, test pin selected with EN"}
+        {main well_settle_select_en_cold_high "Well settling after enable at 1.32 V and -40 C, test pin selected with EN"}
+        {main well_settle_select_en_hot_low "Well settling after enable at 1.08 V and 90 C, test pin selected with EN"}
         {main well_rail "Railed well error, test pin idle and selected"}
         {main well_rail_mismatch "Railed well error"}
         {main well_rail_high_supply_hot "Railed well error at 1.32 V and 90 C, nominal IREF"}
@@ -61,6 +64,9 @@ set tables {
         {main well_settle_selected "Well settling from EN to within 1 mV, test pin selected into 10 MOhm and 20 pF, three-quarter point"}
         {main well_settle_selected_cold_high "Well settling as above at 1.32 V and -40 C, slow transistors"}
         {main well_settle_selected_hot_low "Well settling as above at 1.08 V and 90 C, fast transistors"}
+        {main well_settle_select_en "Well settling from EN to within 1 mV, test pin raised with EN from rest into 10 MOhm and 20 pF, three-quarter point"}
+        {main well_settle_select_en_cold_high "Well settling as above at 1.32 V and -40 C, slow transistors"}
+        {main well_settle_select_en_hot_low "Well settling as above at 1.08 V and 90 C, fast transistors"}
         {main well_rail "Railed well error, test pin idle and selected"}
         {main well_rail_mismatch "Railed well error, test pin idle and selected"}
         {main well_rail_high_supply_hot "Railed well error at 1.32 V and 90 C, nominal IREF, test pin idle and selected"}

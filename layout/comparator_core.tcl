@@ -56,6 +56,13 @@ set transistors {
     MPU1  pmos  0.3   0.13  1  x2_TSW     TEST_SEL   VDDA       VDDA
     MRC   pmos  0.15  12    1  x2_TG      VBP        VDDA       NWELL
     MRD   nmos  0.3   0.13  1  x2_TG      x2_SELB    VSS        VSS
+    MWC   pmos  0.15  2     1  x2_TOFF    VBP        VDDA       VDDA
+    MWN   nmos  1     4     1  x2_TOFF    x2_NB      VSS        VSS
+    MWI1  pmos  0.3   0.13  1  x2_TOFFB   x2_TOFF    VDDA       VDDA
+    MWI2  nmos  0.3   0.13  1  x2_TOFFB   x2_TOFF    VSS        VSS
+    MSP2  pmos  0.3   0.13  1  x2_SEL     x2_SELB    VDDA       VDDA
+    MSN2  nmos  0.3   0.13  1  x2_SEL     x2_SELB    VSS        VSS
+    MFP   pmos  0.3   0.5   1  x2_TG      x2_TOFFB   x2_SEL     VDDA
     MO1   nmos  8     1     2  x2_OD      x2_VHT     x2_OT      VSS
     MO2   nmos  8     1     2  WELL_DRIVE x2_VS      x2_OT      VSS
     MO3   pmos  40    1     4  x2_OD      x2_OD      VDDA       VDDA
@@ -120,8 +127,8 @@ set rows {
                        {M2 M27 M29 MRS MRT M1.1 MD.1 MD.2 M1.2 MPL MB7 MRC}
     latch        VSS   {TAP M24 M18 M17 M11 M13 M5}
                        {M28 M32 M33 M34 MIN MNBO MAO MVS}
-    supply_well  VDDA  {} {MIP MNWU MPLS MCO MCP MA3 MA4 MC3 MC4 MB1 MO3 MO4 MB6 MB5 MSP MPU1}
-    bias         VSS   {} {MNB MAT MA1 MA2 MF MCT MC1 MC2 MO1 MO2 MOT MOTX MTS MRD MSN MB2X MTS2 MSH2 MB2 MB3 MB4}
+    supply_well  VDDA  {} {MIP MNWU MPLS MCO MCP MA3 MA4 MC3 MC4 MB1 MO3 MO4 MB6 MB5 MSP MPU1 MWC MWI1 MSP2 MFP}
+    bias         VSS   {} {MNB MAT MA1 MA2 MF MCT MC1 MC2 MO1 MO2 MOT MOTX MTS MRD MWN MWI2 MSN MSN2 MB2X MTS2 MSH2 MB2 MB3 MB4}
     resistors    VSS   {} {RBP RZ RA RV RB}
 }
 

@@ -47,18 +47,22 @@ lassign [run_case points] status figures
 check "quarter point slow and three-quarter point fast both print" {$status == 0 && [llength $figures] == 2 && [within [lindex $figures 0] 40 47] && [within [lindex $figures 1] 11.2 11.8]}
 
 puts "points that do not count"
-lassign [run_case not_regulating] status figures
-check "a well 10 mV off its target prints no figure" {$status == 0 && [llength $figures] == 0}
+lassign [run_case inputs_off] status figures
+check "a well 10 mV off its target with the OTA inputs 100 mV apart prints no figure" {$status == 0 && [llength $figures] == 0}
 lassign [run_case clamp_active] status figures
 check "a well held by the clamp prints no figure" {$status == 0 && [llength $figures] == 0}
 
 puts "points left out with their line"
-lassign [run_case not_regulating] status figures output
-check "a well off its target says that the loop does not regulate" {[says $output "settle_us skipped at the three-quarter point: the loop does not regulate at this point"]}
+lassign [run_case inputs_off] status figures output
+check "a well whose OTA inputs leave their offset says that the loop does not regulate" {[says $output "settle_us skipped at the three-quarter point: the loop does not regulate at this point"]}
 lassign [run_case clamp_active] status figures output
 check "a well held by the clamp says that the loop does not regulate" {[says $output "settle_us skipped at the three-quarter point: the loop does not regulate at this point"]}
 lassign [run_case mixed] status figures output
 check "a quarter point held by the clamp is left out and the three-quarter point still prints" {$status == 0 && [llength $figures] == 1 && [within [lindex $figures 0] 11.2 11.8] && [says $output "settle_us skipped at the quarter point: the loop does not regulate at this point"]}
+
+puts "a regulating well off its target"
+lassign [run_case not_regulating] status figures output
+check "a well 10 mV off its target with the OTA inputs at their offset and the clamp at rest fails as not settled" {$status != 0 && [llength $figures] == 0 && [string match "*the loop regulates, but the well ends 10.00 mV from its target, so it had not settled 56.5 us after enable*" $output]}
 
 puts "stopped steps"
 lassign [run_case stopped] status figures output

@@ -525,9 +525,9 @@ T {18 units more while TEST_SEL is high,
 so that the loop keeps its unity-gain
 frequency with the pin's 20 pF on the well} 2980 650 0 0 0.2 0.2 {}
 T {tail switch, a few mV at 3 uA} 2980 820 0 0 0.2 0.2 {}
-T {MRC, 1/160 of MD (a few nA), charges CTS (0.5 pF) at about 3 mV/us,
-so that the test tail comes in over about 50 us and the clamp can follow it;
-SELB resets it at once} 2320 980 0 0 0.2 0.2 {}
+T {MRC, 1/160 of MD (a few nA), charges CTS (0.5 pF) at about 3 mV/us once
+the tails run, so that the test tail comes in over tens of us and the clamp
+can follow it; SELB resets it at once} 2320 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2820 700 0 0 {name=MOTX l=4u w=18u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2820 830 0 0 {name=MTS l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2420 700 0 0 {name=MSP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -591,3 +591,63 @@ T {while the pin is idle MPU1 holds TSW
 at VDDA and MSH2 ties TSW2 to BY,
 so that MOTX and MB2X pass nothing
 and neither node floats} 3480 780 0 0 0.2 0.2 {}
+T {start window} 2900 840 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2960 940 0 0 {name=MWC l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2940 940 0 0 {name=l151 lab=VBP}
+C {lab_pin.sym} 2980 940 0 1 {name=l152 lab=VDDA}
+C {lab_pin.sym} 2980 880 0 1 {name=l153 lab=VDDA}
+N 2980 910 2980 880 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2960 1030 0 0 {name=MWN l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2940 1030 0 0 {name=l154 lab=NB}
+C {lab_pin.sym} 2980 1030 0 1 {name=l155 lab=VSS}
+C {lab_pin.sym} 2980 1090 0 1 {name=l156 lab=VSS}
+N 2980 1060 2980 1090 {}
+N 2980 970 2980 985 {}
+N 2980 985 2980 1000 {}
+N 2980 985 3060 985 {}
+C {lab_wire.sym} 3030 985 0 1 {name=l157 lab=TOFF}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3080 940 0 0 {name=MWI1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3100 940 0 1 {name=l158 lab=VDDA}
+C {lab_pin.sym} 3100 880 0 1 {name=l159 lab=VDDA}
+N 3100 910 3100 880 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3080 1030 0 0 {name=MWI2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3100 1030 0 1 {name=l160 lab=VSS}
+C {lab_pin.sym} 3100 1090 0 1 {name=l161 lab=VSS}
+N 3100 1060 3100 1090 {}
+N 3060 940 3060 1030 {}
+N 3100 970 3100 985 {}
+N 3100 985 3100 1000 {}
+N 3100 985 3240 985 {}
+C {lab_wire.sym} 3190 985 0 1 {name=l162 lab=TOFFB}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2960 1180 0 0 {name=MSP2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2980 1180 0 1 {name=l163 lab=VDDA}
+C {lab_pin.sym} 2980 1130 0 1 {name=l164 lab=VDDA}
+N 2980 1150 2980 1130 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2960 1270 0 0 {name=MSN2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2980 1270 0 1 {name=l165 lab=VSS}
+C {lab_pin.sym} 2980 1320 0 1 {name=l166 lab=VSS}
+N 2980 1300 2980 1320 {}
+N 2940 1180 2920 1180 {}
+N 2920 1180 2920 1270 {}
+N 2920 1270 2940 1270 {}
+C {lab_pin.sym} 2900 1225 0 0 {name=l167 lab=SELB}
+N 2900 1225 2920 1225 {}
+N 2980 1210 2980 1225 {}
+N 2980 1225 2980 1240 {}
+N 2980 1225 3180 1225 {}
+C {lab_wire.sym} 3100 1225 0 1 {name=l168 lab=SEL}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 1255 0 1 {name=MFP l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3180 1255 0 0 {name=l169 lab=VDDA}
+N 3240 985 3240 1255 {}
+N 3240 1255 3220 1255 {}
+C {lab_pin.sym} 3180 1310 0 0 {name=l170 lab=TG}
+N 3180 1285 3180 1310 {}
+T {MWN, one tail unit on NB, outpulls MWC,
+about 1/27 of MD, once the tails carry a fifth
+of their current, so TOFF is high while EN is
+low and until the tails start, and is driven
+at every level of EN while IREF flows} 2640 1380 0 0 0.2 0.2 {}
+T {while TOFF is high, MFP joins TG to SEL,
+so a pin selected before or with EN brings
+the test tail in with MOT at once; long MFP
+leaks little into TG once TOFFB is high} 3060 1380 0 0 0.2 0.2 {}

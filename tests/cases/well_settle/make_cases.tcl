@@ -1,14 +1,14 @@
 # Well settling test records
 
 # Write one record on a 125 ns grid to 57.5 us, or to another last sample where the transient stopped or ran longer,
-# with the well given by a command of time
-proc write_record {path shape {clamp_drive 1.2} {last 460}} {
+# with the well given by a command of time and VS 20 mV above VHT unless told
+proc write_record {path shape {clamp_drive 1.2} {last 460} {vs 0.82}} {
     set file [open $path w]
     puts $file "time v(nwell) v(xdut.x2.vs) v(xdut.x2.vht) v(xdut.x2.vcl) v(vdda) v(clamp_drive)"
     for {set k 0} {$k <= $last} {incr k} {
         set time [expr {$k * 125e-9}]
         set nwell [{*}$shape $time]
-        puts $file [format "%.6e %.9e %.6e %.6e %.6e %.6e %.6e" $time $nwell 0.82 0.80 0.80 1.2 $clamp_drive]
+        puts $file [format "%.6e %.9e %.6e %.6e %.6e %.6e %.6e" $time $nwell $vs 0.80 0.80 1.2 $clamp_drive]
     }
     close $file
 }
@@ -68,7 +68,7 @@ proc offtarget {time} {
 set here [file dirname [info script]]
 set named {falling rising ripple bumps_large_first bumps_small_first points not_regulating clamp_active missing garbled columns}
 set added {stopped stopped_point missing_point mixed no_list list_unknown list_repeated list_empty unlisted_record not_a_number header_only
-           longer short_of_end no_end end_garbled}
+           longer short_of_end no_end end_garbled inputs_off}
 foreach name [concat $named $added] {
     file delete -force [file join $here $name]
     file mkdir [file join $here $name]
@@ -133,6 +133,7 @@ write_record [file join $here longer well_step_3.txt] {decay 3 5e-6 1} 1.2 640
 foreach name {short_of_end no_end end_garbled} {
     write_record [file join $here $name well_step_3.txt] {decay 3 5e-6 1}
 }
+write_record [file join $here inputs_off well_step_3.txt] offtarget 1.2 460 0.70
 set file [open [file join $here header_only well_step_3.txt] w]
 puts $file "time v(nwell) v(xdut.x2.vs) v(xdut.x2.vht) v(xdut.x2.vcl) v(vdda) v(clamp_drive)"
 close $file

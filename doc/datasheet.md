@@ -193,7 +193,7 @@ Each block's shortest testbench ran once at the crossings of the ranges (ss at -
 
 ## Well bias and test pin
 
-The well loop regulates near the typical corner, rests at VDDA at fast and hot corners and rests at the clamp, VDDA - (4/9)·VREF, at slow and cold ones. Setting TEST_SEL high routes NWELL to TEST_OUT. The pin's 20 pF would triple the well's capacitance, so while TEST_SEL is high a switch adds 18 units to the well OTA's tail (about 2.3 uA more from VDDA at tt), and the loop keeps its unity-gain frequency and its settling after EN. The added tail comes in 0.1 to 0.2 ms after TEST_SEL rises (at ss_cold), slowly enough for the clamp to follow, so raise TEST_SEL that long before EN when the well's start matters. Note that the 10 MOhm test load draws current from the well, so a regulating well moves by a few mV while the pin is selected (-2.59 mV at tt, -2.25 mV at ss_cold and -0.42 mV at ff_hot in the `test_mux` testbench). A railed well stays within the rail limit with the pin selected. Where the well rests at the supply with the OTA only partly steered, as at 1.32 V with slow or typical transistors, a rail boost beside the OTA adds pull-up current and holds the well within a few mV of VDDA. Keep TEST_SEL static during conversions.
+The well loop regulates near the typical corner, rests at VDDA at fast and hot corners and rests at the clamp, VDDA - (4/9)·VREF, at slow and cold ones. Setting TEST_SEL high routes NWELL to TEST_OUT. The pin's 20 pF would triple the well's capacitance, so while TEST_SEL is high a switch adds 18 units to the well OTA's tail (about 2.3 uA more from VDDA at tt), and the loop keeps its unity-gain frequency and its settling after EN. A TEST_SEL that is high before or with EN, strapped or driven, brings the added tail in with the OTA's own tail at enable. When TEST_SEL rises while the well runs, the added tail comes in over tens of us, slowly enough for the clamp to follow: 22 to 44 us after TEST_SEL at ff_hot, 60 to 98 us at tt and 0.15 to 0.22 ms at ss_cold, from 10% to 90% of its current (transients of the extracted core and mux with the clock stopped, outside CI, in doc/notes/well_select-start.md). Note that the 10 MOhm test load draws current from the well, so a regulating well moves by a few mV while the pin is selected (-2.59 mV at tt, -2.25 mV at ss_cold and -0.42 mV at ff_hot in the `test_mux` testbench). A railed well stays within the rail limit with the pin selected. Where the well rests at the supply with the OTA only partly steered, as at 1.32 V with slow or typical transistors, a rail boost beside the OTA adds pull-up current and holds the well within a few mV of VDDA. Keep TEST_SEL static during conversions.
 
 ![NWELL, VS and VHT after EN at each corner, with VREF set for the three-quarter point (well_settle testbench)](plots/well_start.png)
 

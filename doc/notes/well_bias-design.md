@@ -10,7 +10,7 @@ The well bias holds the replica's common-source node VS at VHT = VDDA - h by mov
 | Replica | MRT, MRS, MR1, MR2 | Tail 0.5/2 um, switch 0.25/0.13 um, pair halves 0.25/1 um, each one eighth of the comparator's device. Gates at VCM, drains at VSS, wells on NWELL |
 | NMOS bias | MPL, MNB | 0.6/2 um PMOS in NWELL (about 90 nA), into a 1/4 um NMOS unit that every NMOS tail copies |
 | Well OTA | MOT, MO1 to MO4 | Tail of 9 units (about 1.0 uA at tt). Inputs 8/1 um in two fingers, so that the pair stays in weak inversion with the test tail and its offset stays small. Load 40/1 um diode and 80/1 um output, so that the output sources twice the diode current and holds the railed well against the test load |
-| Test tail | MOTX, MTS, MB2X, MTS2, MPU1, MSH2, MSP, MSN, MRC, MRD, CTS | MOTX, 18 units in six 3 um fingers, joins MOT through the switch MTS (2/0.13 um) while TEST_SEL is high, so that the tail (2.3 uA more at tt, since wide fingers carry more a um) and the OTA's transconductance grow with the well's capacitance and the loop keeps its unity-gain frequency with the pin's 20 pF. MB2X 1.5/4 um, three times MB2, joins the boost's sink through its own switch MTS2 (0.5/0.13 um) on the same gate, because the test load raises MO1's share of the tail. A switch shared with MOTX would pass current from OT through MOTX and MB2X into BY while the pin is idle. While the pin is idle MPU1 (0.3/0.13 um PMOS, gate on TEST_SEL) holds TSW at VDDA, which keeps MOTX off, and MSH2 (0.3/0.13 um NMOS, gate on SELB) ties TSW2 to BY, so that MB2X has no voltage across it, since a floating node there stopped the whole converter's transient. TSW2 held at VDDA instead would let MB2X pass 25 nA into BY at ss_cold. MTS's gate TG ramps up: MRC 0.15/12 um from VBP charges CTS (18 x 18 um, about 0.5 pF) by a few nA, so that the test tail comes in over about 50 us, 0.1 to 0.2 ms after TEST_SEL rises, slowly enough for the clamp to follow where it holds the well. The inverter MSP and MSN gives SELB, and MRD resets TG at once when TEST_SEL falls (see well_select-settling.md) |
+| Test tail | MOTX, MTS, MB2X, MTS2, MPU1, MSH2, MSP, MSN, MRC, MRD, CTS, MWC, MWN, MWI1, MWI2, MSP2, MSN2, MFP | MOTX, 18 units in six 3 um fingers, joins MOT through the switch MTS (2/0.13 um) while TEST_SEL is high, so that the tail (2.3 uA more at tt, since wide fingers carry more a um) and the OTA's transconductance grow with the well's capacitance and the loop keeps its unity-gain frequency with the pin's 20 pF. MB2X 1.5/4 um, three times MB2, joins the boost's sink through its own switch MTS2 (0.5/0.13 um) on the same gate, because the test load raises MO1's share of the tail. A switch shared with MOTX would pass current from OT through MOTX and MB2X into BY while the pin is idle. While the pin is idle MPU1 (0.3/0.13 um PMOS, gate on TEST_SEL) holds TSW at VDDA, which keeps MOTX off, and MSH2 (0.3/0.13 um NMOS, gate on SELB) ties TSW2 to BY, so that MB2X has no voltage across it, since a floating node there stopped the whole converter's transient. TSW2 held at VDDA instead would let MB2X pass 25 nA into BY at ss_cold. MTS's gate TG ramps up while the tails run: MRC 0.15/12 um from VBP charges CTS (18 x 18 um, about 0.5 pF) by a few nA, so that the test tail comes in over tens of us, 22 to 44 us after TEST_SEL rises at ff_hot and 0.15 to 0.22 ms after at ss_cold (well_select-start.md), slowly enough for the clamp to follow where it holds the well. While the tails are off or just starting, TG is charged at once: MWC (0.15/2 um on VBP, body at VDDA) pulls TOFF up against MWN, one tail unit (1/4 um) on NB, which takes TOFF down once the tails carry about a fifth of their current, 0.9 to 1.7 us after EN. While TOFF is high its inverter MWI1 and MWI2 opens MFP (0.3/0.5 um, long so that it leaks little into TG once shut), which joins TG to SEL, TEST_SEL buffered by MSP2 and MSN2, so that a pin raised before or with EN brings the test tail in with MOT. MWC's current, about 20 nA, flows through MWN while EN is high. The inverter MSP and MSN gives SELB, and MRD resets TG at once when TEST_SEL falls (see well_select-settling.md and well_select-start.md) |
 | Rail boost | MB1 to MB7 | MB1 5/1 um copies an eighth of MO1's current into MB2, half an NMOS unit, so that the excess flows only while MO1 carries more of the tail than where the well regulates. MB3 and MB4 0.15/16 um rectify and mirror it into MB5 1.25/1 um, and MB6 120/1 um, 96 times MB5, adds it as pull-up on WELL_DRIVE. MB7 0.3/8 um from VBP (about 10 nA) keeps MB5 off while the rectifier only leaks, and while MB1's copy exceeds MB2 by a few nA where the well regulates, as at ss, 1.32 V, -40 C. The boost holds a railed well within a few mV of VDDA where the OTA is only partly steered (see well_loop-high-supply-rail.md) and is off wherever the well regulates |
 | Well capacitor | CNW | 70 x 70 um cap_cmim (about 7.5 pF) from NWELL to VDDA, the dominant pole and the store for the comparator's charge steps |
 | Reference | MA1 to MA4, MAT, MF, CREF | NMOS pair 4/4 um, PMOS loads 2/8 um, tail of three units, so that the reference is up within 5 us of enable (see well_loop-reference-startup.md). MF 2/2 um forces VCM across R1. CREF 25 x 25 um sets the loop's dominant pole |
@@ -21,7 +21,7 @@ The VHT tap sits at h = (15.5/18)·VCM = 0.3875 V at VREF = 0.9 V. With the OTA'
 
 ## Enable
 
-EN low turns off the replica (MRS), the NMOS bias leg (MPLS and MNBO), the reference (MAO pulls REF_DRIVE to VSS), the clamp (MCO pulls CLAMP_DRIVE to VDDA) and the VCM divider (MVS), and MNWU parks NWELL at VDDA. The mirror diode keeps carrying IREF, because the pin's current is set outside. At enable, VHT and VCL start at VDDA, so the OTA, the rail boost and the clamp all pull NWELL up until the reference has current, and the OTA can pull the well down only after the reference is up. With EN low the OTA tail is off, so MB1 and the boost carry no current. The test tail's ramp runs on VBP, which does not wait for EN, so with TEST_SEL held high TG is already up at enable.
+EN low turns off the replica (MRS), the NMOS bias leg (MPLS and MNBO), the reference (MAO pulls REF_DRIVE to VSS), the clamp (MCO pulls CLAMP_DRIVE to VDDA) and the VCM divider (MVS), and MNWU parks NWELL at VDDA. The mirror diode keeps carrying IREF, because the pin's current is set outside. At enable, VHT and VCL start at VDDA, so the OTA, the rail boost and the clamp all pull NWELL up until the reference has current, and the OTA can pull the well down only after the reference is up. With EN low the OTA tail is off, so MB1 and the boost carry no current. With EN low NB is at VSS, so TOFF is high and a selected pin holds TG at VDDA through MFP; the test tail therefore starts with MOT at enable, however late TEST_SEL rose before EN.
 
 ## Loops
 

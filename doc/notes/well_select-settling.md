@@ -35,7 +35,7 @@ The boost's currents come from operating points of the schematic with the pin se
 
 ## Fix
 
-While TEST_SEL is high, MTS (2/0.13 um) switches MOTX, 18 more tail units in six 3 um fingers, beside MOT, so that the OTA's tail and transconductance grow with the capacitance and the loop keeps its unity-gain frequency. MOTX carries 2.3 uA at tt, 2.4 times MOT's 0.98 uA, because its wide fingers carry more current a um than MOT's 1 um ones (schematic operating point at the half point). MB2X, three times MB2, joins the boost's sink through its own switch MTS2 (0.5/0.13 um) on the same gate, so that the boost's sink grows four times while the tail grows 3.4 times, because the test load raises MO1's share of the tail. While the pin is idle MPU1 (0.3/0.13 um) holds TSW at VDDA and MSH2 (0.3/0.13 um) ties TSW2 to BY, so that MOTX and MB2X pass nothing and neither node floats. MTS's gate TG is charged from VBP through MRC (0.15/12 um) into CTS (18 x 18 um), so that the test tail comes in over tens of us after TEST_SEL rises, and the inverter MSP, MSN and MRD reset TG at once when it falls. The OTA's pair is 8/1 um, twice its earlier width, so that it stays in weak inversion with the larger tail. The core therefore draws about 2.3 uA more at tt while the pin is selected. TEST_SEL is a new port of `comparator_core` and `well_bias`, joined to the pin at the top level, and the core grows from 25,377 to 28,973 um², mostly because CTS needs a shelf of its own.
+While TEST_SEL is high, MTS (2/0.13 um) switches MOTX, 18 more tail units in six 3 um fingers, beside MOT, so that the OTA's tail and transconductance grow with the capacitance and the loop keeps its unity-gain frequency. MOTX carries 2.3 uA at tt, 2.4 times MOT's 0.98 uA, because its wide fingers carry more current a um than MOT's 1 um ones (schematic operating point at the half point). MB2X, three times MB2, joins the boost's sink through its own switch MTS2 (0.5/0.13 um) on the same gate, so that the boost's sink grows four times while the tail grows 3.4 times, because the test load raises MO1's share of the tail. While the pin is idle MPU1 (0.3/0.13 um) holds TSW at VDDA and MSH2 (0.3/0.13 um) ties TSW2 to BY, so that MOTX and MB2X pass nothing and neither node floats. MTS's gate TG is charged from VBP through MRC (0.15/12 um) into CTS (18 x 18 um), so that the test tail comes in over tens of us after TEST_SEL rises while the tails run, and the inverter MSP, MSN and MRD reset TG at once when it falls. While the tails are off or starting, MFP charges TG at once (well_select-start.md). The OTA's pair is 8/1 um, twice its earlier width, so that it stays in weak inversion with the larger tail. The core therefore draws about 2.3 uA more at tt while the pin is selected. TEST_SEL is a new port of `comparator_core` and `well_bias`, joined to the pin at the top level, and the core grows from 25,377 to 28,973 um², mostly because CTS needs a shelf of its own.
 
 ## Mismatch
 
