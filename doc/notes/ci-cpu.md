@@ -187,3 +187,34 @@ An earlier CI run on the same machine, at commit a35a2bd, before MPU1 and MSH2 h
 | the other testbenches, DRC and extraction |  | 49 | 0.4% |
 
 The shares are of the 10,950 CPU-seconds of the run, and each run's time is taken from the first to the last file of its run folder, as above; here the faults' runs are counted by folder, one a corner. The times add up to 11,285 seconds.
+
+## The test tail's start path
+
+The CI run at commit 557ac1d (`.ci/run` on a clean clone in /work/ci1, nothing else running, 8 cores) took 20.7 minutes and 8,494 CPU-seconds, about 141 CPU-minutes. Its five `signoff run` commands took 8,203, 196, 35, 20 and 18 CPU-seconds. The testbenches that the change does not touch ran about 1.4 times faster than at 46b044d (`dac` 20 against 28, `sampler` 13 against 19 CPU-seconds), so seconds are again not compared across the two runs.
+
+The new testbench `well_select_en` raises TEST_SEL with EN at tt and at two crossings, each for 80 us. It took 388 CPU-seconds, 4.6% of the run, and each run about 130 seconds against its 18 minute time-out. The core's extraction grew from 127 to 134 MOS.
+
+| Testbench | Runs | Seconds | Share |
+|---|---|---|---|
+| adc_dc | 6 | 2,838 | 33.4% |
+| adc_model | 33 | 1,148 | 13.5% |
+| well_loop | 3 | 975 | 11.5% |
+| well_select | 5 | 662 | 7.8% |
+| well_rail | 15 | 517 | 6.1% |
+| well_settle | 5 | 487 | 5.7% |
+| well_select_en | 3 | 388 | 4.6% |
+| comparator | 21 | 373 | 4.4% |
+| planted faults, all configurations | 23 | 221 | 2.6% |
+| hold | 3 | 219 | 2.6% |
+| core (eurysar_core) | 3 | 173 | 2.0% |
+| test_mux | 3 | 165 | 1.9% |
+| comp_noise | 3 | 137 | 1.6% |
+| sar_flow | 1 | 82 | 1.0% |
+| well_rail_nominal | 3 | 41 | 0.5% |
+| dac | 3 | 20 | 0.2% |
+| dac_dnl (eurysar_dac) | 6 | 16 | 0.2% |
+| sampler | 3 | 13 | 0.2% |
+| idle | 3 | 12 | 0.1% |
+| the other testbenches, DRC and extraction |  | 39 | 0.5% |
+
+The shares are of the 8,494 CPU-seconds of the run, and each run's time is taken from the first to the last file of its run folder, as above. The times add up to 8,526 seconds.

@@ -39,6 +39,8 @@ The fast charge of TG is tied to the tails themselves. MWC (0.15/2 um on VBP, bo
 - `well_settle_mismatch`: 38.76 to 41.88 us at ss_cold. The extraction's device order changed, so these are new mismatch draws.
 - `well_rail_mismatch`: at most 5.58 mV. Every other row of those testbenches was also met.
 
+The CI run at 557ac1d gave the same figures. Its enable steps with the pin idle were 0.3 and 0.7 us slower at tt and ss_cold than at 46b044d (`well_settle` 33.7 and 38.8 us against 33.4 and 38.1 us). MWN adds a gate to NB, and the core's rows grew; which of the two slows the start was not found.
+
 Scratch transients of the same extraction with the clock stopped, outside CI:
 
 | Case | tt | ss, 1.32 V, -40 C | ff, 1.08 V, 90 C |
