@@ -61,7 +61,7 @@ lassign [run_case mixed] status figures output
 check "a quarter point held by the clamp is left out and the three-quarter point still prints" {$status == 0 && [llength $figures] == 1 && [within [lindex $figures 0] 11.2 11.8] && [says $output "settle_us skipped at the quarter point: the loop does not regulate at this point"]}
 
 puts "a regulating well off its target"
-lassign [run_case not_regulating] status figures output
+lassign [run_case still_moving] status figures output
 check "a well 10 mV off its target with the OTA inputs at their offset and the clamp at rest fails as not settled" {$status != 0 && [llength $figures] == 0 && [string match "*the loop regulates, but the well ends 10.00 mV from its target, so it had not settled 56.5 us after enable*" $output]}
 
 puts "stopped steps"

@@ -60,13 +60,13 @@ proc bumped {first second time} {
     return $well
 }
 
-# Settle well off its target
+# Settle well off its target, as a well still moving at the step's end
 proc offtarget {time} {
     return [expr {[decay 3 5e-6 1 $time] + 10e-3}]
 }
 
 set here [file dirname [info script]]
-set named {falling rising ripple bumps_large_first bumps_small_first points not_regulating clamp_active missing garbled columns}
+set named {falling rising ripple bumps_large_first bumps_small_first points still_moving clamp_active missing garbled columns}
 set added {stopped stopped_point missing_point mixed no_list list_unknown list_repeated list_empty unlisted_record not_a_number header_only
            longer short_of_end no_end end_garbled inputs_off}
 foreach name [concat $named $added] {
@@ -80,7 +80,7 @@ write_record [file join $here bumps_large_first well_step_3.txt] {bumped 5e-3 2e
 write_record [file join $here bumps_small_first well_step_3.txt] {bumped 2e-3 5e-3}
 write_record [file join $here points well_step_1.txt] {decay 1 10e-6 1}
 write_record [file join $here points well_step_3.txt] {decay 3 2e-6 1}
-write_record [file join $here not_regulating well_step_3.txt] offtarget
+write_record [file join $here still_moving well_step_3.txt] offtarget
 write_record [file join $here clamp_active well_step_3.txt] {decay 3 5e-6 1} 0.8
 write_record [file join $here garbled well_step_3.txt] {decay 3 5e-6 1}
 write_record [file join $here columns well_step_3.txt] {decay 3 5e-6 1}
