@@ -128,7 +128,7 @@ set rows {
     latch        VSS   {TAP M24 M18 M17 M11 M13 M5}
                        {M28 M32 M33 M34 MIN MNBO MAO MVS}
     supply_well  VDDA  {} {MIP MNWU MPLS MCO MCP MA3 MA4 MC3 MC4 MB1 MO3 MO4 MB6 MB5 MSP MPU1 MWC MWI1 MSP2 MFP}
-    bias         VSS   {} {MNB MAT MA1 MA2 MF MCT MC1 MC2 MO1 MO2 MOT MOTX MTS MRD MWN MWI2 MSN MSN2 MB2X MTS2 MSH2 MB2 MB3 MB4}
+    bias         VSS   {} {MNB MAT MA1 MA2 MF MCT MC1 MC2 MO1 MO2 MOT.1 MOT.2 MOT.3 MOTX MTS MRD MWN MWI2 MSN MSN2 MB2X MTS2 MSH2 MB2 MB3 MB4}
     resistors    VSS   {} {RBP RZ RA RV RB}
 }
 
@@ -147,8 +147,10 @@ set pairs {
     INP INN  x1_D1 x1_D2  x1_LP x1_LN  x1_Q x1_QB  OUTP OUTN  x1_X1 x1_X2  x1_Y1 x1_Y2
 }
 
-# Parallel pieces: device, count
-set pieces {M1 2 MD 2 M3 2 M4 2}
+# Parallel pieces: device, count. A device of one finger is cut along its width, one of
+# several fingers between fingers. MOT's nine fingers make 40 um of active, so it comes in
+# three, with a substrate tap beside each piece.
+set pieces {M1 2 MD 2 M3 2 M4 2 MOT 3}
 
 # Nets labelled in the top cell besides the ports
 set probed {x1_D1 x1_D2 x1_TAILB x1_TS x2_AD x2_AT x2_CD x2_CT x2_OD x2_OT x2_RT
@@ -157,9 +159,10 @@ set probed {x1_D1 x1_D2 x1_TAILB x1_TS x2_AD x2_AT x2_CD x2_CT x2_OD x2_OT x2_RT
 set ports {INP INN CLK OUTP OUTN VCM VREF IREF EN TEST_SEL NWELL WELL_DRIVE REF_DRIVE REF_GATE
            CLAMP_DRIVE CLAMP_GATE VTAIL VDDA VSS}
 
-# Spacing rules used by the wiring (um)
+# Spacing rules used by the placement and the wiring (um)
 set gap          0.7
 set tap_pitch    12.0
+set tap_reach    20.0
 set track_pitch  0.5
 set column_pitch 0.6
 set channel_edge 1.3
@@ -180,8 +183,10 @@ foreach {name type w l nf d g s b} $transistors {
 }
 foreach {name count} $pieces {
     lassign $device($name) type w l nf d g s b
+    if {$nf > 1 && $nf % $count} {error "$name: $nf fingers do not make $count pieces"}
+    set piece_nf [expr {$nf > 1 ? $nf / $count : 1}]
     for {set k 1} {$k <= $count} {incr k} {
-        set device($name.$k) [list $type [expr {$w / $count}] $l $nf $d $g $s $b]
+        set device($name.$k) [list $type [expr {$w / $count}] $l $piece_nf $d $g $s $b]
     }
 }
 set device(DUM) [list pmos 1 1 1 NWELL NWELL NWELL NWELL]
@@ -282,6 +287,39 @@ proc place_member {r member body x {mirrored 0}} {
     return $width
 }
 
+# Latch-up: every part of a device lies within tap_reach of a tap of its row (SG13G2
+# Layout Rules, section 7.2 Latch-up: 20 um from any part of an active to a tie of its
+# well or substrate), taking the full height of a device below the tap as distance too.
+proc check_tap_reach {r row} {
+    global row_instances cellinfo tap_reach
+    set taps {}
+    foreach instance $row_instances($r) {
+        lassign $instance cell origin top bottom
+        if {$cell in {ptap ntap}} {
+            lappend taps [list [expr {$origin + [lindex $cellinfo($cell) 0]}] \
+                [expr {$origin + [lindex $cellinfo($cell) 2]}] [expr {$top - $bottom}]]
+        }
+    }
+    foreach instance $row_instances($r) {
+        lassign $instance cell origin top bottom
+        if {$cell in {ptap ntap}} continue
+        set a [expr {$origin + [lindex $cellinfo($cell) 0]}]
+        set b [expr {$origin + [lindex $cellinfo($cell) 2]}]
+        for {set x $a} {$x < $b + 0.05} {set x [expr {$x + 0.1}]} {
+            set near 1e9
+            foreach tap $taps {
+                lassign $tap t1 t2 depth
+                set dx [expr {max(0.0, $t1 - $x, $x - $t2)}]
+                set dy [expr {max(0.0, $top - $bottom - $depth)}]
+                set near [expr {min($near, hypot($dx, $dy))}]
+            }
+            if {$near > $tap_reach} {
+                error "$row row: $cell at x = [format %.2f $x] um is [format %.1f $near] um from the nearest tap"
+            }
+        }
+    }
+}
+
 puts "comparator_core: placing rows"
 
 # The comparator sections of all rows share one axis
@@ -364,6 +402,8 @@ foreach {row body mirrored members} $rows {
         }
         set x [expr {$x + [place_member $r $member $body $x] + $gap}]
     }
+
+    if {$row ne "resistors"} {check_tap_reach $r $row}
 
     # One well over the whole row, from the extents of what was placed
     set left 1e9
