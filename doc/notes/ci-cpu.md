@@ -218,3 +218,7 @@ The new testbench `well_select_en` raises TEST_SEL with EN at tt and at two cros
 | the other testbenches, DRC and extraction |  | 39 | 0.5% |
 
 The shares are of the 8,494 CPU-seconds of the run, and each run's time is taken from the first to the last file of its run folder, as above. The times add up to 8,526 seconds.
+
+## The substrate taps beside the OTA tail
+
+The CI run at commit fb9d187 (`.ci/run` on a clean clone in /work/ci1, nothing else running, 8 cores) took 20.2 minutes and 8,314 CPU-seconds, about 139 CPU-minutes. Its five `signoff run` commands took 8,065, 173, 27, 18 and 16 CPU-seconds. No testbench changed. The core's OTA tail MOT now sits in three pieces with a substrate tap beside each (layout-core-latchup-taps.md), and its nine fingers extract as nine devices as before, so the extraction keeps its 134 MOS. Measured as above, adc_dc took 2,783 CPU-seconds (33.5% of the run), adc_model 1,148 (13.8%), well_loop 974 (11.7%), well_select 653 (7.9%) and well_select_en 385 (4.6%).
